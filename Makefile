@@ -12,9 +12,17 @@ VARIANT = TILSA_SIZES=tests/cases/variant_sizes.tcl TILSA_BUILD=build/variants
 # Each part appends its CPU-minutes to build/cpu_minutes.tsv
 RECORD_CPU = sh .ci/cpu_minutes
 
-.PHONY: all layouts netlists signoff unit test clean
+# The behavioural model's own interpreter, with the packages pinned in model/requirements.txt
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
 
-all: layouts netlists signoff
+# numpy's BLAS would take every core; one thread a run, as for ngspice
+export OPENBLAS_NUM_THREADS = 1
+export OMP_NUM_THREADS = 1
+
+.PHONY: all layouts netlists model doc/locus.png signoff unit test clean
+
+all: layouts netlists model signoff
 
 layouts:
 	$(RECORD_CPU) layouts $(MAGIC) tilsa/build.tcl < /dev/null
@@ -24,10 +32,26 @@ netlists:
 	$(RECORD_CPU) netlists sh xschem/netlist.sh
 	$(VARIANT) $(RECORD_CPU) "netlists variants" sh xschem/netlist.sh
 
-unit:
+$(VENV)/ready: model/requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r model/requirements.txt
+	touch $@
+
+# Figures of the model; the committed doc/locus.png must equal the picture just drawn
+model: $(VENV)/ready
+	$(RECORD_CPU) model $(PYTHON) -m model.figures build/model
+	@cmp -s build/model/locus.png doc/locus.png || { \
+		echo "doc/locus.png differs from build/model/locus.png: run make doc/locus.png"; exit 1; }
+
+doc/locus.png: $(VENV)/ready
+	$(PYTHON) -m model.figures build/model
+	cp build/model/locus.png $@
+
+unit: $(VENV)/ready
 	status=0; \
 	$(RECORD_CPU) "unit generators" $(MAGIC) tests/generators.tcl < /dev/null || status=1; \
 	$(RECORD_CPU) "unit netlist" sh tests/netlist.sh || status=1; \
+	$(RECORD_CPU) "unit model" $(PYTHON) -m unittest discover --quiet -s tests/model -t . || status=1; \
 	exit $$status
 
 # Every configuration runs, and make fails after the last if any of them failed
@@ -36,7 +60,7 @@ signoff: layouts netlists
 		$(RECORD_CPU) "signoff $$(basename $$config .toml)" signoff run $$config || status=1; \
 	done; exit $$status
 
-test: unit signoff
+test: unit model signoff
 
 clean:
 	rm -rf build
