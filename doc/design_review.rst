@@ -3,7 +3,7 @@ Design review findings
 
 This note follows every finding on the modulator's plan to the test or run that must show it fixed. The findings come from "Design review of the plan" and from a later review of the plan. Each row names its line in signoff/pending, which stays until the test or run passes.
 
-So far only the primitives inverter, switch and guard ring are built, and none of the parts that the findings concern. No test or run below exists yet.
+So far the primitives inverter, switch and guard ring are built, and the behavioural model with its spectrum and step measures. Of the parts that the findings concern, only the model's share exists, as the rows below say.
 
 Design review of the plan
 -------------------------
@@ -21,8 +21,8 @@ The findings are those of the sections "Ordinary operation" and "Budgets", with 
      - Pending row
    * - O1
      - A 2048-cycle record holds only 4 FFT bins in the band at OSR 256, so its SINAD scatters by about 3 dB.
-     - The FFT post script's tests run 40 seeded behavioural records of 8192 cycles and print the scatter. The sinad bench runs 8192 cycles in both forms, with ``minutes = 45``.
-     - not built yet
+     - ``make model`` runs 40 seeded behavioural records of 8192 cycles through the spectrum measure and prints the scatter. The sinad bench runs 8192 cycles in both forms, with ``minutes = 45``.
+     - ``make model`` prints the scatter, 1.78 dB over 40 records on commit f51ca6f, and the spectrum measure refuses a 2048-cycle record because no noise bin is left. The sinad bench is not built yet.
      - project:bench:sinad, dsm:spec:sinad
    * - O2
      - The offset average left out the three bits before the window that the FIR DAC still feeds back.
@@ -32,7 +32,7 @@ The findings are those of the sections "Ordinary operation" and "Budgets", with 
    * - O3
      - A flip-flop in front of tap 0 delays every tap and the a2 branch by a cycle.
      - The behavioural model is fed the circuit's own bitstream and input, and V_s1[n] and V_s2[n] must agree cycle by cycle with the transistor-level transient.
-     - not built yet
+     - The model follows the plan's timing, and with a flip-flop in front of tap 0 it puts V_s1 at 0.168 V to 0.737 V, outside the window. The comparison with the circuit is not built yet.
      - project:model_comparison
    * - O4
      - With a hand-written unit map, the C_F2 fault breaks the build instead of the ratio.
@@ -47,12 +47,12 @@ The findings are those of the sections "Ordinary operation" and "Budgets", with 
    * - Note on the reference
      - With V_R as the second integrator's reference, V_s1 centres about 28 mV high at ff_60.
      - swing_low and swing_high at all six corners, with their margins in the datasheet.
-     - not built yet
+     - The charge model's unit test holds the centre of V_s1 to VDD/2 + (a2/c1)(V_in - VDD/2) less 1.5 times the trip-point difference of I2 and I0, within 1 mV. The swing rows wait for the sinad bench.
      - dsm:spec:swing_low, dsm:spec:swing_high
    * - Note on start-up
      - Start-up from the flip-flops' initial states would count as a step or a swing.
      - The steps bench's unit test covers its start-up window.
-     - not built yet
+     - The step measure's tests cover the end of the start-up window from both sides. The steps bench is not built yet.
      - project:bench:steps
    * - Note on probes
      - Under a layout fault, only nets labelled in the top cell can be probed.

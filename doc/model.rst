@@ -1,0 +1,243 @@
+Behavioural model
+=================
+
+The behavioural model holds the loops of ``dsm`` and ``dsm_nofir`` in two forms. The difference equations (model/loop.py) are the loop of the plan in volts, with the single-bit quantizer. The charge model (model/circuit.py) tracks every capacitor of both integrators through both phases, so that finite inverter gain, trip points, parasitic capacitance, settling and kT/C noise act where they act in the circuit. With ideal inverters the two forms give the same bits and the same V_s1[n] and V_s2[n]. The spectrum and step measures (model/spectrum.py, model/steps.py) serve the model here and the sinad and steps benches later. Everything is Python on numpy, scipy and sympy, in a virtual environment that the Makefile makes from model/requirements.txt.
+
+``make model`` writes build/model/figures.json and build/model/locus.png, and fails if doc/locus.png is not equal to the picture just drawn. ``make doc/locus.png`` refreshes the committed picture. The figures in this note come from ``make model`` on commit f51ca6f.
+
+Loop and timing
+---------------
+
+A cycle is phase 1 (clk high) followed by phase 2 (clk low). The sequence of cycle n is as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Phase
+     - First integrator
+     - Second integrator and comparator
+   * - 1
+     - Every C_S piece samples vin against node A, which is tied to V_R. C_F sits between v_n and the output. V_s1[n] is the output at the end of the phase.
+     - C_S1 samples V_s1[n] against V_R. C_S2's halves sit on vdd and vss. J1 samples V_s2[n].
+   * - 2
+     - Node A floats on C_A. C_F sits between node A and the output. C_S piece k moves to tap k, which carries v[n] from LQ for k = 0 and v[n-k] from D1 to D3 otherwise.
+     - The comparator decides v[n]. C_S1's halves move to vdd and vss and C_S2's halves to v[n], all with their summing-node plates on the I2 input.
+
+With V_FS = VDD and the taps at the rails, this gives
+
+.. code-block:: text
+
+   v[n]      = 1 if V_s2[n] > V_thr else 0
+   V_s1[n+1] = V_s1[n] + b1 (vin[n] - VDD/2) - a1 (VDD (v[n] + v[n-1] + v[n-2] + v[n-3]) / 4 - VDD/2)
+   V_s2[n+1] = V_s2[n] + c1 (V_s1[n] - VDD/2) - a2 (VDD v[n] - VDD/2)
+
+whose denominator is the fifth-order D(z) of the reference paper's Eq. 1 and 2. In ``dsm_nofir`` the four taps carry v[n]. dout is D1's output, so it carries v[n] during cycle n+1.
+
+The charge model adds these parameters to the counts of the plan (C_S 48 units, C_A 192, C_F 384, C_S1 32, C_S2 16, C_F2 65, 12.3 fF each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Effect
+   * - trip0, trip1, trip2, threshold
+     - VDD/2
+     - Trip points of I0 (V_R), I1, I2 and J1
+   * - gain1, gain2
+     - infinite
+     - DC gain of I1 and I2
+   * - gbw1_hz, gbw2_hz
+     - complete settling
+     - Gain-bandwidth into 1 pF, which gives gm. Each phase settles with a single pole whose time constant follows from gm and the capacitances of that phase.
+   * - gate1_f, gate2_f, load1_f, load2_f
+     - 0, 0, 10 fF, 10 fF
+     - Input capacitance of I1 and I2, and the extra load on their outputs
+   * - temperature_k, seed
+     - no noise
+     - kT/C noise of the first integrator, referred to the input as in Eq. 11 (C_S sampled twice a cycle, C_A once), drawn with a fixed seed
+   * - gap_s
+     - 0
+     - Non-overlap gap taken from each phase
+
+Figures
+-------
+
+The paper's coefficients are those of Section II-B: a1 = b1 = 0.1621 and c1 = 0.5195, with a2 = 0.1684 for the FIR-less loop and 0.3368 for the FIR loop. The stimulus is that of Section II-C, V_p = V_FS/3 = 0.3 V at f_ck/3840, over four input periods after 256 cycles of start-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 32
+
+   * - Figure
+     - Model
+     - Paper
+     - Key in figures.json
+   * - Range occupation with the FIR
+     - 55.3 %
+     - near 67 %
+     - range_occupation_pct
+   * - Range occupation without the FIR
+     - 48.9 %
+     -
+     - range_occupation_nofir_pct
+   * - Largest V_s1 step without the FIR
+     - 13.51 %
+     - 14.4 %
+     - max_step_nofir_pct
+   * - Largest V_s1 step with the FIR
+     - 4.94 %
+     - under 5 %
+     - max_step_fir_pct
+   * - k_q at a2 = 0.3368 (Eq. 4)
+     - 3.391
+     - 3.47
+     - kq_at_a2_0p3368
+   * - k_q at which the loop becomes unstable, a2 = 0.3368
+     - 5.938
+     -
+     - kq_unstable_at_a2_0p3368
+   * - Final a1 = b1, c1, a2 by scaling the states
+     - 0.125, 0.494, 0.2470
+     - 0.125, 0.494, 0.246
+     - final_a1, final_b1, final_c1, final_a2
+   * - Smallest power-of-two OSR for 12 ENOB
+     - 128
+     - 128
+     - min_osr_12enob
+   * - SQNR at OSR 256
+     - 100.1 dB
+     -
+     - sqnr_db_osr256
+   * - Standard deviation of SINAD over 40 records of 8192 cycles
+     - 1.78 dB
+     -
+     - sinad_scatter_db_8192
+   * - Eq. 11 at C_S = 0.6 pF, C_A = 2.4 pF (not gated)
+     - 88.74 dB
+     - 89.15 dB
+     - eq11_stnr_db
+
+The FIR-less largest step is set by a1 alone. It is reached when the input is at a peak and the bit is at the opposite rail, a1 (VDD/2 + V_p)/VDD = 13.51 %, which the model meets exactly.
+
+The final set comes from scaling V_s1 by k1 = 0.125/0.1621 = 0.7711 and V_s2 by k2 = 0.7333, which brings c1 to 0.494. A single-bit quantizer ignores the scale of V_s2, so the scaled loop gives the same bits (0 of 15616 changed in the model), and its range occupation falls by k1 to 42.7 %, inside the 50 % that the window of 0.225 V to 0.675 V allows.
+
+Against the paper
+-----------------
+
+The figures below differ from the paper's. All but the last are explained.
+
+- The range occupation (55.3 % against near 67 %) and the FIR-less step (13.51 % against 14.4 %) both match the paper at V_p = 0.35 V rather than 0.3 V. There the model gives 65.3 % with the FIR, 14.41 % without it and 4.84 % with it (keys ``*_350mv_pct``), all three as the paper states. The FIR-less step cannot reach 14.4 % at 0.3 V with a1 = 0.1621 by the formula above, so we take the paper's Fig. 3 to have been made with a larger input than its caption gives. Our own scaling to the final set therefore has more room than the paper's, whose 67 % times k1 is 51.7 %.
+- k_q is 3.391 against 3.47, 2.3 % low. The paper does not give the stimulus or record length of its k_q. With the set of Fig. 2 (a1 = 0.1253, c1 = 0.4938) the model gives 3.348 (kq_at_a2_0p3368_figure2_set). Both sit well inside the stable region.
+- The scaled a2 is 0.2470 against the paper's 0.246, 0.4 % apart. The paper's three-digit values do not all follow from one pair of scale factors. The block uses 16/65 = 0.24615, within the specification's 1.5 %.
+- Eq. 11 gives 88.74 dB against the paper's 89.15 dB, with the paper's own kT of 4.11e-21 J. The paper's figure would follow from a kT 9 % lower than the one it states, and we found no other cause in the text. The 0.41 dB stays unexplained. At the block's C_S = 0.59 pF and C_A = 2.36 pF and 60 C the same formula gives 88.18 dB.
+
+Root locus
+----------
+
+sympy multiplies D(z) out to a polynomial in z and checks that it is of fifth order with the FIR and second order without it. Its roots are then found with numpy on a grid of k_q and refined by bisection to 1e-6. For a1 = b1 = 0.1253 and c1 = 0.4938 the loop with the FIR becomes unstable at k_q = 2/a2 for every a2 from 0.2 to 0.6, because F(-1) = 0 and a root leaves the unit circle through z = -1. Below a2 = 2.5 a1 c1 = 0.155 the double root at z = 1 moves outward for small k_q, so there the stable region no longer starts at k_q = 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - a2
+     - 0.200
+     - 0.246
+     - 0.300
+     - 0.3368
+     - 0.400
+     - 0.500
+     - 0.600
+   * - Unstable above k_q
+     - 10.00
+     - 8.130
+     - 6.667
+     - 5.938
+     - 5.000
+     - 4.000
+     - 3.333
+
+.. figure:: locus.png
+
+   Stability region of the loop with the FIR (shaded) in a2 against k_q, for a1 = b1 = 0.1253 and c1 = 0.4938. The red cross is the paper's k_q = 3.47 at a2 = 0.3368 and the green one the model's 3.348 with the same coefficients. The picture is generated by model/locus.py and copied by ``make doc/locus.png``.
+
+SQNR against OSR
+----------------
+
+The ideal loop with the block's capacitor ratios ran 65536 cycles with a 0.3 V tone at bin 17 (2.33 Hz). SINAD, which is all quantization noise here, is taken at each OSR from the same record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - OSR
+     - 32
+     - 64
+     - 128
+     - 256
+     - 512
+   * - SQNR (dB)
+     - 54.0
+     - 68.2
+     - 82.4
+     - 100.1
+     - 111.8
+
+12 ENOB needs 74.0 dB, so OSR 128 is the smallest power of two that reaches it, as in the paper. The rise averages 14.4 dB an octave from 32 to 512, close to the 15 dB of a second-order loop.
+
+SINAD scatter
+-------------
+
+The charge model ran 40 records of 8192 cycles after 256 cycles of start-up, with the seeds 1 to 40 for the kT/C noise at 300 K, a gain of 196 for both inverters (45.9 dB, the first size at tt_0) and a tone at bin 3. SINAD had a mean of 89.3 dB, a standard deviation of 1.78 dB, and a range of 84.9 dB to 92.3 dB. A record of 2048 cycles cannot be measured at all, because its band holds bins 0 to 4 and the tone's three bins leave no noise bin, so the spectrum measure refuses it. This is why the sinad bench uses 8192 cycles in both forms (finding O1 of "Design review of the plan").
+
+Settling of the first size
+--------------------------
+
+The charge model gives the phase length over the time constant for each inverter and phase. For the first size at ss_0 (5.124 kHz into 1 pF, from the signed-off inverter bench) and without the inverters' input capacitance, I1 gets 0.60 time constants in phase 1 and 2.97 in phase 2, and I2 2.94 in phase 2. Phase 1 is the slow one for I1. There it drives C_S1 and C_F in series with C_A, about 1.98 pF, with a feedback factor of C_F/(C_F + C_A) = 0.67. At the start of phase 1 the charge that C_S1's halves bring from vdd and vss lands on the I1 output, so phase 1 has a step to settle as well. The sizing study takes these time constants with the inverter's large-signal transfer.
+
+A flip-flop in front of tap 0 (``late=True``, finding O3 of "Design review of the plan") moves V_s1 to 0.168 V to 0.737 V on the same stimulus, outside the window, where the plan's timing keeps it within 0.260 V to 0.643 V.
+
+Spectrum and step measures
+--------------------------
+
+The spectrum measure reads a bitstream, either one column of 0 and 1 or the two columns of time and volts that ngspice's ``wrdata`` writes, where each value must lie within 0.1 VDD of a rail. It applies a periodic Hann window to the bits mapped to -1 and +1. Bins 0 and 1 are DC. The tone must be the largest in-band bin, odd (a coherent tone) and at bin 3 or above, and it takes its bin and one bin either side. Harmonics 2 and 3 take three bins each. Higher harmonics are not taken out, because a tone at bin 3 of an 8192-cycle record has only 16 bins in the band. SINAD counts every in-band bin but DC and the tone. SNR scales the power of the remaining noise bins over the harmonic bins as well. A record that leaves no noise bin or no harmonic in the band is refused.
+
+The step measure takes V_s1 once a cycle, leaves out the first 256 cycles, and gives the lowest and highest V_s1, the range occupation (Eq. 7) and the largest step (Eq. 8), both as fractions of V_FS. The model's figures above are made by the same code.
+
+benches/fft.py is the sinad bench's post script. It reads ``dout.txt`` from the run folder, as ``wrdata`` of dout sampled once a cycle, with VDD from the run, and prints ``sinad_db``, ``snr_db`` and ``thd_db``. The deck must write a multiple of 512 samples, after the start-up, and no header line.
+
+Tests
+-----
+
+tests/model holds 49 unit tests, run by ``make unit``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Second source or check
+   * - SINAD, SNR, THD
+     - A dithered single-bit stream with a known SNR, and one with a known second harmonic, within 0.5 dB.
+   * - kT/C noise
+     - With capacitors small enough that kT/C dominates, the charge model's SNR against Eq. 11 within 0.5 dB.
+   * - Charge model
+     - The difference equations give the same bits and the same V_s1[n] and V_s2[n], with the FIR and without it.
+   * - Offsets and centring
+     - A trip-point difference of I0 and I1 of 20 mV either way leaves the bit density within 0.5 mV of the input (CDS). A difference of I2 and I0 of 10 mV either way moves V_s1 by (1 + a2/c1) times it, as the plan says, within 1 mV.
+   * - Settling
+     - The time constants of both phases against C/(beta gm) by hand.
+   * - Largest step, range occupation
+     - The FIR-less step against the hand formula above. Scaling the states keeps the bits and scales V_s1.
+   * - Root locus
+     - The polynomial against a hand expansion. The FIR-less edge against the Jury conditions, and the FIR edge against 2/a2.
+
+The measures also have a case just past each of their limits (tone at bin 2 and 3, at the band edge, a harmonic centred on the band edge and two bins beyond it, a value at 0.1 VDD from a rail and just past, a step across the end of the start-up), the largest tone, step and extreme values placed first and then last, and a missing, empty or garbled file, a mixed column count and a time that does not increase, each of which must be refused.
+
+Not in the model
+----------------
+
+- Settling follows a single-pole law. The inverter's large-signal transfer, with which the plan's SINAD against time constants is made, comes with the sizing study (pending row project:model:settling).
+- The kT/C noise of the second integrator and the inverters' own noise are left out, because the first integrator's sampled noise dominates in the band.
+- V_R is held ideal, so its disturbance by the charge that node A and the parked plates draw in phase 1 is not modelled.
+- The comparator decides without hysteresis, delay or offset beyond its threshold.

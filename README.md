@@ -14,14 +14,17 @@ TILSA is a Tcl library of SKY130 layout primitives for inverter-based switched-c
 
 The primitives that exist are described, with their ports, parameters and figures, in the note "Primitives" (doc/primitives.rst). signoff/tilsa.toml signs them off at their block sizes with the project's own rows, and signoff/variants.toml signs off the options that the block sizes leave out (series devices and the switch's dummies).
 
+The behavioural model of the loop, with the spectrum and step measures that the benches use, is described with its figures in the note "Behavioural model".
+
 The library is proved on one block, `dsm`, the second-order single-bit delta-sigma modulator with a 3-tap FIR feedback DAC of "Ultralow-Power Inverter-Based Delta-Sigma Modulator for Wearable Applications". It runs from one 0.9 V supply at 9 kHz and OSR 256. Its FIR-less reference `dsm_nofir` is built by the same generator from the same primitives. The design is described in "TILSA architecture".
 
 ## Building and testing
 
 On a fresh machine, run from the repository root:
 
-    make        # builds every layout and netlist from source and runs signoff on every configuration
-    make test   # runs the unit tests and the same signoff runs
+    make        # builds every layout and netlist from source, the model's figures, and runs signoff on every configuration
+    make test   # runs the unit tests, the model and the same signoff runs
+    make model  # the behavioural model's figures only, in build/model/figures.json
 
 Built files go to build/ and are never committed.
 
@@ -42,9 +45,11 @@ These tools are on the machine's PATH and are not installed by this repository. 
 | ngspice | 45 | Simulation |
 | KLayout | 0.30.8 | Layout rule script, DRC |
 | tclsh | 8.6.16 | Unit tests, sizing study |
-| Python 3 | 3.11.7 with numpy 2.4.6 | Behavioural model and FFT, once they are written |
+| Python 3 | 3.11.7 with numpy 2.4.6 | Behavioural model, FFT and step measures |
 
 `.ci/run` installs these Debian packages with `apt-get`: make, patch, time (for the CPU-time record) and tcl.
+
+The Makefile makes a virtual environment in build/venv and installs the packages pinned in model/requirements.txt from PyPI (numpy, scipy, sympy and mpmath). The model and its tests run there. The sinad bench's post script, benches/fft.py, needs numpy only and runs on the machine's `python3`, as signoff calls it.
 
 Two parts of the plan have not been started and need tools beyond these. The Verilog-A view is to be compiled with OpenVAF. Debian has no OpenVAF package, so the flow uses OpenVAF-reloaded, which the machine has on PATH as `openvaf`. The datasheet uses CACE, which PyPI serves as `cace` and which is not installed yet.
 
