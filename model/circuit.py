@@ -13,6 +13,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.linalg import expm
 
+from model.loop import checked_input
+
 BOLTZMANN = 1.380649e-23
 
 # Nodes that a source holds in every phase
@@ -185,11 +187,7 @@ class Modulator:
 
     def run(self, vin, vs1_start=None, bits_start=(0, 0, 0)):
         block = self.block
-        vin = np.asarray(vin, dtype=float)
-        if vin.ndim != 1 or vin.size == 0 or not np.all(np.isfinite(vin)):
-            raise ValueError("vin must be a non-empty one-dimensional array of finite volts")
-        if len(bits_start) != 3 or any(bit not in (0, 1) for bit in bits_start):
-            raise ValueError(f"bits_start must hold the three states of D1..D3 as 0 or 1, not {bits_start!r}")
+        vin = checked_input(vin, bits_start)
 
         vdd = block.vdd
         vr = block.trip(block.trip0)

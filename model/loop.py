@@ -21,11 +21,7 @@ def simulate(vin, a1, b1, c1, a2, taps=FIR_TAPS, vdd=0.9, threshold=None, vs1_st
     """
     if taps not in (FIR_TAPS, NOFIR_TAPS):
         raise ValueError(f"taps must be {FIR_TAPS} (3-tap FIR) or {NOFIR_TAPS} (FIR-less), not {taps!r}")
-    vin = np.asarray(vin, dtype=float)
-    if vin.ndim != 1 or vin.size == 0 or not np.all(np.isfinite(vin)):
-        raise ValueError("vin must be a non-empty one-dimensional array of finite volts")
-    if len(bits_start) != 3 or any(bit not in (0, 1) for bit in bits_start):
-        raise ValueError(f"bits_start must hold the three states of D1..D3 as 0 or 1, not {bits_start!r}")
+    vin = checked_input(vin, bits_start)
 
     centre = vdd / 2
     threshold = centre if threshold is None else threshold
@@ -58,6 +54,16 @@ def simulate(vin, a1, b1, c1, a2, taps=FIR_TAPS, vdd=0.9, threshold=None, vs1_st
                     vs2 + c1 * (vs1 - centre) - a2 * (level - centre))
 
     return {"bits": bits, "vs1": vs1_trace, "vs2": vs2_trace}
+
+
+def checked_input(vin, bits_start):
+    """The input samples as an array, refused unless finite, with the three flip-flop states as 0 or 1."""
+    vin = np.asarray(vin, dtype=float)
+    if vin.ndim != 1 or vin.size == 0 or not np.all(np.isfinite(vin)):
+        raise ValueError("vin must be a non-empty one-dimensional array of finite volts")
+    if len(bits_start) != 3 or any(bit not in (0, 1) for bit in bits_start):
+        raise ValueError(f"bits_start must hold the three states of D1..D3 as 0 or 1, not {bits_start!r}")
+    return vin
 
 
 def sine(count, amplitude, cycles_per_period, vdd=0.9, phase=0.0):
