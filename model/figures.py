@@ -23,10 +23,10 @@ FINAL = {"a1": 0.125, "b1": 0.125, "c1": 0.494, "a2": 0.246}
 PAPER_STNR_DB = 89.15
 
 
-def occupation(a1, b1, c1, a2, taps, amplitude=AMPLITUDE, periods=4):
+def occupation(a1, b1, c1, a2, taps=loop.FIR_TAPS, amplitude=AMPLITUDE, periods=4, late=False):
     """Range occupation and largest V_s1 step (fractions of V_FS) for the sine of Section II-C."""
     vin = loop.sine(STARTUP + periods * PERIOD, amplitude, PERIOD, VDD)
-    run = loop.simulate(vin, a1, b1, c1, a2, taps=taps, vdd=VDD)
+    run = loop.simulate(vin, a1, b1, c1, a2, taps=taps, vdd=VDD, late=late)
     figures = steps.measure(run["vs1"], VDD, discard=STARTUP)
     figures["kq"] = loop.quantizer_gain(run["vs2"], VDD, discard=STARTUP)
     return figures, run
@@ -45,15 +45,20 @@ def stnr_eq11(cs, ca, kt=4.11e-21, amplitude=AMPLITUDE, osr=OSR):
     return 10 * np.log10((amplitude ** 2 / 2) / (kt * (2 + cs / ca) / (cs * osr)))
 
 
+def coherent(length, tone):
+    """The 0.3 V sine with a whole number of periods in the record that follows the start-up."""
+    return loop.sine(STARTUP + length, AMPLITUDE, length / tone, VDD, phase=-2 * np.pi * tone * STARTUP / length)
+
+
 def sqnr_against_osr(a1, c1, a2, length=65536, tone=17, osrs=(32, 64, 128, 256, 512)):
-    vin = loop.sine(STARTUP + length, AMPLITUDE, length / tone, VDD, phase=-2 * np.pi * tone * STARTUP / length)
+    vin = coherent(length, tone)
     bits = loop.simulate(vin, a1, a1, c1, a2, vdd=VDD)["bits"][STARTUP:]
     return {osr: spectrum.analyse(bits, osr=osr, tone_bin=tone)["sinad_db"] for osr in osrs}
 
 
 def scatter(records=40, length=8192, tone=3, temperature_k=300.0, gain=196.0):
     """SINAD of seeded records of the charge model with kT/C noise; the gain is the first size's at tt_0."""
-    vin = loop.sine(STARTUP + length, AMPLITUDE, length / tone, VDD, phase=-2 * np.pi * tone * STARTUP / length)
+    vin = coherent(length, tone)
     results = []
     for seed in range(1, records + 1):
         block = circuit.Block(gain1=gain, gain2=gain, temperature_k=temperature_k, seed=seed)
@@ -85,7 +90,7 @@ def main(folder):
 
     # Quantizer gain and stability at a2 = 0.3368
     figures["kq_at_a2_0p3368"] = fir["kq"]
-    figure2, _ = occupation(FIGURE2["a1"], FIGURE2["a1"], FIGURE2["c1"], FIGURE2["a2"], loop.FIR_TAPS)
+    figure2, _ = occupation(FIGURE2["a1"], FIGURE2["a1"], FIGURE2["c1"], FIGURE2["a2"])
     figures["kq_at_a2_0p3368_figure2_set"] = figure2["kq"]
     figures["kq_unstable_at_a2_0p3368"] = locus.instability_kq(FIGURE2["a1"], FIGURE2["c1"], FIGURE2["a2"])
     figures["kq_unstable_by_a2"] = {f"{a2:.4f}": locus.instability_kq(FIGURE2["a1"], FIGURE2["c1"], a2)
@@ -93,8 +98,7 @@ def main(folder):
 
     # Final set by scaling the two states
     scaled = scaled_set()
-    scaled_run = loop.simulate(loop.sine(STARTUP + 4 * PERIOD, AMPLITUDE, PERIOD, VDD), scaled["a1"], scaled["b1"],
-                               scaled["c1"], scaled["a2"], vdd=VDD)
+    scaled_figures, scaled_run = occupation(scaled["a1"], scaled["b1"], scaled["c1"], scaled["a2"])
     figures["final_a1"] = scaled["a1"]
     figures["final_b1"] = scaled["b1"]
     figures["final_c1"] = scaled["c1"]
@@ -102,7 +106,7 @@ def main(folder):
     figures["scaling_k1"] = scaled["k1"]
     figures["scaling_k2"] = scaled["k2"]
     figures["scaling_bits_changed"] = int(np.sum(scaled_run["bits"] != fir_run["bits"]))
-    figures["range_occupation_scaled_pct"] = 100 * steps.measure(scaled_run["vs1"], VDD, STARTUP)["range_occupation"]
+    figures["range_occupation_scaled_pct"] = 100 * scaled_figures["range_occupation"]
 
     # The block's capacitor ratios, for the steps bench
     block = circuit.Block().coefficients()
@@ -115,9 +119,7 @@ def main(folder):
     figures["step_ratio"] = figures["dsm_nofir_max_step_pct"] / figures["dsm_max_step_pct"]
 
     # A flip-flop in front of tap 0, design review O3
-    vin = loop.sine(STARTUP + 4 * PERIOD, AMPLITUDE, PERIOD, VDD)
-    late = loop.simulate(vin, block["a1"], block["a1"], block["c1"], block["a2"], vdd=VDD, late=True)
-    late = steps.measure(late["vs1"], VDD, discard=STARTUP)
+    late, _ = occupation(block["a1"], block["a1"], block["c1"], block["a2"], late=True)
     figures["late_chain_vs1_min"] = late["vs1_min"]
     figures["late_chain_vs1_max"] = late["vs1_max"]
 
