@@ -209,7 +209,7 @@ benches/fft.py is the sinad bench's post script. It reads ``dout.txt`` from the 
 Tests
 -----
 
-tests/model holds 49 unit tests, run by ``make unit``.
+tests/model holds 51 unit tests, run by ``make unit``. One of them makes the figures and checks that every key that later work reads is written as a number.
 
 .. list-table::
    :header-rows: 1
