@@ -1,22 +1,25 @@
 # Block sizes of the TILSA primitives, read by the layout generators and the xschem schematics
 
 namespace eval tilsa::size {
-    # Plan's first size; the sizing study replaces it
+    # Plan's first size with three p fingers, which centre the trip point between sf_0 and
+    # fs_60, and 0.6 um fingers, which keep the gain-bandwidth at ss_0 and 0.7 V. The sizing
+    # study replaces it.
     variable inverter {
-        w 0.42
+        w 0.6
         l 20
-        pfingers 4
+        pfingers 3
         series 1
         dummies 1
         nfet sky130_fd_pr__nfet_01v8_lvt
         pfet sky130_fd_pr__pfet_01v8_lvt
     }
 
+    # Sized for off current at fs_60 and ff_60 and on-resistance at ss_0, at 0.9 V and 0.7 V
     variable switch {
-        wn 2
-        ln 0.15
-        wp 2
-        lp 0.35
+        wn 48
+        ln 0.5
+        wp 4
+        lp 2
         dummies 0
         nfet sky130_fd_pr__nfet_01v8_lvt
         pfet sky130_fd_pr__pfet_01v8_lvt

@@ -5,7 +5,5 @@ source [file join [file dirname [file normalize [info script]]] .. .. design siz
 namespace eval tilsa::size {
     dict set inverter l 40
     dict set inverter series 2
-    dict set switch wn 4
-    dict set switch wp 4
     dict set switch dummies 1
 }
