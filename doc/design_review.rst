@@ -3,12 +3,12 @@ Design review findings
 
 This note follows every finding on the modulator's plan to the test or run that must show it fixed. The findings come from "Design review of the plan" and from a later review of the plan. Each row names its line in signoff/pending, which stays until the test or run passes.
 
-So far the primitives inverter, switch and guard ring are built, and the behavioural model with its spectrum and step measures. Of the parts that the findings concern, only the model's share exists, as the rows below say.
+So far the primitives inverter, switch and guard ring are built, and the behavioural model with its spectrum and step measures. Of the parts that the findings concern, only the primitives' and the model's shares exist, as the rows below say.
 
 Design review of the plan
 -------------------------
 
-The findings are those of the sections "Ordinary operation" and "Budgets", with the notes that "Ordinary operation" adds.
+These are the findings of the sections "Ordinary operation" and "Budgets", with the notes that "Ordinary operation" adds.
 
 .. list-table::
    :header-rows: 1
@@ -80,14 +80,50 @@ The findings are those of the sections "Ordinary operation" and "Budgets", with 
      - not built yet
      - project:fault:inverter_short_channel
 
-The round returned no report on limits, errors and mode changes, so that field had no review. The section "Limits, errors and mode changes" leaves these cases open:
+Limits, errors and mode changes
+-------------------------------
 
-- start-up from arbitrary flip-flop states,
-- the clock generator's non-overlap at ff_60 and its gap at ss_0,
-- overload at the input's rails,
-- the low-voltage mode.
+The round returned no report on this field. A later review took it alone and found L1 to L3, and the landed inverter and switch, re-simulated at the crossings, gave C1 and C2. The same section adds M1 on the model's settling. That section reports start-up from arbitrary flip-flop states, an input held at either rail and the MIM corners as run and safe, so they have no rows here.
 
-They are carried as work in the issues that build the parts concerned, and the field is to have its review with the first modulator layout. Its pending row is project:review:limits.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 38 10 14
+
+   * - Finding
+     - Failing case
+     - Test or run
+     - State
+     - Pending row
+   * - L1
+     - With the second integrator's summing-node plates parked on the rails, V_s1 centres 1.5 (V_trip2 - VDD/2) away from mid-rail and leaves its window at ff_60.
+     - A DC run at vin = VDD/2 prints the mean of V_s1 - VDD/2 at the six corners and at sf and fs. The swing rows hold at every corner.
+     - The plates park on V_R in the charge model, and its unit test holds the centre within 1 mV. The DC run waits for dsm's schematic, and the swing rows for the sinad bench.
+     - project:bench:centre, dsm:spec:swing_low, dsm:spec:swing_high
+   * - L2
+     - The first switch size leaks 188 nA at ff_60 and 425 nA at fs_60 with the supply across, and 14 such switches are off with a rail on one side at any time.
+     - The off_current row of the primitives holds 2.8 nA at every corner. The supply bench runs at ff_60 with the sine and with a mid-scale DC input.
+     - The resized switch leaks at most 2.28 nA, at fs_60, in ``signoff run signoff/tilsa.toml`` on commit 2e090ef. The supply bench is not written yet.
+     - project:bench:supply, dsm:spec:supply_current
+   * - L3
+     - The kit's dlygate4sd3 takes about 90 us at ss_0 and 0.7 V, so delay cells in the non-overlap gap close the 250 us phases of the low-voltage mode.
+     - The clock bench prints the gap and both phase widths at ff_60 and ss_0, at 0.9 V and 0.7 V. sinad_lv runs at ss_0 and ff_60.
+     - The clock generator is not designed yet.
+     - project:bench:clock, project:clock_generator, project:bench:sinad_lv
+   * - C1
+     - The first inverter size trips at 0.559 V at fs_60, above its 0.55 V row.
+     - The inverter rows at sf_0, sf_60, fs_0 and fs_60, which the primitives' configuration now carries.
+     - With three p fingers of 0.6 um the trip point spans 0.3574 V (sf_0) to 0.5452 V (fs_60) in ``signoff run signoff/tilsa.toml`` on commit 2e090ef.
+     - none
+   * - C2
+     - At ss_0 and 0.7 V the first switch reaches 21.9 Mohm over the input range, above the 17.2 Mohm that 2 kHz allows.
+     - Stretch rows for on-resistance and gain-bandwidth at ss_0 and ff_60 with VDD 0.7 V, printed in every run.
+     - The block sizes give 15.6 Mohm and 0.80 kHz at ss_0 and 0.7 V in the same run. The variant inverter of two series devices gives 0.443 kHz, just under its stretch floor.
+     - project:stretch:variant_gain_bandwidth
+   * - M1
+     - A single-pole settling model hides the distortion of slow settling, so the sizing study would keep the first size.
+     - The sizing study's table of SINAD against time constants, for the inverter's large-signal transfer and for a single pole. The schematic-level transient at ss_0 against the model.
+     - The model settles by a single pole only.
+     - project:model:settling, project:sizing
 
 Later review of the plan
 ------------------------

@@ -36,13 +36,13 @@ A channel longer than the models allow (20 um) is drawn as a chain of series dev
      - Block size
      - Accepted
    * - w
-     - 0.42 um
+     - 0.6 um
      - 0.42 um to 100 um, on the 0.005 um grid
    * - l
      - 20 um
      - up to 20 um per series device, at least 0.15 um (n) and 0.35 um (p) per device, and 0.5 um per device with series devices
    * - pfingers
-     - 4
+     - 3
      - 1 to 16
    * - series
      - 1
@@ -54,7 +54,35 @@ A channel longer than the models allow (20 um) is drawn as a chain of series dev
      - the 1.8 V low-threshold devices
      - sky130_fd_pr__nfet_01v8_lvt and sky130_fd_pr__pfet_01v8_lvt only
 
-The block size is the first size of the plan, one n finger and four p fingers of 0.42 um by 20 um. The inverter sizing study replaces it.
+The block size is one n finger and three p fingers of 0.6 um by 20 um. The plan's first size had four p fingers of 0.42 um and put the trip point at 0.559 V at fs_60, above its row. Between sf_0 and fs_60 the trip point spreads by 0.188 V to 0.200 V for every candidate below, nearly the row's whole width, so the n:p ratio must centre that spread on mid-rail. Three p fingers do that. At 0.42 um they would leave the gain-bandwidth at ss_0 and 0.7 V at 0.40 kHz, under its stretch floor, and 0.6 um fingers raise it to 0.81 kHz. The wider fingers also move both ends of the spread a few millivolts further inside the row. The inverter sizing study replaces this size.
+
+.. list-table:: Inverter candidates, from ``sh sizing/candidates.sh`` on commit 0331e5f (schematic netlists)
+   :header-rows: 1
+
+   * - Fingers
+     - Trip point sf_0 (V)
+     - Trip point fs_60 (V)
+     - GBW ss_0 (kHz)
+     - GBW ss_0, 0.7 V (kHz)
+     - Current ff_60 (nA)
+   * - 1 n, 4 p, 0.42 um
+     - 0.3588
+     - 0.5589
+     - 5.149
+     - 0.470
+     - 30.98
+   * - 1 n, 3 p, 0.42 um
+     - 0.3528
+     - 0.5472
+     - 4.380
+     - 0.400
+     - 26.19
+   * - 1 n, 3 p, 0.6 um
+     - 0.3574
+     - 0.5452
+     - 8.422
+     - 0.806
+     - 37.80
 
 Transmission gate
 -----------------
@@ -86,7 +114,80 @@ The n device sits in a p+ tap ring and the p device above it in an n-well ring. 
      - metal 1
      - Left side of the p+ tap ring
 
-The block size is wn = wp = 2 um with ln = 0.15 um and lp = 0.35 um, without dummies. At mid-rail the p device carries nearly all the current, but at ss_0 both devices are weak near 0.4 V, where the on-resistance peaks. The width follows from that peak (see the results below). 0.42 um by 0.42 um gives 4.5 Mohm at mid-rail at ss_0, over the limit, and 0.42 um by 0.74 um meets it at mid-rail but gives 15 Mohm at 0.36 V.
+The block size is an n device of 48 um by 0.5 um and a p device of 4 um by 2 um, without dummies. Three rows set it. The off current with the supply across must stay under 2.8 nA at every corner, and the largest on-resistance over the input range under 3817 kohm at 0.9 V and under 17176 kohm at 0.7 V (a stretch row).
+
+The p device sets the off current, and it leaks most at fs_60, not at ff_60. Its channel must therefore be 2 um long, since at 1.5 um it leaks 3.08 nA at fs_60. The n device adds about 0.15 nA for each 16 um of width at ff_60 and 0.03 nA at fs_60, so its width can carry the on-resistance at ss_0 and 0.7 V. That peak lies near 0.42 V, where both devices are weak. A 1 um n channel gives the same peak as a 0.5 um one (15.7 Mohm against 15.6 Mohm) and 0.19 nA less off current at ff_60, but twice the n gate area.
+
+The first size (2 um by 0.15 um and 2 um by 0.35 um) leaks 188 nA at ff_60 and 425 nA at fs_60. In the block, 14 switches sit off with a rail on one side at any time, so that size alone would draw more than six times the 400 nA of the supply row. The gate area of the new size, 32 um2, costs about 2.2 nA of supply current for each switch by hand, since 0.27 pF of gate is charged to 0.9 V once a cycle at 9 kHz. The block's supply budget must count that beside the off current.
+
+.. list-table:: Switch candidates, from ``sh sizing/candidates.sh`` on commit 0331e5f (schematic netlists)
+   :header-rows: 1
+
+   * - n device (um)
+     - p device (um)
+     - Off current ff_60 (nA)
+     - Off current fs_60 (nA)
+     - Largest R_on ss_0 (kohm)
+     - Largest R_on sf_0 (kohm)
+     - Largest R_on ss_0, 0.7 V (kohm)
+   * - 2 by 0.15
+     - 2 by 0.35
+     - 187.6
+     - 424.9
+     - 2301
+     - 996
+     - 21900
+   * - 4 by 1
+     - 4 by 1
+     - 1.745
+     - 6.469
+     - 3761
+     - 3780
+     - 39938
+   * - 24 by 1
+     - 6 by 1
+     - 1.857
+     - 6.987
+     - 1409
+     - 1450
+     - 14600
+   * - 48 by 0.5
+     - 4 by 1.5
+     - 1.205
+     - 3.075
+     - 1556
+     - 1431
+     - 14582
+   * - 32 by 0.5
+     - 4 by 2
+     - 0.856
+     - 2.246
+     - 2038
+     - 1856
+     - 18787
+   * - 48 by 0.5
+     - 4 by 2
+     - 1.006
+     - 2.279
+     - 1729
+     - 1578
+     - 15570
+   * - 64 by 0.5
+     - 4 by 2
+     - 1.156
+     - 2.312
+     - 1542
+     - 1407
+     - 13646
+   * - 48 by 1
+     - 4 by 2
+     - 0.822
+     - 2.245
+     - 1713
+     - 1721
+     - 15715
+
+The study runs each candidate's exported schematic through the project's benches with the kit's combined models. It picks nothing and gates nothing, and it has no tests of its own.
 
 Tap ring
 --------
@@ -96,7 +197,9 @@ Tap ring
 Rows
 ----
 
-The rows are the project's own, in the configuration of the primitives. The inverter rows hold the first size and catch a broken cell. The bars that settling at ss_0 needs come from the sizing study and can only tighten these.
+The rows are the project's own, in the configuration of the primitives. They hold at the six corners of the specification and at the skewed corners sf and fs at 0 C and 60 C, which the plan adds as crossings. The stretch rows of the low-voltage mode (VDD 0.7 V, f_ck 2 kHz) are printed in every run at ss_0 and ff_60 and gate nothing. The inverter rows were set for the plan's first size and catch a broken cell. The bars that settling at ss_0 needs come from the sizing study and can only tighten these.
+
+Every simulation of the project, the sizing study's included, uses the models that signoff's decks include, which are the kit's combined set.
 
 .. list-table::
    :header-rows: 1
@@ -129,13 +232,29 @@ The rows are the project's own, in the configuration of the primitives. The inve
      - switch.ron_max_kohm
      - at most 3817 kohm
      - The same settling over the modulator's input range, VDD/6 to 5 VDD/6.
+   * - off_current
+     - switch.ioff_na
+     - at most 2.8 nA
+     - Of the block's 400 nA at ff_60, the four inverter rows take 320 nA and half the rest, 40 nA, goes to the 14 switches that sit off with a rail on one side at any time. These are one switch of each C_S piece, of each half of C_S1 and of C_S2, and the comparator's six switches, counted whole until the comparator is designed. 40 nA / 14 = 2.86 nA.
+   * - on_resistance_low_voltage (stretch)
+     - switch.ron_kohm
+     - at most 17176 kohm
+     - The 3817 kohm limit times 9/2, because the 2 kHz phases are 9/2 times longer.
+   * - on_resistance_range_low_voltage (stretch)
+     - switch.ron_max_kohm
+     - at most 17176 kohm
+     - As above, over the input range.
+   * - gain_bandwidth_low_voltage (stretch)
+     - inverter.gbp_khz
+     - at least 0.445 kHz
+     - The 2 kHz floor times 2/9, rounded up.
 
-The inverter bench finds the trip point by a coarse and a fine DC sweep and sets the input source from that vector. It then reads the current from the operating point, the gain at 1 mHz and the unity-gain frequency from an AC sweep with 1 pF on the output. The switch bench holds 1 mV across the closed gate, once at mid-rail and once swept over the input range, and takes the largest on-resistance of the sweep.
+The inverter bench finds the trip point by a coarse and a fine DC sweep and sets the input source from that vector. It then reads the current from the operating point, the gain at 1 mHz and the unity-gain frequency from an AC sweep with 1 pF on the output. The switch bench holds 1 mV across the closed gate, once at mid-rail and once swept over the input range, and takes the largest on-resistance of the sweep. It then opens the gate, puts the supply on side a and ground on side b and the other way round, reads the current where it leaves the switch on the low side, and prints the larger of the two.
 
 Results
 -------
 
-Figures of ``signoff run signoff/tilsa.toml`` on commit dcecead, on the extracted netlists (capacitance only), at VDD = 0.9 V. The run ended in SIGNOFF PASS with DRC and LVS clean. The inverter measures 1182 um2 with 103 fF of wiring, and the switch 40 um2 with 5.6 fF.
+Figures of run 1, ``signoff run signoff/tilsa.toml`` on commit 2e090ef, on the extracted netlists (capacitance only), at VDD = 0.9 V. The run ended in SIGNOFF PASS with DRC and LVS clean. The inverter measures 1029 um2 with 87 fF of wiring, and the switch 291 um2 with 17 fF.
 
 .. list-table::
    :header-rows: 1
@@ -147,55 +266,136 @@ Figures of ``signoff run signoff/tilsa.toml`` on commit dcecead, on the extracte
      - GBW into 1 pF (kHz)
      - R_on mid-rail (kohm)
      - R_on largest (kohm)
+     - Off current (nA)
    * - tt_0
-     - 0.4440
-     - 45.86
-     - 3.009
-     - 20.51
-     - 139.8
-     - 338.7
+     - 0.4379
+     - 45.35
+     - 4.162
+     - 28.18
+     - 64.48
+     - 477.4
+     - 0.00731
    * - tt_60
-     - 0.4741
-     - 47.27
-     - 12.29
-     - 60.42
-     - 44.2
-     - 63.6
+     - 0.4678
+     - 46.71
+     - 17.26
+     - 82.81
+     - 15.93
+     - 100.1
+     - 0.312
    * - ss_0
-     - 0.4168
-     - 44.91
-     - 0.680
-     - 5.124
-     - 917.3
-     - 2297
+     - 0.4137
+     - 44.56
+     - 1.126
+     - 8.38
+     - 135.8
+     - 1730
+     - 0.00356
    * - ss_60
-     - 0.4444
-     - 46.70
-     - 3.755
-     - 22.18
-     - 135.4
-     - 251.9
+     - 0.4450
+     - 46.34
+     - 6.613
+     - 37.47
+     - 28.58
+     - 225.1
+     - 0.135
    * - ff_0
-     - 0.4705
-     - 46.75
-     - 10.80
-     - 61.66
-     - 40.5
-     - 67.0
+     - 0.4614
+     - 46.13
+     - 13.07
+     - 75.17
+     - 31.16
+     - 161.7
+     - 0.0233
    * - ff_60
-     - 0.5005
-     - 46.62
-     - 30.98
-     - 120.2
-     - 21.8
-     - 23.7
+     - 0.4884
+     - 46.26
+     - 37.8
+     - 148.1
+     - 9.105
+     - 56.99
+     - 1.01
 
-The current spreads 46 times between ss_0 and ff_60, as the plan's first look found. The gain-bandwidth at ss_0 is the figure that the sizing study must raise.
+The current spreads 34 times between ss_0 and ff_60. The gain-bandwidth at ss_0 is the figure that the sizing study must raise.
+
+Crossings
+---------
+
+The plan runs each block's shortest bench once at the crossings that the ranges allow. For these two cells they are the skewed corners, which run 1 holds as corners of the configuration, and ss_0 and ff_60 at 0.7 V. The 0.7 V figures come from run 2, ``signoff sim signoff/tilsa.toml inverter --corner ss_0 --at vdd=0.7`` and the same for ff_60 and for the switch bench, on the extracted netlists of commit 2e090ef. The crossings of the MIM corners with the transistor corners do not apply, since neither cell has a capacitor. The trip-point row is for 0.9 V, so its figures at 0.7 V are shown but not judged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip point (V)
+     - Gain (dB)
+     - Current (nA)
+     - GBW into 1 pF (kHz)
+     - R_on mid-rail (kohm)
+     - R_on largest (kohm)
+     - Off current (nA)
+     - Run
+   * - sf_0
+     - 0.3574
+     - 44.26
+     - 1.146
+     - 8.585
+     - 23.87
+     - 1575
+     - 0.0175
+     - 1
+   * - sf_60
+     - 0.3883
+     - 46.16
+     - 6.829
+     - 39.27
+     - 7.597
+     - 206.8
+     - 0.579
+     - 1
+   * - fs_0
+     - 0.5190
+     - 46.00
+     - 13.06
+     - 72.95
+     - 127.1
+     - 169.3
+     - 0.0656
+     - 1
+   * - fs_60
+     - 0.5452
+     - 44.94
+     - 36.24
+     - 137.8
+     - 29.09
+     - 60.86
+     - 2.28
+     - 1
+   * - ss_0, 0.7 V
+     - 0.3284
+     - 43.45
+     - 0.0934
+     - 0.8024
+     - 1963
+     - 15580
+     - 0.00316
+     - 2
+   * - ff_60, 0.7 V
+     - 0.4065
+     - 44.79
+     - 8.974
+     - 48.88
+     - 62.10
+     - 153.5
+     - 0.958
+     - 2
+
+Every row holds at the skewed corners. The trip point comes within 4.8 mV of its upper limit at fs_60 and 7.4 mV of its lower limit at sf_0. At 0.7 V the switch's largest on-resistance is 15.6 Mohm at ss_0, under the 17.2 Mohm stretch limit, and the inverter's gain-bandwidth 0.80 kHz, over the 0.445 kHz floor.
 
 Second source
 -------------
 
-The gain-bandwidth was compared with gm/(2 pi 1 pF), with gm the sum of both devices' gm at the trip point from the operating point of the schematic netlist. The gain was compared with the slope of the fine DC sweep at the trip point. Both were run with ngspice on the exported schematic netlist, without wiring capacitance, which accounts for the small difference from the extracted figures above.
+The gain-bandwidth was compared with gm/(2 pi 1 pF), with gm the sum of both devices' gm at the trip point from the operating point of the schematic netlist. The gain was compared with the slope of the fine DC sweep at the trip point. Both were run with ngspice on the exported schematic netlist of the plan's first size (four p fingers of 0.42 um), on commit dcecead, without wiring capacitance. The comparison has not been repeated for the block size.
 
 .. list-table::
    :header-rows: 1
@@ -225,17 +425,21 @@ The gain-bandwidth was compared with gm/(2 pi 1 pF), with gm the sum of both dev
      - 46.62
      - 46.62
 
+The off current is compared on every ``make unit`` by tests/off_current.sh. It builds an op deck of the schematic's two devices at ff_60, both off with 0.9 V across, and sums their currents. It then runs the switch bench on the schematic netlist at ff_60 with ``signoff sim`` and fails when the two differ by more than 25 %. On commit 2e090ef the op deck gives 1.006 nA and the bench 1.010 nA.
+
 Tests
 -----
 
 tests/generators.tcl runs each case of tests/cases/generator_parameters.tcl in Magic. Every limit of the tables above has a case just inside and one just past it, and the cases also cover unknown and wrong-kind device names (the made-up kit name nokit), garbled values, unknown keys and a parameter list of odd length. A refused case must be refused by the generator's own check, name the parameter, and leave no cell behind. tests/netlist.sh edits a copy of the sizes and checks that the schematic export follows a changed size and a change of series devices, and refuses a missing key, a device name that does not match the kit symbol, a garbled number and an illegal series count.
 
+tests/switch_bench.sh runs the switch bench with stand-in cells of known off current. One leaks 12 nA with side a high and 9 nA with side b high, the other the reverse, and the bench must print 12 nA for both. A cell without its phi_bar port and a missing cell must make the run fail without a figure.
+
 Variant build
 -------------
 
-The block sizes leave out two options, series devices and the switch's dummies. signoff/variants.toml signs both off with the same corners, benches and rows, on cells drawn from the sizes in tests/cases/variant_sizes.tcl: an inverter of two 20 um devices in series per finger (l = 40 um, four p fingers), and a switch of wn = wp = 4 um with dummies of 2 um. ``make`` builds this variant into build/variants beside the block-size cells.
+The block sizes leave out two options, series devices and the switch's dummies. signoff/variants.toml signs both off with the same corners, benches and rows, on cells drawn from the sizes in tests/cases/variant_sizes.tcl: an inverter of two 20 um devices in series per finger (l = 40 um, the block size's three p fingers of 0.6 um), and the block-size switch with dummies of half width, 24 um and 2 um. ``make`` builds this variant into build/variants beside the block-size cells.
 
-Figures of ``signoff run signoff/variants.toml`` on commit dcecead, ending in SIGNOFF PASS with DRC and LVS clean. The inverter measures 2329 um2 and the switch 103 um2.
+Figures of ``signoff run signoff/variants.toml`` on commit 2e090ef, ending in SIGNOFF PASS with DRC and LVS clean. The inverter measures 2021 um2 and the switch 594 um2. The skewed corners hold every row as well, with the trip point between 0.3589 V at sf_0 and 0.5459 V at fs_60.
 
 .. list-table::
    :header-rows: 1
@@ -247,52 +451,59 @@ Figures of ``signoff run signoff/variants.toml`` on commit dcecead, ending in SI
      - GBW into 1 pF (kHz)
      - R_on mid-rail (kohm)
      - R_on largest (kohm)
+     - Off current (nA)
    * - tt_0
-     - 0.4450
-     - 50.15
-     - 1.602
-     - 10.52
-     - 89.1
-     - 181.2
+     - 0.4390
+     - 49.69
+     - 2.221
+     - 14.48
+     - 64.48
+     - 477.4
+     - 0.00911
    * - tt_60
-     - 0.4747
-     - 50.93
-     - 6.149
-     - 28.88
-     - 24.0
-     - 33.5
+     - 0.4684
+     - 50.39
+     - 8.657
+     - 39.7
+     - 15.93
+     - 100.1
+     - 0.314
    * - ss_0
-     - 0.4181
-     - 49.67
-     - 0.373
-     - 2.781
-     - 611.2
-     - 1163
+     - 0.4154
+     - 49.50
+     - 0.6227
+     - 4.563
+     - 135.8
+     - 1730
+     - 0.00536
    * - ss_60
-     - 0.4451
-     - 50.66
-     - 1.966
-     - 11.12
-     - 77.9
-     - 126.5
+     - 0.4459
+     - 50.28
+     - 3.453
+     - 18.68
+     - 28.58
+     - 225.1
+     - 0.137
    * - ff_0
-     - 0.4710
-     - 50.54
-     - 5.478
-     - 29.96
-     - 22.9
-     - 36.4
+     - 0.4618
+     - 49.97
+     - 6.654
+     - 36.68
+     - 31.16
+     - 161.7
+     - 0.0251
    * - ff_60
-     - 0.5012
-     - 50.34
-     - 15.08
-     - 56.68
-     - 11.3
-     - 12.5
+     - 0.4890
+     - 49.96
+     - 18.47
+     - 69.93
+     - 9.105
+     - 56.99
+     - 1.01
 
-Doubling the channel halves the current and the gain-bandwidth and adds about 4 dB of gain at every corner.
+Doubling the channel halves the current and the gain-bandwidth and adds 3.7 dB to 4.9 dB of gain. It also takes the gain-bandwidth at ss_0 and 0.7 V to 0.443 kHz, just under the 0.445 kHz stretch floor. That stretch row gates nothing, and the miss is listed in signoff/pending. The dummies leave the switch's on-resistance unchanged and add 2 pA of off current at fs_60.
 
 Open items
 ----------
 
-The switch has no bench for the charge it injects yet, so the dummies' width is not chosen by their purpose, and the block size leaves them out. The comparator, the MOS capacitor, the cap array and the shielded route are not drawn yet. Each has its row in signoff/pending.
+The switch has no bench for the charge it injects yet, so the dummies' width is not chosen by their purpose, and the block size leaves them out. The inverter's gain-bandwidth was compared with gm/(2 pi C) only on the first size. The comparator, the MOS capacitor, the cap array and the shielded route are not drawn yet. Each has its row in signoff/pending.

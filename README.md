@@ -63,7 +63,7 @@ The kit is read from `$PDK_ROOT` (sky130A), with the default set in the Makefile
 | design/ | Block parameters and the top-level generator of dsm and dsm_nofir |
 | xschem/ | Schematics, symbols and testbenches, with the project's xschemrc |
 | model/ | Behavioural model (Python) |
-| sizing/ | Inverter sizing (Tcl driving ngspice) |
+| sizing/ | Runs of the benches on candidate sizes, and the inverter sizing study |
 | benches/ | ngspice decks exported from the testbenches, form parameters, the FFT post script |
 | rules/ | Layout rule script |
 | signoff/ | Configurations, the copy of the locked limits, pending |
