@@ -47,13 +47,14 @@ doc/locus.png: $(VENV)/ready
 	$(PYTHON) -m model.figures build/model
 	cp build/model/locus.png $@
 
-# The off-current test simulates the switch bench on the schematic netlist
+# The second-source tests simulate the benches on the schematic netlists
 unit: $(VENV)/ready netlists
 	status=0; \
 	$(RECORD_CPU) "unit generators" $(MAGIC) tests/generators.tcl < /dev/null || status=1; \
 	$(RECORD_CPU) "unit netlist" sh tests/netlist.sh || status=1; \
 	$(RECORD_CPU) "unit switch bench" sh tests/switch_bench.sh || status=1; \
 	$(RECORD_CPU) "unit off current" sh tests/off_current.sh || status=1; \
+	$(RECORD_CPU) "unit gain-bandwidth" sh tests/gain_bandwidth.sh || status=1; \
 	$(RECORD_CPU) "unit model" $(PYTHON) -m unittest discover --quiet -s tests/model -t . || status=1; \
 	exit $$status
 
