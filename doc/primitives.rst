@@ -395,7 +395,7 @@ Every row holds at the skewed corners. The trip point comes within 4.8 mV of its
 Second source
 -------------
 
-The gain-bandwidth was compared with gm/(2 pi 1 pF), with gm the sum of both devices' gm at the trip point from the operating point of the schematic netlist. The gain was compared with the slope of the fine DC sweep at the trip point. Both were run with ngspice on the exported schematic netlist of the plan's first size (four p fingers of 0.42 um), on commit dcecead, without wiring capacitance. The comparison has not been repeated for the block size.
+The gain-bandwidth was compared with gm/(2 pi 1 pF), with gm the sum of both devices' gm at the trip point from the operating point of the schematic netlist. The gain was compared with the slope of the fine DC sweep at the trip point. Both were run with ngspice on the exported schematic netlist of the plan's first size (four p fingers of 0.42 um), on commit dcecead, without wiring capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -424,6 +424,8 @@ The gain-bandwidth was compared with gm/(2 pi 1 pF), with gm the sum of both dev
      - 120.8
      - 46.62
      - 46.62
+
+For the block size, tests/gain_bandwidth.sh repeats the gain-bandwidth comparison at ss_0 on every ``make unit``. It holds the output at the bench's trip point, steps the input 1 mV either side, and takes gm from the change of the output current. On commit f23114b, gm/(2 pi 1 pF) is 8.434 kHz and the bench gives 8.422 kHz. The test fails when the two differ by more than 25 %.
 
 The off current is compared on every ``make unit`` by tests/off_current.sh. It builds an op deck of the schematic's two devices at ff_60, both off with 0.9 V across, and sums their currents. It then runs the switch bench on the schematic netlist at ff_60 with ``signoff sim`` and fails when the two differ by more than 25 %. On commit 2e090ef the op deck gives 1.006 nA and the bench 1.010 nA.
 
@@ -506,4 +508,4 @@ Doubling the channel halves the current and the gain-bandwidth and adds 3.7 dB t
 Open items
 ----------
 
-The switch has no bench for the charge it injects yet, so the dummies' width is not chosen by their purpose, and the block size leaves them out. The inverter's gain-bandwidth was compared with gm/(2 pi C) only on the first size. The comparator, the MOS capacitor, the cap array and the shielded route are not drawn yet. Each has its row in signoff/pending.
+The switch has no bench for the charge it injects yet, so the dummies' width is not chosen by their purpose, and the block size leaves them out. The comparator, the MOS capacitor, the cap array and the shielded route are not drawn yet. Each has its row in signoff/pending.
