@@ -20,9 +20,12 @@ PYTHON = $(VENV)/bin/python
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 
-.PHONY: all layouts netlists model doc/locus.png signoff unit test clean
+# Parallel ngspice and model runs of the sizing study, one thread each
+JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 
-all: layouts netlists model signoff
+.PHONY: all layouts netlists model doc/locus.png sizing signoff unit test clean
+
+all: layouts netlists model signoff sizing
 
 layouts:
 	$(RECORD_CPU) layouts $(MAGIC) tilsa/build.tcl < /dev/null
@@ -47,6 +50,17 @@ doc/locus.png: $(VENV)/ready
 	$(PYTHON) -m model.figures build/model
 	cp build/model/locus.png $@
 
+# Inverter sizing study: corners, budget runs, settling study, then build/sizing/inverter.json.
+# The corners run on the inverter that signoff extracted, so signoff/tilsa.toml must run first.
+EXTRACTED = build/signoff/tilsa/spec/inverter/tt_0/cells.spice
+
+sizing: $(VENV)/ready
+	@test -s $(EXTRACTED) || { echo "sizing: no extracted inverter $(EXTRACTED), run make signoff first"; exit 1; }
+	$(RECORD_CPU) "sizing corners" tclsh sizing/inverter.tcl -netlist $(EXTRACTED) -out build/sizing -jobs $(JOBS)
+	$(RECORD_CPU) "sizing budget" tclsh sizing/budget.tcl -out build/sizing -jobs $(JOBS)
+	$(RECORD_CPU) "sizing settling" $(PYTHON) -m model.settling build/sizing --jobs $(JOBS)
+	$(RECORD_CPU) "sizing report" tclsh sizing/report.tcl -out build/sizing
+
 # The second-source tests simulate the benches on the schematic netlists
 unit: $(VENV)/ready netlists
 	status=0; \
@@ -55,6 +69,9 @@ unit: $(VENV)/ready netlists
 	$(RECORD_CPU) "unit switch bench" sh tests/switch_bench.sh || status=1; \
 	$(RECORD_CPU) "unit off current" sh tests/off_current.sh || status=1; \
 	$(RECORD_CPU) "unit gain-bandwidth" sh tests/gain_bandwidth.sh || status=1; \
+	$(RECORD_CPU) "unit sizing" tclsh tests/sizing.tcl || status=1; \
+	$(RECORD_CPU) "unit budget" tclsh tests/sizing_budget.tcl || status=1; \
+	$(RECORD_CPU) "unit sizing report" tclsh tests/sizing_report.tcl || status=1; \
 	$(RECORD_CPU) "unit model" $(PYTHON) -m unittest discover --quiet -s tests/model -t . || status=1; \
 	exit $$status
 
@@ -64,7 +81,7 @@ signoff: layouts netlists
 		$(RECORD_CPU) "signoff $$(basename $$config .toml)" signoff run $$config || status=1; \
 	done; exit $$status
 
-test: unit model signoff
+test: unit model signoff sizing
 
 clean:
 	rm -rf build

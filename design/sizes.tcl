@@ -24,6 +24,26 @@ namespace eval tilsa::size {
         nfet sky130_fd_pr__nfet_01v8_lvt
         pfet sky130_fd_pr__pfet_01v8_lvt
     }
+
+    # Copies of the inverter cell, wired in parallel, in each of the block's inverters. I1 settles
+    # the first integrator in phase 1 at ss_0 and needs four (the sizing study).
+    variable inverters {
+        i0 1
+        i1 4
+        i2 1
+        j1 1
+    }
+
+    # Units of cap_mim_m3_1 in each capacitor, and the unit's capacitance with the model's dw
+    variable capacitors {
+        unit_ff 12.3
+        cs 48
+        ca 192
+        cf 384
+        cs1 32
+        cs2 16
+        cf2 65
+    }
 }
 
 proc tilsa::size::get {cell key} {

@@ -2,15 +2,16 @@
 
 Every capacitor is tracked by the voltage across it. At each phase its plates move to the nodes of that phase,
 the floating nodes keep the charge of the plates that join them, and the inverters I1 and I2 move charge onto
-their outputs by their small-signal law until the phase ends. Finite gain, trip points, parasitic capacitance,
-single-pole settling and the input-referred kT/C noise of the reference paper's Eq. 11 thus act where they act
-in the circuit. The clocking is that of model/loop.py, and with ideal inverters both give the same V_s1[n] and
-V_s2[n].
+their outputs until the phase ends, either by their small-signal law (single-pole settling) or along their
+large-signal transfer. Finite gain, trip points, parasitic capacitance, settling and the input-referred kT/C
+noise of the reference paper's Eq. 11 thus act where they act in the circuit. The clocking is that of
+model/loop.py, and with ideal inverters both give the same V_s1[n] and V_s2[n].
 """
 
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 from scipy.linalg import expm
 
 from model.loop import checked_input
@@ -19,6 +20,120 @@ BOLTZMANN = 1.380649e-23
 
 # Nodes that a source holds in every phase
 DRIVEN = ("vin", "vr", "vdd", "vss", "tap0", "tap1", "tap2", "tap3", "bit")
+
+# Settling along the transfer: error ratio of one integration step, and the error below which the
+# transfer is taken as its tangent
+STEP_RATIO = 0.95
+LINEAR_ERROR_V = 0.2e-3
+
+
+class Transfer:
+    """An inverter's output current against its input error about the trip point, with the output held there.
+
+    sink_a is the current that the inverter draws out of its output node, positive above the trip point. The
+    table is made to pass through zero at zero error and is interpolated monotonically. Past its ends, where a
+    kick through C_F takes the input beyond a rail, the current goes on along the end slope. scale multiplies
+    the current, as a wider device of the same length would.
+    """
+
+    def __init__(self, error_v, sink_a, scale=1.0):
+        error_v = np.asarray(error_v, dtype=float)
+        sink_a = np.asarray(sink_a, dtype=float)
+        if error_v.ndim != 1 or error_v.shape != sink_a.shape or error_v.size < 5:
+            raise ValueError("a transfer needs two equal columns of at least five points")
+        if not (np.all(np.isfinite(error_v)) and np.all(np.isfinite(sink_a))):
+            raise ValueError("a transfer must hold finite numbers only")
+        if np.any(np.diff(error_v) <= 0):
+            raise ValueError("the transfer's error column must rise")
+        if not error_v[0] < 0 < error_v[-1]:
+            raise ValueError("the transfer must reach both sides of the trip point")
+        if not scale > 0:
+            raise ValueError("a transfer's scale must be positive")
+        self.error_v = error_v
+        self.sink_a = sink_a
+        self.scale = scale
+        law = PchipInterpolator(error_v, sink_a)
+        sink = scale * (sink_a - law(0.0))
+        if np.any(np.diff(sink) <= 0):
+            raise ValueError("the transfer's current must rise with the error")
+        self.table = PchipInterpolator(error_v, sink, extrapolate=False)
+        self.table_slope = self.table.derivative()
+        self.ends = (error_v[0], error_v[-1])
+        self.end_values = (sink[0], sink[-1])
+        self.end_slopes = tuple(float(self.table_slope(end)) for end in self.ends)
+        self.gm = float(self.table_slope(0.0))
+
+    def law(self, error):
+        error = np.asarray(error, dtype=float)
+        low, high = self.ends
+        inside = self.table(np.clip(error, low, high))
+        below = self.end_values[0] + self.end_slopes[0] * (error - low)
+        above = self.end_values[1] + self.end_slopes[1] * (error - high)
+        return np.where(error < low, below, np.where(error > high, above, inside))
+
+    def slope(self, error):
+        error = np.asarray(error, dtype=float)
+        low, high = self.ends
+        inside = self.table_slope(np.clip(error, low, high))
+        return np.where(error < low, self.end_slopes[0], np.where(error > high, self.end_slopes[1], inside))
+
+    def scaled(self, scale):
+        return Transfer(self.error_v, self.sink_a, self.scale * scale)
+
+    @classmethod
+    def linear(cls, gm, span=1.0):
+        error_v = np.linspace(-span, span, 11)
+        return cls(error_v, gm * error_v)
+
+
+class Settling:
+    """One inverter's error at the end of a phase, when it drives its output along its transfer.
+
+    With the input error e = e0 + s_in q and the output o = o0 + s_out q after it has delivered charge q, the
+    law dq/dt = -F(e) - go o becomes de/dt = -s_in (F(e) + g e + c) with g = go s_out / s_in and
+    c = go (o0 - s_out e0 / s_in). The error falls towards the root of F(e) + g e + c, in geometric steps
+    whose duration comes from the law at both ends; the last part, where the law is its tangent, is
+    exponential.
+    """
+
+    def __init__(self, transfer, go, s_in, s_out, duration):
+        if not s_in > 0:
+            raise ValueError("the inverter's input must follow its output through the feedback capacitor")
+        self.transfer = transfer
+        self.go = go
+        self.s_in = s_in
+        self.s_out = s_out
+        self.duration = duration
+        self.g = go * s_out / s_in
+        self.step = np.log(1 / STEP_RATIO)
+
+    def law(self, error):
+        return self.transfer.law(error) + self.g * error
+
+    def slope(self, error):
+        return self.transfer.slope(error) + self.g
+
+    def end_error(self, e0, o0):
+        c = self.go * (o0 - self.s_out * e0 / self.s_in)
+
+        # Settled error, one Newton step from the tangent's root
+        settled = -c / self.slope(0.0)
+        settled -= (self.law(settled) + c) / self.slope(settled)
+        start = e0 - settled
+        tangent = self.s_in * self.slope(settled)
+        if abs(start) <= LINEAR_ERROR_V:
+            return settled + start * np.exp(-tangent * self.duration)
+
+        # Geometric steps from the start down to the tangent's range
+        count = int(np.ceil(np.log(abs(start) / LINEAR_ERROR_V) / np.log(1 / STEP_RATIO))) + 1
+        errors = start * STEP_RATIO ** np.arange(count + 1)
+        rates = self.s_in * (self.law(settled + errors) - self.law(settled)) / errors
+        times = np.concatenate([[0.0], np.cumsum(0.5 * self.step * (1 / rates[:-1] + 1 / rates[1:]))])
+        if self.duration >= times[-1]:
+            return settled + errors[-1] * np.exp(-rates[-1] * (self.duration - times[-1]))
+        j = int(np.searchsorted(times, self.duration, side="right")) - 1
+        fraction = (self.duration - times[j]) / (times[j + 1] - times[j])
+        return settled + errors[j] * STEP_RATIO ** fraction
 
 
 @dataclass
@@ -54,6 +169,10 @@ class Block:
     gain2: float | None = None
     gbw1_hz: float | None = None
     gbw2_hz: float | None = None
+
+    # Large-signal transfers of I1 and I2, which replace the single-pole law
+    transfer1: Transfer | None = None
+    transfer2: Transfer | None = None
 
     # kT/C noise of the first integrator; None leaves it out
     temperature_k: float | None = None
@@ -106,13 +225,17 @@ class Block:
         return [cap for cap in caps if cap[1] > 0]
 
     def amplifiers(self):
-        """(input, output, trip, gain, gbw) of I1 and I2."""
-        return [("vn", "out1", self.trip(self.trip1), self.gain1, self.gbw1_hz),
-                ("s", "out2", self.trip(self.trip2), self.gain2, self.gbw2_hz)]
+        """(input, output, trip, gain, gbw, transfer) of I1 and I2."""
+        return [("vn", "out1", self.trip(self.trip1), self.gain1, self.gbw1_hz, self.transfer1),
+                ("s", "out2", self.trip(self.trip2), self.gain2, self.gbw2_hz, self.transfer2)]
 
 
 class Phase:
-    """Linear map of one phase from capacitor voltages and sources at its start to node voltages at its end."""
+    """Map of one phase from capacitor voltages and sources at its start to node voltages at its end.
+
+    The map is linear unless an inverter settles along its transfer. Then that inverter's delivered charge is
+    found cycle by cycle and added to the linear part.
+    """
 
     def __init__(self, block, index):
         caps = block.capacitors()
@@ -138,19 +261,23 @@ class Phase:
         charge = np.hstack([incidence[:nf] * values, -coupling, np.zeros((nf, len(amplifiers)))])
 
         # Inverter law i = -gm (v_in - trip) - (gm / A) (v_out - trip)
-        inputs = np.zeros((len(amplifiers), nf))
-        outputs = np.zeros((len(amplifiers), nf))
-        gm = np.zeros(len(amplifiers))
-        go = np.zeros(len(amplifiers))
-        settled = True
-        for k, (node_in, node_out, _, gain, gbw) in enumerate(amplifiers):
+        count = len(amplifiers)
+        inputs = np.zeros((count, nf))
+        outputs = np.zeros((count, nf))
+        gm = np.zeros(count)
+        go = np.zeros(count)
+        laws = []
+        for k, (node_in, node_out, _, gain, gbw, transfer) in enumerate(amplifiers):
+            if gbw is not None and transfer is not None:
+                raise ValueError("give an inverter a gain-bandwidth or a transfer, not both")
             inputs[k, row[node_in]] = 1
             outputs[k, row[node_out]] = 1
-            gm[k] = 1.0 if gbw is None else 2 * np.pi * 1e-12 * gbw
+            gm[k] = transfer.gm if transfer is not None else 1.0 if gbw is None else 2 * np.pi * 1e-12 * gbw
             go[k] = 0.0 if gain is None else gm[k] / gain
-            settled = settled and gbw is None
-        if not settled and any(amplifier[4] is None for amplifier in amplifiers):
-            raise ValueError("give the gain-bandwidth of both inverters, or of neither")
+            laws.append(gbw is not None or transfer is not None)
+        settled = not any(laws)
+        if not settled and not all(laws):
+            raise ValueError("give the gain-bandwidth or transfer of both inverters, or of neither")
 
         law = np.diag(gm) @ inputs + np.diag(go) @ outputs
         rate = law @ inverse @ outputs.T
@@ -158,23 +285,48 @@ class Phase:
         drive[:, nc + nd:] += np.diag(gm + go)
         delivered = np.linalg.solve(rate, drive)
 
-        # Single-pole settling over the phase
         duration = 1 / (2 * block.clock_hz) - block.gap_s
         if duration <= 0:
             raise ValueError(f"the non-overlap gap {block.gap_s} s leaves no phase at {block.clock_hz} Hz")
         self.time_constants = None
+        self.settlers = []
         if not settled:
-            # I1 and I2 share no capacitor within a phase, so the rate matrix is diagonal
+            # I1 and I2 share no capacitor within a phase, so each settles on its own
+            if np.any(np.abs(rate - np.diag(np.diag(rate))) > 1e-9 * np.max(np.abs(rate))):
+                raise ValueError("the inverters are coupled within a phase")
             self.time_constants = duration * np.diag(rate)
-            delivered = (np.eye(len(amplifiers)) - expm(-rate * duration)) @ delivered
+            for k, (_, _, _, _, _, transfer) in enumerate(amplifiers):
+                if transfer is None:
+                    delivered[k] *= 1 - np.exp(-rate[k, k] * duration)
+                    continue
+                delivered[k] = 0.0
+                trip = np.zeros(charge.shape[1])
+                trip[nc + nd + k] = 1
+                push = inverse @ outputs[k]
+                settling = Settling(transfer, go[k], inputs[k] @ push, outputs[k] @ push, duration)
+                self.settlers.append((settling, inputs[k] @ inverse @ charge - trip,
+                                      outputs[k] @ inverse @ charge - trip, push))
 
         self.floating = floating
         self.nodes = inverse @ (charge + outputs.T @ delivered)
-        self.capacitors = incidence[:nf].T @ self.nodes
-        self.capacitors[:, nc:nc + nd] += incidence[nf:].T
+        self.from_nodes = incidence[:nf].T
+        self.from_sources = np.zeros((nc, charge.shape[1]))
+        self.from_sources[:, nc:nc + nd] = incidence[nf:].T
+        self.capacitors = self.from_nodes @ self.nodes + self.from_sources
 
     def node(self, name):
         return self.floating.index(name)
+
+    def end(self, state):
+        """Node voltages and capacitor voltages at the end of the phase."""
+        if not self.settlers:
+            return self.nodes @ state, self.capacitors @ state
+        nodes = self.nodes @ state
+        for settling, error, output, push in self.settlers:
+            start = error @ state
+            end = settling.end_error(start, output @ state)
+            nodes = nodes + push * ((end - start) / settling.s_in)
+        return nodes, self.from_nodes @ nodes + self.from_sources @ state
 
 
 class Modulator:
@@ -217,8 +369,7 @@ class Modulator:
             # Phase 1: sample vin, V_s1 and V_s2
             sources[0] = vin[n] + noise[n]
             state = np.concatenate([voltages, sources, self.trips])
-            voltages = first.capacitors @ state
-            ends = first.nodes @ state
+            ends, voltages = first.end(state)
             vs1[n] = ends[out1]
             vs2[n] = ends[out2]
 
@@ -228,7 +379,7 @@ class Modulator:
             level = vdd * bit
             sources[4:9] = level, delayed[0], delayed[1], delayed[2], level
             state = np.concatenate([voltages, sources, self.trips])
-            voltages = second.capacitors @ state
+            _, voltages = second.end(state)
             delayed = [level, delayed[0], delayed[1]]
 
         return {"bits": bits, "vs1": vs1, "vs2": vs2}

@@ -1,0 +1,242 @@
+# The sizing study's decision figures, from the corners, the budget runs and the settling study.
+#
+# This merges what sizing/inverter.tcl, sizing/budget.tcl and python -m model.settling wrote into
+# build/sizing/inverter.json, sums the supply-current budget at ff_60 branch by branch, and states
+# the short-channel fault's catch condition. It refuses a missing or garbled input.
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+namespace eval sizing::report {
+    variable limit_na 400.0
+    variable clock_hz 9e3
+    variable supply 0.9
+    variable corner ff_60
+
+    # The plan's ratio of I1's current with L cut from 20 um to 5 um
+    variable plan_ratio 4.1
+}
+
+# Worst corner of a figure, by least or greatest; ties go to the earlier corner
+proc sizing::report::worst {figures corners key sense} {
+    set best ""
+    foreach name $corners {
+        set value [sizing::figure $figures $name.$key]
+        if {$best eq "" || ($sense eq "least" && $value < $value_best)
+                || ($sense eq "greatest" && $value > $value_best)} {
+            set best $name
+            set value_best $value
+        }
+    }
+    if {$best eq ""} {
+        sizing::fail "no corner to pick a worst $key from"
+    }
+    return [list $best $value_best]
+}
+
+# Copies of the inverter cell in I0, I1, I2 and J1
+proc sizing::report::copies {corners} {
+    set copies {}
+    foreach name {i0 i1 i2 j1} {
+        set count [sizing::figure $corners copies.$name]
+        if {![string is integer -strict $count] || $count < 1} {
+            sizing::fail "copies.$name is $count, not a whole number of at least 1"
+        }
+        dict set copies $name $count
+    }
+    return $copies
+}
+
+# Charge that the DAC and the second integrator's references draw from vdd in a cycle at
+# mid-scale, by hand. A C_S piece whose tap is high recharges by VDD/2, a C_S1 vdd half by
+# VDD/2, and each C_S2 half by VDD when the bit takes it to the other rail, each half the time.
+proc sizing::report::reference_charge_c {figures supply} {
+    set cs [sizing::figure $figures block.cs_f]
+    set cs1 [sizing::figure $figures block.cs1_f]
+    set cs2 [sizing::figure $figures block.cs2_f]
+    expr {$supply / 4 * ($cs + $cs1 + 2 * $cs2)}
+}
+
+# Branches of the ff_60 budget as a list of {branch count each_na}
+proc sizing::report::branches {corners budget counts copies} {
+    variable corner
+    variable clock_hz
+    variable supply
+    set cell [sizing::figure $corners $corner.idd_na]
+    set rows {}
+    foreach name {i0 i1 i2 j1} {
+        lappend rows [list "inverter [string toupper $name]" [dict get $copies $name] $cell]
+    }
+    lappend rows [list "switches off" [sizing::figure $counts count.switch_off] \
+        [sizing::figure $budget switch.ioff_na]]
+    lappend rows [list "switch gates" [sizing::figure $counts count.switch] \
+        [expr {[sizing::figure $budget switch.gate_charge_fc] * 1e-15 * $clock_hz * 1e9}]]
+    set kit {}
+    dict for {key value} $counts {
+        if {[regexp {^count\.kit\.(.+)$} $key -> name]} {
+            lappend kit $name
+            lappend rows [list $name $value [sizing::figure $budget kit.$name.each_na]]
+        }
+    }
+    dict for {key value} $budget {
+        if {[regexp {^kit\.(.+)\.each_na$} $key -> name] && $name ni $kit} {
+            sizing::fail "the budget runs have $name, but sizing/branches.txt does not count it"
+        }
+    }
+    lappend rows [list "references and DAC" 1 \
+        [expr {[reference_charge_c $corners $supply] * $clock_hz * 1e9}]]
+    return $rows
+}
+
+proc sizing::report::total {rows} {
+    set sum 0.0
+    foreach row $rows {
+        lassign $row branch count each
+        set sum [expr {$sum + $count * $each}]
+    }
+    return $sum
+}
+
+# The fault is caught when I1 with its length cut lifts the total past the limit
+proc sizing::report::catch_margin {total i1 i1_short limit} {
+    expr {$total - $i1 + $i1_short - $limit}
+}
+
+proc sizing::report::json_value {value} {
+    if {[sizing::number $value]} {
+        return [format %.6g $value]
+    }
+    return "\"[string map {\\ \\\\ \" \\\"} $value]\""
+}
+
+proc sizing::report::json {pairs {indent "  "}} {
+    set lines {}
+    foreach {key value} $pairs {
+        if {[llength $value] > 1 && [llength $value] % 2 == 0 && ![sizing::number $value]} {
+            lappend lines "$indent\"$key\": [json $value "$indent  "]"
+        } else {
+            lappend lines "$indent\"$key\": [json_value $value]"
+        }
+    }
+    return "\{\n[join $lines ",\n"]\n[string range $indent 2 end]\}"
+}
+
+proc sizing::report::run {folder counts_file} {
+    variable limit_na
+    variable corner
+    variable plan_ratio
+    set corners [sizing::read_figures [file join $folder corners.txt]]
+    set budget [sizing::read_figures [file join $folder budget.txt]]
+    set settling [sizing::read_figures [file join $folder settling.txt]]
+    set counts [sizing::read_figures $counts_file]
+    set copies [copies $corners]
+    set names [sizing::corner_names]
+
+    # Corners
+    set table {}
+    foreach name $names {
+        set row {}
+        foreach key {trip_v a0_db gm_over_id idd_na gbp_hz gbp_ac_hz} {
+            lappend row $key [sizing::figure $corners $name.$key]
+        }
+        lappend row gbp_i1_hz [sizing::figure $settling $name.gbp_hz]
+        lappend row sinad_fir_db [sizing::figure $settling $name.sinad_fir_db]
+        lappend row sinad_nofir_db [sizing::figure $settling $name.sinad_nofir_db]
+        lappend table $name $row
+    }
+    lassign [worst $corners $names gbp_hz least] slow slow_gbp
+    lassign [worst $corners $names idd_na greatest] hungry hungry_idd
+    lassign [worst $settling $names sinad_fir_db least] poor poor_sinad
+
+    # Settling
+    if {[sizing::figure $settling gbp_min_found] != 1} {
+        sizing::fail "the settling study found no I1 size that keeps the SINAD margin"
+    }
+    set i1_copies [dict get $copies i1]
+    if {[sizing::figure $settling i1_copies] != $i1_copies} {
+        sizing::fail "the settling study ran I1 as [sizing::figure $settling i1_copies] copies, the corners have $i1_copies"
+    }
+    set gbp_i1 [sizing::figure $settling ss_0.gbp_hz]
+
+    # Budget at ff_60
+    set rows [branches $corners $budget $counts $copies]
+    set total [total $rows]
+    set i1 [expr {$i1_copies * [sizing::figure $corners $corner.idd_na]}]
+    set i1_short [expr {$i1_copies * [sizing::figure $budget short.idd_na]}]
+    set margin [catch_margin $total $i1 $i1_short $limit_na]
+    set plan_margin [catch_margin $total $i1 [expr {$plan_ratio * $i1}] $limit_na]
+
+    set result [list \
+        corners $table \
+        worst_gbp_corner $slow worst_gbp_hz $slow_gbp \
+        worst_idd_corner $hungry worst_idd_na $hungry_idd \
+        worst_sinad_corner $poor worst_sinad_fir_db $poor_sinad \
+        gbp_min_hz [sizing::figure $settling gbp_min_hz] \
+        scale_min [sizing::figure $settling scale_min] \
+        i1_copies $i1_copies \
+        gbp_i1_ss_0_hz $gbp_i1 \
+        gbp_met [expr {$gbp_i1 >= [sizing::figure $settling gbp_min_hz]}] \
+        sinad_fir_at_gbp_min_db [sizing::figure $settling sinad_fir_at_gbp_min_db] \
+        sinad_nofir_at_gbp_min_db [sizing::figure $settling sinad_nofir_at_gbp_min_db] \
+        sinad_single_pole_at_gbp_min_db [sizing::figure $settling sinad_single_pole_at_gbp_min_db] \
+        total_idd_ff60_na $total \
+        budget_margin_na [expr {$limit_na - $total}] \
+        budget_met [expr {$total <= $limit_na}] \
+        i1_idd_ff60_na $i1 \
+        i1_short_idd_ff60_na $i1_short \
+        catch_margin_na $margin \
+        catch_met [expr {$margin > 0}] \
+        catch_margin_plan_ratio_na $plan_margin]
+    set branches {}
+    foreach row $rows {
+        lassign $row branch count each
+        lappend branches $branch [list count $count each_na $each total_na [expr {$count * $each}]]
+    }
+    lappend result budget $branches
+
+    set path [file join $folder inverter.json]
+    set channel [open $path.partial w]
+    puts $channel [json $result]
+    close $channel
+    file rename -force $path.partial $path
+
+    # Printed report
+    set text {}
+    lappend text [format "%-7s %8s %7s %9s %9s %10s %10s %10s %8s %8s" corner trip_v a0_db gm/Id idd_na gbp_hz \
+        gbp_ac_hz gbp_i1_hz fir_db nofir_db]
+    foreach {name row} $table {
+        dict with row {
+            lappend text [format "%-7s %8.4f %7.2f %9.2f %9.3f %10.1f %10.1f %10.1f %8.1f %8.1f" $name $trip_v $a0_db \
+                $gm_over_id $idd_na $gbp_hz $gbp_ac_hz $gbp_i1_hz $sinad_fir_db $sinad_nofir_db]
+        }
+    }
+    lappend text ""
+    foreach row $rows {
+        lassign $row branch count each
+        lappend text [format "%-32s %4g x %8.3f nA = %8.2f nA" $branch $count $each [expr {$count * $each}]]
+    }
+    lappend text [format "%-32s %26.2f nA (limit %g nA)" total $total $limit_na]
+    lappend text [format "catch: %.2f nA + I1 short %.2f nA - I1 %.2f nA - %g nA = %.2f nA" $total $i1_short $i1 \
+        $limit_na $margin]
+    lappend text "sizing: $path"
+    join $text \n
+}
+
+if {[info script] eq $::argv0} {
+    set folder build/sizing
+    set counts [file join $sizing::root sizing branches.txt]
+    foreach {option value} $argv {
+        switch -- $option {
+            -out {set folder $value}
+            -branches {set counts $value}
+            default {
+                puts stderr "usage: tclsh sizing/report.tcl ?-out DIR? ?-branches FILE?"
+                exit 2
+            }
+        }
+    }
+    if {[catch {sizing::report::run $folder $counts} message]} {
+        puts stderr $message
+        exit 1
+    }
+    puts $message
+}

@@ -1,0 +1,169 @@
+# Budget tests: log and branch-file parsing, the picks and checks, and one real run of inv_1
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root sizing budget.tcl]
+set cases [file join $root tests cases]
+
+set passed 0
+set failed 0
+
+proc report {name good detail} {
+    global passed failed
+    if {$good} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAIL $name: $detail"
+    }
+}
+
+proc expect_value {name script expected} {
+    if {[catch {uplevel #0 $script} result]} {
+        report $name 0 "refused: $result"
+    } else {
+        report $name [expr {$result eq $expected}] "expected $expected, got $result"
+    }
+}
+
+proc expect_accepted {name script} {
+    set refused [catch {uplevel #0 $script} result]
+    report $name [expr {!$refused}] "refused: $result"
+}
+
+# A refusal must come from sizing::fail and name what it refuses
+proc expect_refusal {name script named} {
+    if {![catch {uplevel #0 $script} result options]} {
+        report $name 0 "expected a refusal, got $result"
+        return
+    }
+    set ours [expr {[dict get $options -errorcode] eq {SIZING}}]
+    set found [expr {[string first $named $result] >= 0}]
+    report $name [expr {$ours && $found}] "refusal does not name '$named': $result"
+}
+
+proc case_lines {path} {
+    set lines {}
+    foreach line [split [sizing::read_file $path] \n] {
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+proc kit_current {name q} {
+    sizing::budget::kit_current [file join $::cases $name] $q
+}
+
+proc state_count {cell} {
+    dict size [sizing::budget::states $cell [dict get $sizing::budget::cells $cell]]
+}
+
+proc check_branches {path figures} {
+    sizing::budget::check_cells [sizing::budget::read_branches $path] $figures
+}
+
+proc hand_charge {name} {
+    format %.4g [sizing::budget::hand_gate_charge [file join $::cases $name]]
+}
+
+proc picked_state {values} {
+    lindex [sizing::budget::largest $values] 0
+}
+
+# Operating-point logs
+expect_value "op log of a held state" {kit_current budget_op_held.txt 1} 2.779371e-02
+expect_refusal "op log without the current" {kit_current budget_op_no_current.txt 1} \
+    budget_op_no_current.txt
+expect_refusal "op log with a garbled current" {kit_current budget_op_garbled.txt 1} \
+    budget_op_garbled.txt
+expect_refusal "op log whose Q lost the stored value" {kit_current budget_op_lost.txt 1} \
+    budget_op_lost.txt
+expect_refusal "op log of a held state read as the other state" \
+    {kit_current budget_op_held.txt 0} budget_op_held.txt
+
+# States of the kit cells
+foreach {cell count} {
+    sky130_fd_sc_hd__inv_1 2
+    sky130_fd_sc_hd__nor2_1 4
+    sky130_fd_sc_hd__dlxtp_1 6
+    sky130_fd_sc_hd__dfxtp_1 8
+} {
+    expect_value "states of $cell" [list state_count $cell] $count
+}
+
+# Branch files
+set figures {}
+foreach cell [dict keys $sizing::budget::cells] {
+    dict set figures kit.$cell.each_na 1
+    dict set figures kit.$cell.states 2
+}
+set branches [file join $root sizing branches.txt]
+expect_value "committed branches match the kit cells" [list check_branches $branches $figures] ""
+expect_refusal "branches with a garbled line" \
+    [list sizing::budget::read_branches [file join $cases budget_branches_garbled.txt]] "line 13"
+expect_refusal "branches with a fractional count" \
+    [list sizing::budget::read_branches [file join $cases budget_branches_fraction.txt]] \
+    count.inverter
+expect_refusal "branches with a kit count that has no cell figure" \
+    [list check_branches [file join $cases budget_branches_extra_cell.txt] $figures] \
+    sky130_fd_sc_hd__clkbuf_1
+expect_refusal "cell figure without a kit count" [list check_branches $branches \
+    [dict replace $figures kit.sky130_fd_sc_hd__buf_2.each_na 1]] sky130_fd_sc_hd__buf_2
+
+# Gate charge against the hand figure
+foreach line [case_lines [file join $cases budget_charge.txt]] {
+    lassign $line simulated hand outcome
+    set script [list sizing::budget::compare_charge $simulated $hand]
+    if {$outcome eq "ok"} {
+        expect_accepted "gate charge $simulated against $hand" $script
+    } else {
+        expect_refusal "gate charge $simulated against $hand" $script "gate charge"
+    }
+}
+expect_value "hand gate charge" {hand_charge budget_switch_sizes.tcl} 76.5
+expect_refusal "hand gate charge of a garbled size" {hand_charge budget_switch_garbled.tcl} \
+    budget_switch_garbled.tcl
+
+# Largest over the states
+foreach line [case_lines [file join $cases budget_largest.txt]] {
+    lassign $line values state
+    expect_value "largest of {$values}" [list picked_state $values] $state
+}
+expect_refusal "largest of no states" {picked_state {}} "no states"
+expect_refusal "largest with a garbled value" {picked_state {A0 1e-3 A1 nan}} A1
+
+# Leakage of inv_1 in both input states, run at ff_60
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+    tilsa_budget_[pid]]
+set cell sky130_fd_sc_hd__inv_1
+if {[catch {
+    set library [sizing::budget::kit_library]
+    set states [sizing::budget::states $cell {A}]
+    set decks {}
+    dict for {name state} $states {
+        lappend decks [file join $scratch $name] \
+            [sizing::budget::kit_deck $library $cell $name $state]
+    }
+    set broken [sizing::simulate $decks 2]
+    if {[llength $broken]} {
+        sizing::fail "ngspice failed in $broken"
+    }
+    set currents {}
+    dict for {name state} $states {
+        dict set currents $name \
+            [sizing::budget::kit_current [file join $scratch $name run.log] [dict get $state q]]
+    }
+    sizing::budget::largest $currents
+} result]} {
+    report "inv_1 at ff_60" 0 $result
+} else {
+    # An inv_1 at 0.9 V leaks picoamperes, so a nanoampere would point to a wrong unit or port
+    lassign $result state value
+    report "inv_1 at ff_60" [expr {[dict size $currents] == 2 && $value > 0 && $value < 1}] \
+        "$value nA at $state of {$currents}"
+}
+file delete -force $scratch
+
+puts "budget: $passed passed, $failed failed"
+exit [expr {$failed > 0 || $passed == 0}]

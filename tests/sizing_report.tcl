@@ -1,0 +1,133 @@
+# Sizing report tests, run by tclsh from the repository root
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root sizing report.tcl]
+set cases [file join $root tests cases]
+set passed 0
+set failed 0
+
+proc check {name good detail} {
+    if {$good} {
+        incr ::passed
+    } else {
+        incr ::failed
+        puts "FAIL $name: $detail"
+    }
+}
+
+proc refused {name script pattern} {
+    set refused [catch {uplevel #0 $script} message options]
+    set ours [expr {$refused && [dict get $options -errorcode] eq "SIZING"}]
+    check $name [expr {$ours && [regexp -- $pattern $message]}] \
+        "expected a refusal matching '$pattern', got: [expr {$refused ? $message : "acceptance"}]"
+}
+
+proc close_to {value expected} {
+    expr {[string is double -strict $value] && abs($value - $expected) <= 1e-5 * abs($expected)}
+}
+
+# A sizing folder from the canned files, with lines replaced or added
+proc folder {changes} {
+    set folder [file join $::scratch [incr ::folders]]
+    file mkdir $folder
+    foreach name {corners budget settling} {
+        set text [sizing::read_file [file join $::cases report_$name.txt]]
+        if {[dict exists $changes $name]} {
+            foreach {key value} [dict get $changes $name] {
+                if {![regsub -line "^$key .*\$" $text "$key $value" text]} {
+                    append text "$key $value\n"
+                }
+            }
+        }
+        set channel [open [file join $folder $name.txt] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return $folder
+}
+
+proc json_figure {folder key} {
+    set text [sizing::read_file [file join $folder inverter.json]]
+    if {![regexp "\n  \"$key\": (\[^,\n\]+)" $text -> value]} {
+        return ""
+    }
+    return $value
+}
+
+proc report {folder} {
+    sizing::report::run $folder [file join $::cases report_branches.txt]
+}
+
+set scratch [file join $root build sizing_report_test]
+file delete -force $scratch
+file mkdir $scratch
+set folders 0
+
+# Canned inputs by hand: 7 x 40 + 14 x 1 + 29 x 100 fC x 9 kHz + 2 x 1 nA, and the reference
+# charge 0.9/4 x (48 + 32 + 2 x 16) x 12.3 fF x 9 kHz = 2.78964 nA
+set total [expr {280 + 14 + 26.1 + 2 + 0.225 * 112 * 12.3e-15 * 9e3 * 1e9}]
+set good [folder {}]
+if {[catch {report $good} message]} {
+    check "canned report" 0 $message
+} else {
+    check "canned total" [close_to [json_figure $good total_idd_ff60_na] $total] \
+        "[json_figure $good total_idd_ff60_na] against $total by hand"
+    check "canned catch margin" [close_to [json_figure $good catch_margin_na] [expr {$total - 160 + 640 - 400}]] \
+        "[json_figure $good catch_margin_na]"
+    check "canned worst corners" [expr {[json_figure $good worst_gbp_corner] eq "\"ss_0\""
+        && [json_figure $good worst_idd_corner] eq "\"ff_60\""
+        && [json_figure $good worst_sinad_corner] eq "\"ss_0\""}] "picked the wrong corner"
+    check "canned verdicts" [expr {[json_figure $good budget_met] == 1 && [json_figure $good catch_met] == 1
+        && [json_figure $good gbp_met] == 1}] "verdicts are not all met"
+}
+
+# Worst picks with unequal values in both orders
+set values {a.x 1.0 b.x 2.0}
+foreach {corners sense expected} {
+    {a b} least a  {b a} least a  {a b} greatest b  {b a} greatest b
+} {
+    set pick [lindex [sizing::report::worst $values $corners x $sense] 0]
+    check "worst $sense of {$corners}" [expr {$pick eq $expected}] "picked $pick"
+}
+refused "worst of no corner" {sizing::report::worst {a.x 1} {} x least} {no corner}
+refused "worst of a missing figure" {sizing::report::worst {a.x 1} {a b} x least} {no figure b\.x}
+
+# Just past each limit: the budget at 400 nA and the catch condition
+set just_over [expr {400 - $total + 14 + 0.01}]
+set over [folder [list budget [list switch.ioff_na [expr {$just_over / 14}]]]]
+set just_under [expr {400 - $total + 14 - 0.01}]
+set under [folder [list budget [list switch.ioff_na [expr {$just_under / 14}]]]]
+if {![catch {report $over}] && ![catch {report $under}]} {
+    check "budget 10 pA past 400 nA" [expr {[json_figure $over budget_met] == 0}] "met"
+    check "budget 10 pA under 400 nA" [expr {[json_figure $under budget_met] == 1}] "not met"
+} else {
+    check "budget limit cases" 0 "a report was refused"
+}
+check "catch 10 pA past" [expr {[sizing::report::catch_margin 300 100 200.01 400] > 0}] "not caught"
+check "catch 10 pA short" [expr {[sizing::report::catch_margin 300 100 199.99 400] < 0}] "caught"
+set slow [folder {settling {ss_0.gbp_hz 11999}}]
+if {![catch {report $slow}]} {
+    check "I1 1 Hz under gbp_min" [expr {[json_figure $slow gbp_met] == 0}] "met"
+} else {
+    check "I1 1 Hz under gbp_min" 0 "refused"
+}
+
+# Missing or garbled inputs
+set missing [folder {}]
+file delete [file join $missing settling.txt]
+refused "no settling file" [list report $missing] {no file .*settling\.txt}
+refused "garbled budget" [list report [folder {budget {switch.ioff_na 1.0nA}}]] {not 'key number'}
+refused "kit cell not counted" [list report [folder {budget {kit.sky130_fd_sc_hd__buf_1.each_na 1}}]] \
+    {does not count it}
+refused "kit cell without a figure" [list sizing::report::branches \
+    [sizing::read_figures [file join $cases report_corners.txt]] {switch.ioff_na 1 switch.gate_charge_fc 1} \
+    {count.switch_off 1 count.switch 1 count.kit.sky130_fd_sc_hd__inv_1 1} {i0 1 i1 1 i2 1 j1 1}] \
+    {no figure kit\.sky130_fd_sc_hd__inv_1\.each_na}
+refused "no copies of I1" [list report [folder {corners {copies.i1 0}}]] {copies\.i1 is 0}
+refused "settling on other copies" [list report [folder {settling {i1_copies 3}}]] {ran I1 as 3 copies}
+refused "no passing size" [list report [folder {settling {gbp_min_found 0}}]] {found no I1 size}
+refused "corner figure missing" [list report [folder {corners {sf_60.gbp_ac_hz x}}]] {not 'key number'}
+
+file delete -force $scratch
+puts "report: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
