@@ -1,9 +1,8 @@
-# Block sizes of the TILSA primitives, read by the layout generators and the xschem schematics
+# Block sizes of the TILSA primitives, read by the layout generators, the xschem schematics and the sizing study
 
 namespace eval tilsa::size {
-    # Plan's first size with three p fingers, which centre the trip point between sf_0 and
-    # fs_60, and 0.6 um fingers, which keep the gain-bandwidth at ss_0 and 0.7 V. The sizing
-    # study replaces it.
+    # The cell of every inverter. Three p fingers centre the trip point between sf_0 and
+    # fs_60, and L stays at the models' 20 um, so the block sets current by copies of it.
     variable inverter {
         w 0.6
         l 20

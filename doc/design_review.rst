@@ -3,7 +3,7 @@ Design review findings
 
 This note follows every finding on the modulator's plan to the test or run that must show it fixed. The findings come from "Design review of the plan" and from a later review of the plan. Each row names its line in signoff/pending, which stays until the test or run passes.
 
-So far the primitives inverter, switch and guard ring are built, and the behavioural model with its spectrum and step measures. Of the parts that the findings concern, only the primitives' and the model's shares exist, as the rows below say.
+So far the primitives inverter, switch and guard ring are built, the behavioural model with its spectrum and step measures, and the inverter sizing study. Of the parts that the findings concern, only the primitives' and the model's shares exist, as the rows below say.
 
 Design review of the plan
 -------------------------
@@ -42,8 +42,8 @@ These are the findings of the sections "Ordinary operation" and "Budgets", with 
    * - O5
      - With all inverters near L = 6.5 um, cutting I1 to 5 um adds too little current to pass 400 nA at ff_60.
      - The sizing study states the catch condition 4.1 I1 + I_rest > 400 nA at ff_60 with its numbers. The inverter_short_channel fault runs in CI.
-     - not built yet
-     - project:sizing, project:fault:inverter_short_channel
+     - ``make sizing`` on commit dcf5322 puts the block at 318.6 nA and the faulty I1 (608.5 nA over four copies) 375.9 nA past 400 nA. The fault is not planted, and its patch needs a length key of I1 alone.
+     - project:fault:inverter_short_channel
    * - Note on the reference
      - With V_R as the second integrator's reference, V_s1 centres about 28 mV high at ff_60.
      - swing_low and swing_high at all six corners, with their margins in the datasheet.
@@ -77,7 +77,7 @@ These are the findings of the sections "Ordinary operation" and "Budgets", with 
    * - B4
      - The same case as O5. With the faulty I1 drawing 129 nA, the rest must draw at least 267 nA for a catch.
      - As for O5.
-     - not built yet
+     - As for O5. I1 is four copies of the cell, so the faulty I1 draws 608.5 nA and the rest 167.4 nA.
      - project:fault:inverter_short_channel
 
 Limits, errors and mode changes
@@ -117,13 +117,13 @@ The round returned no report on this field. A later review took it alone and fou
    * - C2
      - At ss_0 and 0.7 V the first switch reaches 21.9 Mohm over the input range, above the 17.2 Mohm that 2 kHz allows.
      - Stretch rows for on-resistance and gain-bandwidth at ss_0 and ff_60 with VDD 0.7 V, printed in every run.
-     - The block sizes give 15.6 Mohm and 0.80 kHz at ss_0 and 0.7 V in the same run. The variant inverter of two series devices gives 0.443 kHz, just under its stretch floor.
-     - project:stretch:variant_gain_bandwidth
+     - The block sizes give 15.6 Mohm and 0.80 kHz at ss_0 and 0.7 V in the same run. The sizing study has since raised the gain-bandwidth floor to 6.6 kHz, and the stretch floor with it to 1.47 kHz, which the cell misses at ss_0 and 0.7 V.
+     - project:stretch:gain_bandwidth_low_voltage
    * - M1
      - A single-pole settling model hides the distortion of slow settling, so the sizing study would keep the first size.
      - The sizing study's table of SINAD against time constants, for the inverter's large-signal transfer and for a single pole. The schematic-level transient at ss_0 against the model.
-     - The model settles by a single pole only.
-     - project:model:settling, project:sizing
+     - ``make sizing`` on commit dcf5322 settles the model along the extracted cell's transfer at ss_0. One copy gives 51.7 dB with the FIR where the single pole gives 88.5 dB, and the margin of 3 dB over 68 dB needs 3.14 copies of the cell in I1. The block takes four. The comparison with the transient waits for dsm's schematic.
+     - project:model_comparison
 
 Later review of the plan
 ------------------------

@@ -51,6 +51,9 @@ The charge model adds these parameters to the counts of the plan (C_S 48 units, 
    * - gbw1_hz, gbw2_hz
      - complete settling
      - Gain-bandwidth into 1 pF, which gives gm. Each phase settles with a single pole whose time constant follows from gm and the capacitances of that phase.
+   * - transfer1, transfer2
+     - none
+     - Large-signal transfer of I1 and I2 (output current against input error with the output held, from a DC sweep), which replaces the single pole. ``scaled(k)`` multiplies the current, as k copies of the cell would
    * - gate1_f, gate2_f, load1_f, load2_f
      - 0, 0, 10 fF, 10 fF
      - Input capacitance of I1 and I2, and the extra load on their outputs
@@ -193,7 +196,14 @@ The charge model ran 40 records of 8192 cycles after 256 cycles of start-up, wit
 Settling of the first size
 --------------------------
 
-The charge model gives the phase length over the time constant for each inverter and phase. For the first size at ss_0 (5.124 kHz into 1 pF, from the signed-off inverter bench) and without the inverters' input capacitance, I1 gets 0.60 time constants in phase 1 and 2.97 in phase 2, and I2 2.94 in phase 2. Phase 1 is the slow one for I1. There it drives C_S1 and C_F in series with C_A, about 1.98 pF, with a feedback factor of C_F/(C_F + C_A) = 0.67. At the start of phase 1 the charge that C_S1's halves bring from vdd and vss lands on the I1 output, so phase 1 has a step to settle as well. The sizing study takes these time constants with the inverter's large-signal transfer.
+The charge model gives the phase length over the time constant for each inverter and phase. For the first size at ss_0 (5.124 kHz into 1 pF, from the signed-off inverter bench) and without the inverters' input capacitance, I1 gets 0.60 time constants in phase 1 and 2.97 in phase 2, and I2 2.94 in phase 2. Phase 1 is the slow one for I1. There it drives C_S1 and C_F in series with C_A, about 1.98 pF, with a feedback factor of C_F/(C_F + C_A) = 0.67. At the start of phase 1 the charge that C_S1's halves bring from vdd and vss lands on the I1 output, so phase 1 has a step to settle as well. The note "Inverter sizing" gives SINAD against these time constants with the inverter's large-signal transfer.
+
+Settling along the transfer
+---------------------------
+
+With a transfer F, an inverter in a phase delivers charge q to its output at the rate -F(e) - g_o (v_out - V_trip). The input error e and the output both move linearly with q, by the capacitors of that phase, so the rate is a function of e alone and e falls towards the root of that function. The model takes the fall in geometric steps of 5 % of the remaining error, with the duration of each step from the rate at both of its ends, and ends with an exponential once the error is under 0.2 mV, where F is its tangent. Past the ends of the sweep, where a kick through C_F takes the input beyond a rail, the current follows the end slope. I1 and I2 share no capacitor within a phase, so each settles on its own.
+
+tests/model/test_settling.py holds the method to two closed forms. A linear transfer gives the single-pole model's V_s1 within 10 nV over 1024 cycles, and a sinh law 2 I_0 sinh(e/a) ends each phase within 0.1 % of a tanh(e/2a) that falls as exp(-2 I_0 s t / a).
 
 A flip-flop in front of tap 0 (``late=True``, finding O3 of "Design review of the plan") moves V_s1 to 0.168 V to 0.737 V on the same stimulus, outside the window, where the plan's timing keeps it within 0.260 V to 0.643 V.
 
@@ -237,7 +247,8 @@ The measures also have a case just past each of their limits (tone at bin 2 and 
 Not in the model
 ----------------
 
-- Settling follows a single-pole law. The inverter's large-signal transfer, with which the plan's SINAD against time constants is made, comes with the sizing study (pending row project:model:settling).
+- The transfer is taken with the output held at the trip point, and the output's own effect is the linear g_o term. The input capacitance of each inverter is its small-signal value at the trip point.
+- The non-overlap gap is zero in the sizing study, because the clock generator is not designed yet.
 - The kT/C noise of the second integrator and the inverters' own noise are left out, because the first integrator's sampled noise dominates in the band.
 - V_R is held ideal, so its disturbance by the charge that node A and the parked plates draw in phase 1 is not modelled.
 - The comparator decides without hysteresis, delay or offset beyond its threshold.

@@ -54,7 +54,7 @@ A channel longer than the models allow (20 um) is drawn as a chain of series dev
      - the 1.8 V low-threshold devices
      - sky130_fd_pr__nfet_01v8_lvt and sky130_fd_pr__pfet_01v8_lvt only
 
-The block size is one n finger and three p fingers of 0.6 um by 20 um. The plan's first size had four p fingers of 0.42 um and put the trip point at 0.559 V at fs_60, above its row. Between sf_0 and fs_60 the trip point spreads by 0.188 V to 0.200 V for every candidate below, nearly the row's whole width, so the n:p ratio must centre that spread on mid-rail. Three p fingers do that. At 0.42 um they would leave the gain-bandwidth at ss_0 and 0.7 V at 0.40 kHz, under its stretch floor, and 0.6 um fingers raise it to 0.81 kHz. The wider fingers also move both ends of the spread a few millivolts further inside the row. The inverter sizing study replaces this size.
+The block size is one n finger and three p fingers of 0.6 um by 20 um. The plan's first size had four p fingers of 0.42 um and put the trip point at 0.559 V at fs_60, above its row. Between sf_0 and fs_60 the trip point spreads by 0.188 V to 0.200 V for every candidate below, nearly the row's whole width, so the n:p ratio must centre that spread on mid-rail. Three p fingers do that. At 0.42 um they would leave the gain-bandwidth at ss_0 and 0.7 V at 0.40 kHz, under its stretch floor, and 0.6 um fingers raise it to 0.81 kHz. The wider fingers also move both ends of the spread a few millivolts further inside the row. The inverter sizing study (the note "Inverter sizing") keeps this cell and builds each of the block's inverters from copies of it, four in I1 and one in each of I0, I2 and J1.
 
 .. list-table:: Inverter candidates, from ``sh sizing/candidates.sh`` on commit 0331e5f (schematic netlists)
    :header-rows: 1
@@ -197,7 +197,7 @@ Tap ring
 Rows
 ----
 
-The rows are the project's own, in the configuration of the primitives. They hold at the six corners of the specification and at the skewed corners sf and fs at 0 C and 60 C, which the plan adds as crossings. The stretch rows of the low-voltage mode (VDD 0.7 V, f_ck 2 kHz) are printed in every run at ss_0 and ff_60 and gate nothing. The inverter rows were set for the plan's first size and catch a broken cell. The bars that settling at ss_0 needs come from the sizing study and can only tighten these.
+The rows are the project's own, in the configuration of the primitives. They hold at the six corners of the specification and at the skewed corners sf and fs at 0 C and 60 C, which the plan adds as crossings. The stretch rows of the low-voltage mode (VDD 0.7 V, f_ck 2 kHz) are printed in every run at ss_0 and ff_60 and gate nothing. The inverter's current and gain-bandwidth bars come from the sizing study. The other inverter rows were set for the plan's first size and catch a broken cell.
 
 Every simulation of the project, the sizing study's included, uses the models that signoff's decks include, which are the kit's combined set.
 
@@ -218,12 +218,12 @@ Every simulation of the project, the sizing study's included, uses the models th
      - Floor of the first-look figures (45 dB to 47 dB).
    * - current
      - inverter.idd_na
-     - at most 80 nA
-     - Four inverters at their trip points take four fifths of the block's 400 nA, and the rest is left for the comparator, the buffers and the logic.
+     - at most 45 nA
+     - At ff_60 the block's 400 nA less the off switches at their row, the switch gates, the kit cells and the reference charge leaves 320.9 nA for seven copies of the cell, 45.8 nA each.
    * - gain_bandwidth
      - inverter.gbp_khz
-     - at least 2 kHz
-     - A floor below the first size's ss_0 figure, to catch an open or unbiased device.
+     - at least 6.6 kHz
+     - I1 keeps 3 dB of SINAD margin at ss_0 from a gm of 166.3 nS, which four copies share at 41.6 nS each, 6.62 kHz into 1 pF.
    * - on_resistance
      - switch.ron_kohm
      - at most 3817 kohm
@@ -235,7 +235,7 @@ Every simulation of the project, the sizing study's included, uses the models th
    * - off_current
      - switch.ioff_na
      - at most 2.8 nA
-     - Of the block's 400 nA at ff_60, the four inverter rows take 320 nA and half the rest, 40 nA, goes to the 14 switches that sit off with a rail on one side at any time. These are one switch of each C_S piece, of each half of C_S1 and of C_S2, and the comparator's six switches, counted whole until the comparator is designed. 40 nA / 14 = 2.86 nA.
+     - Set with the first budget, in which four inverter rows of 80 nA took 320 nA of the block's 400 nA at ff_60 and half the rest, 40 nA, went to the 14 switches that sit off with a rail on one side at any time. These are one switch of each C_S piece, of each half of C_S1 and of C_S2, and the comparator's six switches, counted whole until the comparator is designed. 40 nA / 14 = 2.86 nA.
    * - on_resistance_low_voltage (stretch)
      - switch.ron_kohm
      - at most 17176 kohm
@@ -246,8 +246,8 @@ Every simulation of the project, the sizing study's included, uses the models th
      - As above, over the input range.
    * - gain_bandwidth_low_voltage (stretch)
      - inverter.gbp_khz
-     - at least 0.445 kHz
-     - The 2 kHz floor times 2/9, rounded up.
+     - at least 1.47 kHz
+     - The 6.6 kHz floor times 2/9, rounded up.
 
 The inverter bench finds the trip point by a coarse and a fine DC sweep and sets the input source from that vector. It then reads the current from the operating point, the gain at 1 mHz and the unity-gain frequency from an AC sweep with 1 pF on the output. The switch bench holds 1 mV across the closed gate, once at mid-rail and once swept over the input range, and takes the largest on-resistance of the sweep. It then opens the gate, puts the supply on side a and ground on side b and the other way round, reads the current where it leaves the switch on the low side, and prints the larger of the two.
 
@@ -316,7 +316,7 @@ Figures of run 1, ``signoff run signoff/tilsa.toml`` on commit 2e090ef, on the e
      - 56.99
      - 1.01
 
-The current spreads 34 times between ss_0 and ff_60. The gain-bandwidth at ss_0 is the figure that the sizing study must raise.
+The current spreads 34 times between ss_0 and ff_60. The sizing study sets how many copies of the cell each inverter needs from these two ends, the gain-bandwidth at ss_0 and the current at ff_60.
 
 Crossings
 ---------
@@ -390,7 +390,7 @@ The plan runs each block's shortest bench once at the crossings that the ranges 
      - 0.958
      - 2
 
-Every row holds at the skewed corners. The trip point comes within 4.8 mV of its upper limit at fs_60 and 7.4 mV of its lower limit at sf_0. At 0.7 V the switch's largest on-resistance is 15.6 Mohm at ss_0, under the 17.2 Mohm stretch limit, and the inverter's gain-bandwidth 0.80 kHz, over the 0.445 kHz floor.
+Every row holds at the skewed corners. The trip point comes within 4.8 mV of its upper limit at fs_60 and 7.4 mV of its lower limit at sf_0. At 0.7 V the switch's largest on-resistance is 15.6 Mohm at ss_0, under the 17.2 Mohm stretch limit, and the inverter's gain-bandwidth 0.80 kHz. That cleared the stretch floor of run 1, 0.445 kHz, but not the 1.47 kHz that the sizing study's bar gives, and signoff/pending lists the miss.
 
 Second source
 -------------
@@ -503,7 +503,7 @@ Figures of ``signoff run signoff/variants.toml`` on commit 2e090ef, ending in SI
      - 56.99
      - 1.01
 
-Doubling the channel halves the current and the gain-bandwidth and adds 3.7 dB to 4.9 dB of gain. It also takes the gain-bandwidth at ss_0 and 0.7 V to 0.443 kHz, just under the 0.445 kHz stretch floor. That stretch row gates nothing, and the miss is listed in signoff/pending. The dummies leave the switch's on-resistance unchanged and add 2 pA of off current at fs_60.
+Doubling the channel halves the current and the gain-bandwidth and adds 3.7 dB to 4.9 dB of gain. It also takes the gain-bandwidth at ss_0 and 0.7 V to 0.443 kHz. Against the bars that the sizing study set later, the variant's 4.56 kHz at ss_0 misses the 6.6 kHz gain-bandwidth row (``signoff run signoff/variants.toml`` on commit dcf5322, SIGNOFF OPEN). The block does not use this variant, and signoff/pending lists the miss. The dummies leave the switch's on-resistance unchanged and add 2 pA of off current at fs_60.
 
 Open items
 ----------

@@ -1,0 +1,359 @@
+Inverter sizing
+===============
+
+Every inverter of the block is built from copies of one drawn cell, the ``inverter`` primitive at its block size: one n finger and three p fingers of 0.6 um by 20 um, nfet_01v8_lvt and pfet_01v8_lvt. The copies of an inverter are wired in parallel as separate instances. The study decides how many copies each inverter gets. Settling of the first integrator at ss_0 asks for current, and the specification's 400 nA supply row at ff_60 limits it.
+
+.. list-table:: Decision, in design/sizes.tcl (``inverters``)
+   :header-rows: 1
+
+   * - Inverter
+     - Copies
+     - Current at ff_60
+     - Reason
+   * - I1
+     - 4
+     - 151.2 nA
+     - SINAD with the FIR keeps 3 dB of margin over the specification's 68 dB at ss_0 from 3.14 copies on
+   * - I0, I2, J1
+     - 1 each
+     - 37.8 nA each
+     - Same drawn cell as I1, so the trip points match to first order. One copy of I2 costs under 0.3 dB of SINAD at ss_0
+
+With these copies the model gives 76.0 dB with the FIR and 75.4 dB without it at ss_0, the slowest corner. The block draws an estimated 318.6 nA at ff_60, 81.4 nA under the limit, and the short-channel fault lifts it 375.9 nA past the limit. Every figure in this note comes from ``make sizing`` on commit dcf5322 unless a table names another run. CI repeats that run on every commit and gives the same figures.
+
+Running the study
+-----------------
+
+``make sizing`` runs four steps into build/sizing and writes build/sizing/inverter.json. It needs the extracted inverter of ``signoff run signoff/tilsa.toml``, so ``make test`` runs it after signoff. The four steps take about 7.5 CPU-minutes, and every ngspice run uses one thread, the kit's combined models and a folder of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Does
+   * - ``tclsh sizing/inverter.tcl``
+     - At the six corners and at sf and fs at 0 C and 60 C, finds the cell's trip point and takes the current, gm, g_ds and the input and output capacitance there. It writes the large-signal transfer, the current the cell draws from its held output against the input error, from a DC sweep in 0.5 mV steps. It also runs an AC sweep into the first integrator's load.
+   * - ``tclsh sizing/budget.tcl``
+     - At ff_60, takes the leakage of every kit cell at each static state, the switch's off current and gate charge, and the cell's current with L cut to 5 um
+   * - ``python -m model.settling``
+     - Runs the charge model with the transfer, finds the smallest I1 that keeps the SINAD margin, and runs the chosen copies at every corner
+   * - ``tclsh sizing/report.tcl``
+     - Picks the worst corners, sums the budget and states the catch condition
+
+The first integrator's load follows from the capacitors and the cell's own capacitance. In phase 1 I1 drives C_S1 and C_F in series with C_A and its own input, with a feedback factor of C_F/(C_F + C_A + C_in). In phase 2 it drives C_F in series with C_S and C_A. Phase 1 is the slower phase at every corner, with 2.04 pF and a feedback factor of 0.653 for one copy at ss_0, so the gain-bandwidth below is gm over 2 pi times that load.
+
+The cell across the corners
+---------------------------
+
+One copy of the extracted cell, in the form of the reference paper's Table 1. The gain-bandwidth is into the first integrator's phase 1 load (about 2.04 pF to 2.07 pF), and the last column gives I1's four copies, whose load grows with their input capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip point (V)
+     - A_0 (dB)
+     - gm/I_D (1/V)
+     - I_DD (nA)
+     - GBP (kHz)
+     - GBP, AC (kHz)
+     - I1 GBP (kHz)
+   * - tt_0
+     - 0.4379
+     - 45.3
+     - 42.8
+     - 4.162
+     - 13.87
+     - 13.87
+     - 50.3
+   * - tt_60
+     - 0.4678
+     - 46.7
+     - 30.3
+     - 17.26
+     - 40.45
+     - 40.46
+     - 144.5
+   * - ss_0
+     - 0.4137
+     - 44.6
+     - 47.0
+     - 1.126
+     - 4.138
+     - 4.138
+     - 15.10
+   * - ss_60
+     - 0.4450
+     - 46.3
+     - 35.8
+     - 6.613
+     - 18.40
+     - 18.40
+     - 66.4
+   * - ff_0
+     - 0.4614
+     - 46.1
+     - 36.3
+     - 13.07
+     - 36.81
+     - 36.82
+     - 132.2
+   * - ff_60
+     - 0.4884
+     - 46.3
+     - 24.7
+     - 37.80
+     - 71.90
+     - 71.93
+     - 254.0
+   * - sf_0
+     - 0.3574
+     - 44.3
+     - 47.4
+     - 1.146
+     - 4.240
+     - 4.240
+     - 15.48
+   * - sf_60
+     - 0.3883
+     - 46.2
+     - 36.3
+     - 6.829
+     - 19.29
+     - 19.29
+     - 69.7
+   * - fs_0
+     - 0.5190
+     - 46.0
+     - 35.3
+     - 13.06
+     - 35.68
+     - 35.69
+     - 127.8
+   * - fs_60
+     - 0.5452
+     - 44.9
+     - 24.0
+     - 36.24
+     - 66.82
+     - 66.85
+     - 235.4
+
+The paper's inverters give 37 kHz into 0.6 pF at their slow corner. Ours give 4.14 kHz into 2.04 pF at ss_0, because the block's current at ff_60 is capped and its current spreads 34 times between ss_0 and ff_60. gm/I_D is above 1/(n U_T) of one device because the n and p devices carry the same current and their gm add.
+
+Settling
+--------
+
+The charge model (the note "Behavioural model") settles I1 and I2 along the cell's transfer at ss_0, scaled by the number of copies, with the input and output capacitance scaled alike. Beside it the same loop runs with a single pole of the same gm. I2 stays one copy. J1's input loads I2's output, and the kT/C noise of the first integrator at 273 K is drawn with seed 1. Every record has 8192 cycles after 256 cycles of start-up, with a 0.3 V tone at bin 3, as in the sinad bench.
+
+.. list-table:: SINAD at ss_0 against I1's copies
+   :header-rows: 1
+
+   * - I1 copies
+     - GBP (kHz)
+     - Time constants, I1 phase 1 / phase 2
+     - FIR, transfer (dB)
+     - FIR, single pole (dB)
+     - FIR-less, transfer (dB)
+     - FIR-less, single pole (dB)
+   * - 0.5
+     - 2.10
+     - 0.49 / 2.13
+     - 41.7
+     - 86.6
+     - 37.3
+     - 81.5
+   * - 1
+     - 4.14
+     - 0.95 / 3.74
+     - 51.7
+     - 88.5
+     - 48.6
+     - 86.6
+   * - 1.5
+     - 6.10
+     - 1.38 / 5.00
+     - 58.1
+     - 89.5
+     - 55.9
+     - 87.3
+   * - 2
+     - 8.01
+     - 1.80 / 6.02
+     - 62.9
+     - 89.3
+     - 61.3
+     - 89.6
+   * - 3
+     - 11.65
+     - 2.57 / 7.55
+     - 70.2
+     - 87.1
+     - 69.3
+     - 87.8
+   * - 4
+     - 15.10
+     - 3.26 / 8.64
+     - 76.0
+     - 87.2
+     - 75.4
+     - 90.1
+   * - 6
+     - 21.50
+     - 4.48 / 10.08
+     - 82.0
+     - 86.8
+     - 82.8
+     - 89.9
+   * - 8
+     - 27.36
+     - 5.50 / 10.98
+     - 82.6
+     - 88.4
+     - 83.9
+     - 90.8
+
+I2 gets 8.77 time constants in phase 1 and 2.84 in phase 2 throughout. With I2 scaled like I1, SINAD changes by under 0.3 dB up to four copies.
+
+The smallest gain-bandwidth at which SINAD with the FIR keeps 3 dB of margin (71 dB) is 12.14 kHz, at 3.14 copies, found by bisection between 3 and 4 copies. There the transfer gives 71.1 dB with the FIR and 70.2 dB without it, and the single pole 87.7 dB. The single pole thus leaves SINAD near its ideal value at any speed, while the transfer loses 37 dB at one copy. This is finding M1 of "Design review of the plan", now measured on the cell. We take four copies, the next whole number, which gives 5 dB of margin over 71 dB at ss_0.
+
+Phase 1 is the slower phase, with a quarter to a half of phase 2's time constants. At its start the two halves of C_S1 leave vdd and vss for the I1 output, and their charge kicks the output by an amount that follows V_s1. I1's input error at the end of phase 1 stays on C_A and is subtracted in the next phase 2, so an error left then reaches the input unshaped, and its nonlinear part folds the shaped quantization noise into the band. The FIR shrinks the steps of phase 2 but not that kick. This is why the FIR gains only 0.6 dB to 4.4 dB in the table, against the 8 dB that the paper reports at its slow corner.
+
+.. list-table:: The chosen copies at every corner, model
+   :header-rows: 1
+
+   * - Corner
+     - tt_0
+     - tt_60
+     - ss_0
+     - ss_60
+     - ff_0
+     - ff_60
+     - sf_0
+     - sf_60
+     - fs_0
+     - fs_60
+   * - FIR (dB)
+     - 88.8
+     - 88.9
+     - 76.0
+     - 87.5
+     - 88.5
+     - 87.9
+     - 76.7
+     - 88.5
+     - 88.0
+     - 87.3
+   * - FIR-less (dB)
+     - 87.8
+     - 88.1
+     - 75.4
+     - 90.0
+     - 89.9
+     - 89.2
+     - 76.2
+     - 88.5
+     - 89.1
+     - 88.1
+
+A single record's SINAD scatters by about 1.8 dB (the note "Behavioural model"). That scatter covers the differences between the FIR and FIR-less loops at the corners where both are near 88 dB.
+
+Current budget at ff_60
+-----------------------
+
+Each branch that draws from vdd is counted at ff_60. The counts are in sizing/branches.txt. Those of the comparator and the clock generator are estimates until those blocks are designed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Count
+     - Each (nA)
+     - Total (nA)
+   * - Inverter copies at their trip point (I0 1, I1 4, I2 1, J1 1)
+     - 7
+     - 37.80
+     - 264.59
+   * - Switches off with a rail on one side, at the worst direction
+     - 14
+     - 1.006
+     - 14.09
+   * - Switch gates, charged once a cycle at 9 kHz
+     - 29
+     - 1.274
+     - 36.95
+   * - Kit cells (dlxtp_1 1, dfxtp_1 3, buf_1 8, nor2_1 2, inv_1 6), largest leakage over their static states
+     - 20
+     - 0.003 to 0.032
+     - 0.19
+   * - Charge of the DAC taps and of C_S1's and C_S2's reference halves, by hand
+     - 1
+     - 2.79
+     - 2.79
+   * - Total
+     -
+     -
+     - 318.60
+
+J1 is counted at its trip-point current over the whole cycle, although it conducts only in phase 1. The switch gate charge is the largest of three transients with both sides of the switch held at ground, mid-rail and vdd, 141.6 fC a cycle, taken at ground, where the n channel is fully inverted. The reference charge is VDD/4 times (C_S + C_S1 + 2 C_S2) a cycle at mid-scale: a C_S piece whose tap is high recharges by about VDD/2, a C_S1 vdd half by VDD/2, and each C_S2 half by VDD when the bit takes it to the other rail, each half the time.
+
+The margin of 81.4 nA must also hold the clock generator's switching, the comparator's latch, and whatever extraction adds, none of which is counted yet. The switch rows (2.8 nA off current) and the inverter's current row (45 nA) in the primitives' configuration carry this budget into sign-off: with every off switch at its row, 45.8 nA is left for each copy.
+
+Short-channel fault
+-------------------
+
+The fault inverter_short_channel cuts I1's L from 20 um to 5 um at the same W. One copy then draws 152.13 nA at ff_60 instead of 37.80 nA, 4.02 times as much, close to the plan's 4.1. With four copies:
+
+.. code-block:: text
+
+   I1 + I_rest         = 151.19 + 167.41 = 318.60 nA   (81.40 nA under 400 nA)
+   I1_short + I_rest   = 608.53 + 167.41 = 775.94 nA   (375.93 nA past 400 nA)
+   4.1 I1 + I_rest     = 619.89 + 167.41 = 787.30 nA
+
+Both conditions hold with wide margin, so the fault can be caught by the supply row. I1 is four copies of the cell that I0, I2 and J1 share, so the patch must change a length of I1 alone. The top-level generator must give I1 that key, and signoff/pending keeps the fault open until then.
+
+Trip-point matching
+-------------------
+
+All inverters are copies of one drawn cell, so their trip points match to first order, and only mismatch separates them. The alternative for I0, I2 and J1 would be the variant of two 20 um devices in series (L = 40 um), which draws half the current and gains 3.7 dB to 5 dB. Its trip point sits 0.32 mV to 1.67 mV above the block cell's at the ten corners (``tclsh sizing/inverter.tcl`` with ``-sizes tests/cases/variant_sizes.tcl`` against the schematic cell, commit dcf5322). Used for I0 and I2, that offset would move the centre of V_s1 by up to 1.5 x 1.67 = 2.5 mV, and the two copies would save 37.8 nA at ff_60. It would also halve I2's gm and double its input capacitance, which the settling table does not cover, so we keep one cell for all. The saving remains a lever if the budget tightens.
+
+Second sources
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Second source
+     - Agreement
+   * - Gain-bandwidth into the load
+     - AC sweep of the cell with the load on its output
+     - within 0.05 % at every corner. The script fails past 25 %
+   * - Transfer's slope at zero error
+     - gm from the AC analysis at the trip point
+     - within 0.13 % at every corner. tests/sizing.tcl fails past 5 % at ss_0
+   * - Load and feedback factor of each phase
+     - the charge model's time constants
+     - within 1e-9 (tests/model/test_settling.py)
+   * - Switch gate charge
+     - Cox W_n L_n VDD with Cox = 8.5 fF/um2, for the n gate with both sides at ground
+     - 129.4 fC against 183.6 fC. The script fails outside a factor of 2
+   * - Reference charge
+     - the canned budget of tests/sizing_report.tcl against the sum by hand
+     - within 1e-5
+   * - Extracted against schematic cell
+     - the study on the schematic netlist (``tclsh sizing/inverter.tcl -corners "ss_0 ff_60"`` and ``python -m model.settling`` on it, commit dcf5322)
+     - The schematic cell needs 2.96 copies (11.75 kHz) and gives 77.3 dB with four, against 3.14 copies and 76.0 dB. Extraction adds 24 fF of wiring to the 122 fF input
+
+Tests
+-----
+
+tests/sizing.tcl, tests/sizing_budget.tcl and tests/sizing_report.tcl run on every ``make unit``, and tests/model/test_settling.py with the model's tests. They refuse ngspice logs with a missing, repeated or garbled figure, transfer files that are garbled, short, of one column or not rising, figure files with a garbled line or a repeated key, and a sizes file without a capacitor or with no copy of I1. Worst corners are picked right with unequal values in both orders. The budget 10 pA past and under 400 nA, the catch condition 10 pA either side, the gate-charge comparison at 2.01 and 1/2.01, the gain-bandwidth comparison at 1.24 and 1.26 and a SINAD of 70.99 dB against 71 dB each give their verdict. One real run at ss_0 checks the transfer's slope against gm.
+
+Open items
+----------
+
+- The low-voltage mode is not studied. Scaled by the 9/2 longer phases, four copies of I1 need 1.47 kHz into 1 pF from each copy at ss_0 and 0.7 V, and the cell gives 0.80 kHz there. signoff/pending lists the stretch row.
+- The variant of two series devices misses the tightened gain-bandwidth row. The block does not use it, and signoff/pending lists the row.
+- The model runs without the non-overlap gap, because the clock generator is not designed yet. The comparison of the model with the schematic-level transient at ss_0, which finding M1 asks for, waits for dsm's schematic (project:model_comparison).
+- The counts of the comparator's switches and the clock generator's cells are estimates. The supply bench will measure the block as a whole (dsm:spec:supply_current).

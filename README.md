@@ -14,7 +14,7 @@ TILSA is a Tcl library of SKY130 layout primitives for inverter-based switched-c
 
 The primitives that exist are described, with their ports, parameters and figures, in the note "Primitives" (doc/primitives.rst). signoff/tilsa.toml signs them off at their block sizes with the project's own rows, and signoff/variants.toml signs off the options that the block sizes leave out (series devices and the switch's dummies).
 
-The behavioural model of the loop, with the spectrum and step measures that the benches use, is described with its figures in the note "Behavioural model".
+The behavioural model of the loop, with the spectrum and step measures that the benches use, is described with its figures in the note "Behavioural model". The note "Inverter sizing" (doc/sizing.rst) sets how many copies of the inverter cell each of the block's inverters gets, from the settling at ss_0 and the supply current at ff_60.
 
 The library is proved on one block, `dsm`, the second-order single-bit delta-sigma modulator with a 3-tap FIR feedback DAC of "Ultralow-Power Inverter-Based Delta-Sigma Modulator for Wearable Applications". It runs from one 0.9 V supply at 9 kHz and OSR 256. Its FIR-less reference `dsm_nofir` is built by the same generator from the same primitives. The design is described in "TILSA architecture".
 
@@ -22,9 +22,10 @@ The library is proved on one block, `dsm`, the second-order single-bit delta-sig
 
 On a fresh machine, run from the repository root:
 
-    make        # builds every layout and netlist from source, the model's figures, and runs signoff on every configuration
-    make test   # runs the unit tests, the model and the same signoff runs
+    make        # builds every layout and netlist from source, the model's figures, runs signoff on every configuration and the sizing study
+    make test   # runs the unit tests, the model, the same signoff runs and the sizing study
     make model  # the behavioural model's figures only, in build/model/figures.json
+    make sizing # the inverter sizing study, in build/sizing/inverter.json (after make signoff)
 
 Built files go to build/ and are never committed.
 
