@@ -32,8 +32,8 @@ SCALES = (0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
 BISECTIONS = 5
 
 
-class StudyError(ValueError):
-    """An input that the study cannot use."""
+# The study refuses its inputs as the measures do
+StudyError = spectrum.MeasureError
 
 
 def read_figures(path):
@@ -51,12 +51,7 @@ def read_figures(path):
         if len(fields) != 2:
             raise StudyError(f"{path}:{line}: not 'key value': {content.strip()}")
         key, token = fields
-        try:
-            value = float(token)
-        except ValueError:
-            raise StudyError(f"{path}:{line}: '{token}' is not a number") from None
-        if not math.isfinite(value):
-            raise StudyError(f"{path}:{line}: '{token}' is not a finite number")
+        value = spectrum.number(path, line, token)
         if key in values:
             raise StudyError(f"{path}:{line}: {key} repeats")
         values[key] = value
@@ -70,10 +65,7 @@ def figure(values, key):
 
 
 def read_transfer(path):
-    try:
-        table, _ = spectrum.read_columns(path)
-    except spectrum.MeasureError as error:
-        raise StudyError(str(error)) from None
+    table, _ = spectrum.read_columns(path)
     if table.shape[1] != 2:
         raise StudyError(f"{path}: the transfer needs two columns, error_v and sink_a")
     try:
@@ -258,7 +250,7 @@ def main(argv=None):
         results["i1_copies"] = first
         results["i2_copies"] = second
         results.update(at_corners(arguments.folder, arguments.corners.split(), first, second, arguments.jobs))
-    except (StudyError, spectrum.MeasureError, ValueError) as error:
+    except ValueError as error:
         print(f"settling: {error}", file=sys.stderr)
         return 1
     path = write(arguments.folder, arguments.corner, results, table)

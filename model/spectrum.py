@@ -15,7 +15,7 @@ class MeasureError(ValueError):
     """A file or a parameter that a measurement cannot use."""
 
 
-def _number(path, line, token):
+def number(path, line, token):
     try:
         value = float(token)
     except ValueError:
@@ -53,7 +53,7 @@ def read_columns(path, tokens=None):
             raise MeasureError(f"{path}:{line}: {len(fields)} columns after {columns} on earlier lines")
         if columns == 1 and tokens is not None and fields[0] not in tokens:
             raise MeasureError(f"{path}:{line}: '{fields[0]}' is not one of {', '.join(tokens)}")
-        rows.append([_number(path, line, field) for field in fields])
+        rows.append([number(path, line, field) for field in fields])
         lines.append(line)
     if not rows:
         raise MeasureError(f"{path}: no data lines")

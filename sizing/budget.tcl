@@ -358,21 +358,9 @@ proc sizing::budget::netlist {sizes folder} {
 }
 
 proc sizing::budget::options {arguments} {
-    set options [dict create -sizes [file join $sizing::root design sizes.tcl] \
-        -out [file join $sizing::root build sizing] -jobs 4]
-    if {[llength $arguments] % 2} {
-        sizing::fail "usage: tclsh sizing/budget.tcl ?-sizes FILE? ?-out DIR? ?-jobs N?"
-    }
-    foreach {option value} $arguments {
-        if {![dict exists $options $option]} {
-            sizing::fail "unknown option $option"
-        }
-        dict set options $option $value
-    }
-    set jobs [dict get $options -jobs]
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        sizing::fail "-jobs $jobs is not a whole number of at least 1"
-    }
+    set options [sizing::options "tclsh sizing/budget.tcl ?-sizes FILE? ?-out DIR? ?-jobs N?" \
+        [dict create -sizes [file join $sizing::root design sizes.tcl] \
+            -out [file join $sizing::root build sizing] -jobs 4] $arguments]
     if {![file readable [dict get $options -sizes]]} {
         sizing::fail "no sizes file [dict get $options -sizes]"
     }

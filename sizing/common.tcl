@@ -87,6 +87,26 @@ proc sizing::simulate {decks jobs} {
     return $failed
 }
 
+# Command-line options over their defaults. Every option takes a value, and -jobs must be a
+# whole number of at least 1.
+proc sizing::options {usage defaults arguments} {
+    if {[llength $arguments] % 2} {
+        fail "usage: $usage"
+    }
+    set options $defaults
+    foreach {option value} $arguments {
+        if {![dict exists $options $option]} {
+            fail "unknown option $option"
+        }
+        dict set options $option $value
+    }
+    set jobs [dict get $options -jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        fail "-jobs $jobs is not a whole number of at least 1"
+    }
+    return $options
+}
+
 proc sizing::read_file {path} {
     if {![file readable $path]} {
         fail "no file $path"

@@ -100,12 +100,12 @@ proc sizing::inverter::netlist {sizes out} {
     return $netlist
 }
 
-# Trip point search on the unloaded instance Xfree
+# Start of the control block, with the trip point search on the unloaded instance Xfree
 # Every source that takes the trip point is set from the vector, not from printed digits,
 # because at 45 dB a 10 uV error moves the output by 2 mV.
-proc sizing::inverter::trip_search {sources} {
+proc sizing::inverter::control {sources} {
     variable supply
-    set lines [list \
+    set lines [list ".control" "set num_threads=1" "set numdgt=10" "" "* Trip point" \
         "dc Vin_free 0 $supply 1m" \
         "meas dc trip_coarse when v(out_free)=v(in_free)" \
         "let low = trip_coarse - 2m" \
@@ -139,13 +139,8 @@ proc sizing::inverter::deck {corner netlist} {
         "Vin_gds in_gds 0 dc [expr {$supply / 2}] ac 0" \
         "Vout_gds out_gds 0 dc [expr {$supply / 2}] ac 1" \
         "Vdd vdd 0 $supply" \
-        "" \
-        ".control" \
-        "set num_threads=1" \
-        "set numdgt=10" \
-        "" \
-        "* Trip point"
-    lappend lines {*}[trip_search {Vin_free Vin_gm Vout_gm Vin_gds Vout_gds}]
+        ""
+    lappend lines {*}[control {Vin_free Vin_gm Vout_gm Vin_gds Vout_gds}]
     lappend lines \
         "let trip_v = trip_fine" \
         "print trip_v" \
@@ -191,13 +186,8 @@ proc sizing::inverter::ac_deck {corner netlist capacitance} {
         "Vdd vdd 0 $supply" \
         "Vin_free in_free 0 dc [expr {$supply / 2}] ac 1" \
         "Cload out_free 0 $capacitance" \
-        "" \
-        ".control" \
-        "set num_threads=1" \
-        "set numdgt=10" \
-        "" \
-        "* Trip point"
-    lappend lines {*}[trip_search {Vin_free}]
+        ""
+    lappend lines {*}[control {Vin_free}]
     lappend lines \
         "" \
         "* Unity gain" \
@@ -355,24 +345,14 @@ proc sizing::inverter::table {corners figures} {
 
 proc sizing::inverter::main {arguments} {
     variable keys
-    set options [dict create -sizes [file join $sizing::root design sizes.tcl] \
-        -out [file join $sizing::root build sizing] -jobs 4 -corners [sizing::corner_names] -netlist ""]
-    if {[llength $arguments] % 2} {
-        sizing::fail "usage: tclsh sizing/inverter.tcl ?-sizes FILE? ?-out DIR? ?-jobs N? ?-corners LIST? ?-netlist FILE?"
-    }
-    foreach {option value} $arguments {
-        if {![dict exists $options $option]} {
-            sizing::fail "unknown option $option"
-        }
-        dict set options $option $value
-    }
+    set options [sizing::options \
+        "tclsh sizing/inverter.tcl ?-sizes FILE? ?-out DIR? ?-jobs N? ?-corners LIST? ?-netlist FILE?" \
+        [dict create -sizes [file join $sizing::root design sizes.tcl] -out [file join $sizing::root build sizing] \
+            -jobs 4 -corners [sizing::corner_names] -netlist ""] $arguments]
     set sizes [file normalize [dict get $options -sizes]]
     set out [file normalize [dict get $options -out]]
     set jobs [dict get $options -jobs]
     set corners [dict get $options -corners]
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        sizing::fail "-jobs $jobs is not a whole number of at least 1"
-    }
     if {![llength $corners] || [llength [lsort -unique $corners]] != [llength $corners]} {
         sizing::fail "-corners {$corners} must name each corner once"
     }

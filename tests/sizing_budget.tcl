@@ -4,41 +4,19 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizing budget.tcl]
 set cases [file join $root tests cases]
 
-set passed 0
-set failed 0
-
-proc report {name good detail} {
-    global passed failed
-    if {$good} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
+source [file join $root tests checks.tcl]
 
 proc expect_value {name script expected} {
     if {[catch {uplevel #0 $script} result]} {
-        report $name 0 "refused: $result"
+        check $name 0 "refused: $result"
     } else {
-        report $name [expr {$result eq $expected}] "expected $expected, got $result"
+        check $name [expr {$result eq $expected}] "expected $expected, got $result"
     }
-}
-
-proc expect_accepted {name script} {
-    set refused [catch {uplevel #0 $script} result]
-    report $name [expr {!$refused}] "refused: $result"
 }
 
 # A refusal must come from sizing::fail and name what it refuses
 proc expect_refusal {name script named} {
-    if {![catch {uplevel #0 $script} result options]} {
-        report $name 0 "expected a refusal, got $result"
-        return
-    }
-    set ours [expr {[dict get $options -errorcode] eq {SIZING}}]
-    set found [expr {[string first $named $result] >= 0}]
-    report $name [expr {$ours && $found}] "refusal does not name '$named': $result"
+    refused $name $script [regsub -all {[][{}()*+?.\\^$|]} $named {\\&}]
 }
 
 proc case_lines {path} {
@@ -116,7 +94,7 @@ foreach line [case_lines [file join $cases budget_charge.txt]] {
     lassign $line simulated hand outcome
     set script [list sizing::budget::compare_charge $simulated $hand]
     if {$outcome eq "ok"} {
-        expect_accepted "gate charge $simulated against $hand" $script
+        accepted "gate charge $simulated against $hand" $script
     } else {
         expect_refusal "gate charge $simulated against $hand" $script "gate charge"
     }
@@ -156,11 +134,11 @@ if {[catch {
     }
     sizing::budget::largest $currents
 } result]} {
-    report "inv_1 at ff_60" 0 $result
+    check "inv_1 at ff_60" 0 $result
 } else {
     # An inv_1 at 0.9 V leaks picoamperes, so a nanoampere would point to a wrong unit or port
     lassign $result state value
-    report "inv_1 at ff_60" [expr {[dict size $currents] == 2 && $value > 0 && $value < 1}] \
+    check "inv_1 at ff_60" [expr {[dict size $currents] == 2 && $value > 0 && $value < 1}] \
         "$value nA at $state of {$currents}"
 }
 file delete -force $scratch

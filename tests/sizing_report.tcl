@@ -3,28 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizing report.tcl]
 set cases [file join $root tests cases]
-set passed 0
-set failed 0
-
-proc check {name good detail} {
-    if {$good} {
-        incr ::passed
-    } else {
-        incr ::failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-proc refused {name script pattern} {
-    set refused [catch {uplevel #0 $script} message options]
-    set ours [expr {$refused && [dict get $options -errorcode] eq "SIZING"}]
-    check $name [expr {$ours && [regexp -- $pattern $message]}] \
-        "expected a refusal matching '$pattern', got: [expr {$refused ? $message : "acceptance"}]"
-}
-
-proc close_to {value expected} {
-    expr {[string is double -strict $value] && abs($value - $expected) <= 1e-5 * abs($expected)}
-}
+source [file join $root tests checks.tcl]
 
 # A sizing folder from the canned files, with lines replaced or added
 proc folder {changes} {
@@ -70,9 +49,9 @@ set good [folder {}]
 if {[catch {report $good} message]} {
     check "canned report" 0 $message
 } else {
-    check "canned total" [close_to [json_figure $good total_idd_ff60_na] $total] \
+    check "canned total" [close_to [json_figure $good total_idd_ff60_na] $total 1e-5] \
         "[json_figure $good total_idd_ff60_na] against $total by hand"
-    check "canned catch margin" [close_to [json_figure $good catch_margin_na] [expr {$total - 160 + 640 - 400}]] \
+    check "canned catch margin" [close_to [json_figure $good catch_margin_na] [expr {$total - 160 + 640 - 400}] 1e-5] \
         "[json_figure $good catch_margin_na]"
     check "canned worst corners" [expr {[json_figure $good worst_gbp_corner] eq "\"ss_0\""
         && [json_figure $good worst_idd_corner] eq "\"ff_60\""
