@@ -19,7 +19,7 @@ Every inverter of the block is built from copies of one drawn cell, the ``invert
      - 37.8 nA each
      - Same drawn cell as I1, so the trip points match to first order. One copy of I2 costs under 0.3 dB of SINAD at ss_0
 
-With these copies the model gives 76.0 dB with the FIR and 75.4 dB without it at ss_0, the slowest corner. The block draws an estimated 318.6 nA at ff_60, 81.4 nA under the limit, and the short-channel fault lifts it 375.9 nA past the limit. Every figure in this note comes from ``make sizing`` on commit dcf5322 unless a table names another run. CI repeats that run on every commit and gives the same figures.
+I1's four copies amount to 2.4 um of n channel and 7.2 um of p channel at L = 20 um, a W/L of 0.12 on the n side and 0.36 on the p side, and every other inverter to a quarter of that. With these copies the model gives 76.0 dB with the FIR and 75.4 dB without it at ss_0, the slowest corner. The block draws an estimated 318.6 nA at ff_60, 81.4 nA under the limit, and the short-channel fault lifts it 375.9 nA past the limit. Every figure in this note comes from ``make sizing`` on commit dcf5322 unless a table names another run. CI repeats that run on every commit and gives the same figures.
 
 Running the study
 -----------------
