@@ -13,13 +13,47 @@ namespace eval tilsa::size {
         pfet sky130_fd_pr__pfet_01v8_lvt
     }
 
-    # Sized for off current at fs_60 and ff_60 and on-resistance at ss_0, at 0.9 V and 0.7 V
-    variable switch {
-        wn 48
+    # Switches by role, each a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt folded into
+    # fingers. Half-size dummies on side b, gated by the opposite phase, cancel the charge that
+    # the main devices put on b when they open.
+
+    # First-integrator summing node (node A to V_R, C_F to v_n, C_F to node A) and the V_s1
+    # switches of C_S1. As narrow as 5 % of I1's 17 us phase-1 time constant at ss_0 allows
+    # into 2.4 pF. The short p device keeps its charge small where it conducts, at fs.
+    variable summing_switch {
+        wn 8
+        ln 0.5
+        wp 1
+        lp 2
+        fingers 2
+        dummies 1
+        nfet sky130_fd_pr__nfet_01v8_lvt
+        pfet sky130_fd_pr__pfet_01v8_lvt
+    }
+
+    # Driven plates (vin and the taps to the C_S pieces, the rail switches of C_S1 and C_S2).
+    # On-resistance over the input range into a C_S1 half (0.197 pF) at ss_0, and off current
+    # with the supply across at fs_60, where the 2 um p channel leaks most.
+    variable plate_switch {
+        wn 16
         ln 0.5
         wp 4
         lp 2
+        fingers 4
         dummies 0
+        nfet sky130_fd_pr__nfet_01v8_lvt
+        pfet sky130_fd_pr__pfet_01v8_lvt
+    }
+
+    # Second-integrator summing node (the plates of C_S1 and C_S2 to V_R and to the I2 input).
+    # Its charge moves the centre of V_s1 by q / C_S1, so it is the smallest of the three.
+    variable parking_switch {
+        wn 4
+        ln 0.5
+        wp 1
+        lp 2
+        fingers 2
+        dummies 1
         nfet sky130_fd_pr__nfet_01v8_lvt
         pfet sky130_fd_pr__pfet_01v8_lvt
     }
