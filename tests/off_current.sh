@@ -1,5 +1,5 @@
 #!/bin/sh
-# Second source for the switch bench's off current: the schematic's two devices in an op deck at ff_60
+# Second source for the switch bench's off current: the plate switch's two devices in an op deck at ff_60
 
 cd "$(dirname "$0")/.." || exit 1
 : "${PDK_ROOT:=/opt/pdk}"
@@ -10,13 +10,13 @@ trap 'rm -rf "$scratch"' EXIT
 devices=$(tclsh <<'TCL'
 source design/sizes.tcl
 foreach key {nfet wn ln pfet wp lp} {
-    lappend line [tilsa::size::get switch $key]
+    lappend line [tilsa::size::get plate_switch $key]
 }
 puts $line
 TCL
-) || { echo "off current: cannot read the switch size"; exit 1; }
+) || { echo "off current: cannot read the plate switch size"; exit 1; }
 set -- $devices
-[ $# -eq 6 ] || { echo "off current: the switch size has no $*"; exit 1; }
+[ $# -eq 6 ] || { echo "off current: the plate switch size has no $*"; exit 1; }
 
 # Side a at 0.9 V and side b at 0 V, with both gates off; each device's current is read on side b
 cat > "$scratch/op.sp" <<DECK
@@ -44,8 +44,8 @@ hand=$(awk '$1 == "off_na" && $2 == "=" { print $3 }' "$scratch/op.log")
 [ -n "$hand" ] || { echo "off current: the op deck gave no figure"; cat "$scratch/op.log"; exit 1; }
 
 # The bench's figure on the schematic netlist
-signoff sim signoff/tilsa.toml switch --corner ff_60 --schematic > "$scratch/bench.log" 2>&1
-bench=$(sed -n 's/^switch ff_60: .*ioff_na=\([-0-9.e+]*\).*$/\1/p' "$scratch/bench.log")
+signoff sim signoff/tilsa.toml plate_switch --corner ff_60 --schematic > "$scratch/bench.log" 2>&1
+bench=$(sed -n 's/^plate_switch ff_60: .*ioff_na=\([-0-9.e+]*\).*$/\1/p' "$scratch/bench.log")
 [ -n "$bench" ] || { echo "off current: the switch bench gave no figure"; cat "$scratch/bench.log"; exit 1; }
 
 echo "off current at ff_60: op deck $hand nA, switch bench $bench nA"
