@@ -11,10 +11,7 @@ TILSA second integrator: drift of V_s2 at mid-scale and the centre of V_s1 that 
 .param edge=10n
 .param startup=20u
 
-* Capacitors in units
-.param cf2_units=65
-.param cs1_units=32
-.param cs2_units=16
+.include build/netlist/capacitors.spice
 
 * Measurement windows
 * V_s2 is read late in phase 1, a whole phase after the parking switches to the I2 input
@@ -29,8 +26,8 @@ TILSA second integrator: drift of V_s2 at mid-scale and the centre of V_s1 that 
 .csparam read_first={read_first}
 .csparam read_last={read_last}
 .csparam stop={stop}
-.csparam cf2_units={cf2_units}
-.csparam cs1_units={cs1_units}
+.csparam cf2={cf2}
+.csparam cs1={cs1}
 
 * Supplies and inputs
 Vdd vdd 0 {vdd}
@@ -55,16 +52,17 @@ XCBYPASS vr vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=11 m=11
 
 * Integrator
 XI2 summing vs2 vdd vss inverter
-XCF2 summing vs2 sky130_fd_pr__cap_mim_m3_1 W=2.33 L=2.33 mult={cf2_units} m={cf2_units}
-XCS1_HIGH s1_top s1_high sky130_fd_pr__cap_mim_m3_1 W=2.33 L=2.33 mult={cs1_units/2} m={cs1_units/2}
-XCS1_LOW s1_top s1_low sky130_fd_pr__cap_mim_m3_1 W=2.33 L=2.33 mult={cs1_units/2} m={cs1_units/2}
-XCS2_HIGH s2_top s2_high sky130_fd_pr__cap_mim_m3_1 W=2.33 L=2.33 mult={cs2_units/2} m={cs2_units/2}
-XCS2_LOW s2_top s2_low sky130_fd_pr__cap_mim_m3_1 W=2.33 L=2.33 mult={cs2_units/2} m={cs2_units/2}
+XCF2 summing vs2 sky130_fd_pr__cap_mim_m3_1 W=2.33 L=2.33 mult={cf2} m={cf2}
+XCS1_HIGH s1_top s1_high sky130_fd_pr__cap_mim_m3_1 W=2.33 L=2.33 mult={cs1/2} m={cs1/2}
+XCS1_LOW s1_top s1_low sky130_fd_pr__cap_mim_m3_1 W=2.33 L=2.33 mult={cs1/2} m={cs1/2}
+XCS2_HIGH s2_top s2_high sky130_fd_pr__cap_mim_m3_1 W=2.33 L=2.33 mult={cs2/2} m={cs2/2}
+XCS2_LOW s2_top s2_low sky130_fd_pr__cap_mim_m3_1 W=2.33 L=2.33 mult={cs2/2} m={cs2/2}
 
 * Parking switches
-* Side b, with the dummies, is on the capacitor plate for all four switches, because only
-* charge left on the plate reaches C_F2 or is taken from it. What a switch to the I2 input
-* leaves on that node when it opens is what it drew from it when it closed.
+* Side b is on the capacitor plate for all four switches, because only charge left on the
+* plate reaches C_F2 or is taken from it. What a switch to the I2 input leaves on that node
+* when it opens is what it drew from it when it closed, and the two switches of a plate leave
+* equal and opposite charge on it.
 XPARK_S1 vr s1_top phi1e phi1e_bar vdd vss parking_switch
 XPARK_S2 vr s2_top phi1e phi1e_bar vdd vss parking_switch
 XTRANSFER_S1 summing s1_top phi2e phi2e_bar vdd vss parking_switch
@@ -86,7 +84,7 @@ XBIT_S2_LOW s2_low bit phi2 phi2_bar vdd vss plate_switch
 * half a bit step above the trip point and then swings about it as in the loop. Starting at
 * the trip point would add about 0.4 mV of I2's finite-gain error to the centre.
 Vstart start 0 PWL(0 {vdd} {settle*period + startup} {vdd} {settle*period + startup + edge} 0)
-Vstart_step start_level summing {vdd/4 * cs2_units/cf2_units}
+Vstart_step start_level summing {vdd/4 * cs2/cf2}
 Sstart start_level vs2 start 0 start_switch
 .model start_switch sw vt={vdd/2} vh=0 ron=1k roff=1e15
 
@@ -102,7 +100,7 @@ tran 500n $&stop
 meas tran vs2_first find v(vs2) at=$&read_first
 meas tran vs2_last find v(vs2) at=$&read_last
 let drift_mv = (vs2_last - vs2_first) / 2 * 1e3
-let centre_mv = -drift_mv * cf2_units / cs1_units
+let centre_mv = -drift_mv * cf2 / cs1
 print drift_mv centre_mv
 .endc
 

@@ -46,14 +46,15 @@ namespace eval tilsa::size {
     }
 
     # Second-integrator summing node (the plates of C_S1 and C_S2 to V_R and to the I2 input).
-    # Its charge moves the centre of V_s1 by q / C_S1, so it is the smallest of the three.
+    # The two switches of a plate leave equal and opposite charge on it, so they need no dummies.
+    # The smallest of the three, for 5 % of I2's phase-2 time constant at ss_0 into C_S1.
     variable parking_switch {
         wn 4
         ln 0.5
         wp 1
         lp 2
         fingers 2
-        dummies 1
+        dummies 0
         nfet sky130_fd_pr__nfet_01v8_lvt
         pfet sky130_fd_pr__pfet_01v8_lvt
     }
