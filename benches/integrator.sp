@@ -71,7 +71,7 @@ XSvs1_low low vs1 phi1 phi1_bar vdd vss summing_switch
 XSvdd_high vdd high phi2 phi2_bar vdd vss plate_switch
 XSvss_low vss low phi2 phi2_bar vdd vss plate_switch
 XSpark_vr vr park phi1e phi1e_bar vdd vss parking_switch
-XSpark_i2 park i2 phi2e phi2e_bar vdd vss parking_switch
+XSpark_i2 i2 park phi2e phi2e_bar vdd vss parking_switch
 XI2 i2 i2 vdd vss inverter
 
 * Start with V_s1 at mid-scale and I1's input on V_R, released within the first phase 1
