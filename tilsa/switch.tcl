@@ -1,21 +1,26 @@
 # Transmission gate
 
-# The n device sits in a p+ tap ring and the p device above it in an n-well ring. Sides a
-# and b cross between the rings on metal 1. With dummies, a half-width n and p device with
-# both ends on b and gates on the opposite phase cancel the charge that the main devices
-# inject into b. Each dummy gate reaches its phase on its own metal 2 track.
+# The n device sits in a p+ tap ring and the p device above it in an n-well ring, both
+# folded into fingers on one column pitch, so that each contact column climbs straight from
+# the n row to the p row on metal 1. Sides a and b join on metal 2 between the rings. With
+# dummies, half-size n and p devices with every column on b and their gates on the opposite
+# phase cancel the charge that the main devices inject into b.
 proc tilsa::switch {name {params {}}} {
     variable rule
-    set defaults {wn 0.42 ln 0.15 wp 0.42 lp 0.35 dummies 0
+    set defaults {wn 0.42 ln 0.15 wp 0.42 lp 0.35 fingers 1 dummies 0
         nfet sky130_fd_pr__nfet_01v8_lvt pfet sky130_fd_pr__pfet_01v8_lvt}
     set p [parameters switch $defaults $params {wn ln wp lp}]
     dict with p {}
     set ndevice [device switch nfet $nfet n]
     set pdevice [device switch pfet $pfet p]
+    whole switch fingers $fingers 1 16
     whole switch dummies $dummies 0 1
-    check_size switch wn ln $wn $ln 1 $ndevice
-    check_size switch wp lp $wp $lp 1 $pdevice
-    if {$dummies} {
+    check_size switch wn ln $wn $ln 1 $ndevice $fingers
+    check_size switch wp lp $wp $lp 1 $pdevice $fingers
+    if {$dummies && $fingers > 1 && $fingers % 2} {
+        fail switch "parameter fingers = $fingers is odd, so half-size dummies cannot have fingers of the device's width"
+    }
+    if {$dummies && $fingers == 1} {
         foreach {key value device} [list wn $wn $ndevice wp $wp $pdevice] {
             set half [expr {$value / 2.0}]
             if {$half < [dict get $device wmin] - 1e-9} {
@@ -27,96 +32,147 @@ proc tilsa::switch {name {params {}}} {
         }
     }
 
-    draw_cell switch $name [list switch_draw $wn $ln $wp $lp $dummies $ndevice $pdevice]
+    draw_cell switch $name [list switch_draw $wn $ln $wp $lp $fingers $dummies $ndevice $pdevice]
 }
 
-# A dummy's gate climbs on metal 2 to the phase wire at y, which comes from the main gate at x
-proc tilsa::dummy_gate {dummy y x} {
-    set gx [dict get $dummy gates]
-    set gy [dict get $dummy pad_y]
-    via mcon $gx $gy
-    via via1 $gx $gy
-    wire m2 $gx $gy $gx $y
-    via via1 $gx $y
-    wire m1 $x $y $gx $y
+# A contact column of the n row at x climbs on metal 1 to the p row and meets its side's
+# metal 2 bus at bus_y
+proc tilsa::rising_column {x n_edge n_via p_edge p_via bus_y} {
+    wire li $x $n_edge $x $n_via
+    via mcon $x $n_via
+    wire li $x $p_edge $x $p_via
+    via mcon $x $p_via
+    wire m1 $x $n_via $x $p_via
+    via via1 $x $bus_y
 }
 
-proc tilsa::switch_draw {wn ln wp lp dummies ndevice pdevice} {
+# Gate contacts of a row joined on metal 1, reaching out to x where a route arrives. The
+# bus spans the row from its first to its last column, so that it lies alike beside the b
+# columns of a device and of its dummy.
+proc tilsa::gate_bus {row {x {}}} {
+    set y [dict get $row pad_y]
+    foreach gx [dict get $row gates] {
+        via mcon $gx $y
+    }
+    set ends [concat [dict get $row columns] $x]
+    wire m1 [tcl::mathfunc::min {*}$ends] $y [tcl::mathfunc::max {*}$ends] $y
+}
+
+# Wiring that couples b to one phase must couple it to the other alike. The fringe of the
+# gates to b balances between devices and dummies by construction. The two phase routes
+# pass the dummy's outer columns at the same distance, and both buses run on past both
+# routes, so that the a bus screens the p dummy from the b bus as it screens the p device.
+proc tilsa::switch_draw {wn ln wp lp fingers dummies ndevice pdevice} {
     variable rule
     set margin $rule(ring_margin)
     set rw $rule(ring_width)
-    set space $rule(diffusion_space)
+    set column $rule(column)
     set pad [expr {$rule(gate_contact_gap) + $rule(contact)}]
-    set nlength [row_length $ln 1 1]
-    set plength [row_length $lp 1 1]
-    set main [expr {max($nlength, $plength)}]
-    set nd_x [expr {$main + $space}]
-    set pd_x [expr {$nd_x + $nlength + 1.0}]
-    set width [expr {$dummies ? $pd_x + $plength : $main}]
+    set landing 0.45
+    set track 0.6
+    set route_space 1.0
+    set long [expr {max($ln, $lp)}]
+    set pitch [expr {$long + $column}]
+    set main [row_length $long 1 $fingers]
+    set nwidth [expr {double($wn) / $fingers}]
+    set pwidth [expr {double($wp) / $fingers}]
+    set dummy_fingers [expr {max(1, $fingers / 2)}]
+    set ndummy [expr {$wn / 2.0 / $dummy_fingers}]
+    set pdummy [expr {$wp / 2.0 / $dummy_fingers}]
+
+    # Horizontal plan
+    # The dummies stand beside an a column, right of the device, or left of it when an odd
+    # number of fingers ends the device in b on the right.
+    set span [expr {$main - $column}]
+    set dummy_span [expr {[row_length $long 1 $dummy_fingers] - $column}]
+    set left [expr {-$margin}]
+    set main_x 0
+    set right [expr {$main + $margin}]
+    if {$dummies && $fingers % 2 == 0} {
+        set phi_x [expr {$span + $column / 2.0 + $route_space}]
+        set dummy_x [expr {$phi_x + $route_space - $column / 2.0}]
+        set phi_bar_x [expr {$dummy_x + $column / 2.0 + $dummy_span + $route_space}]
+        set right [expr {$phi_bar_x + $route_space}]
+        set outer $right
+    } elseif {$dummies} {
+        set phi_bar_x [expr {$left + $route_space}]
+        set dummy_x [expr {$phi_bar_x + $route_space - $column / 2.0}]
+        set phi_x [expr {$dummy_x + $column / 2.0 + $dummy_span + $route_space}]
+        set main_x [expr {$phi_x + $route_space - $column / 2.0}]
+        set right [expr {$main_x + $main + $margin}]
+        set outer $left
+    }
 
     # Vertical plan
-    set via_ny [expr {$wn + 0.45}]
-    set nlow [expr {-$pad - $margin - 0.4}]
-    set ntop [expr {$via_ny + 0.4}]
-    set pbottom [expr {$ntop + 2 * $rw + 1.0 + $rule(well_margin)}]
-    set py [expr {$pbottom + 0.85}]
-    set via_py [expr {$py - 0.45}]
-    set ptop [expr {$py + $wp + $pad + $margin + 0.4}]
-    set mid [expr {($ntop + $rw + $pbottom - $rw) / 2.0}]
-    set phi_y [expr {$nlow - $rw - 0.6}]
-    set phi_bar_y [expr {$ptop + $rw + 0.6}]
+    set nlow [expr {-$pad - $margin}]
+    set via_ny [expr {$nwidth + $landing}]
+    set ntop [expr {$via_ny + $landing}]
+    set bus(b) [expr {$ntop + $rw + $track}]
+    set bus(a) [expr {$bus(b) + $track}]
+    set pbottom [expr {$bus(a) + $track + $rule(well_margin) + $rw}]
+    set via_py [expr {$pbottom + $landing}]
+    set py [expr {$via_py + $landing}]
+    set prow_top [expr {$py + $pwidth}]
+    set ptop [expr {$prow_top + $pad + $margin}]
+    set phi_y [expr {$nlow - $rw - $track}]
+    set phi_bar_y [expr {$ptop + $rw + $track}]
 
     # Main devices
-    set n [row $ndevice $wn $ln 1 1 0 0 down]
-    set p [row $pdevice $wp $lp 1 1 0 $py up]
-    foreach side {a b} ncx [dict get $n columns] pcx [dict get $p columns] {
-        wire li $ncx 0.1 $ncx $via_ny
-        via mcon $ncx $via_ny
-        wire li $pcx [expr {$py + $wp - 0.1}] $pcx $via_py
-        via mcon $pcx $via_py
-        wire m1 $ncx $via_ny $ncx $mid
-        wire m1 $ncx $mid $pcx $mid
-        wire m1 $pcx $mid $pcx $via_py
-        set x($side) [list $ncx $pcx]
+    set n [row $ndevice $nwidth $ln 1 $fingers $main_x 0 down $pitch]
+    set p [row $pdevice $pwidth $lp 1 $fingers $main_x $py up $pitch]
+    set columns(a) {}
+    set columns(b) {}
+    set side a
+    foreach cx [dict get $n columns] {
+        rising_column $cx $nwidth $via_ny $py $via_py $bus($side)
+        lappend columns($side) $cx
+        set side [expr {$side eq "a" ? "b" : "a"}]
     }
-    set ngate [dict get $n gates]
-    set pgate [dict get $p gates]
-    set phi_via [expr {[dict get $n pad_y] - 0.4}]
-    set phi_bar_via [expr {[dict get $p pad_y] + 0.4}]
-    wire li $ngate [dict get $n pad_y] $ngate $phi_via
-    via mcon $ngate $phi_via
-    wire m1 $ngate $phi_via $ngate $phi_y
-    wire li $pgate [dict get $p pad_y] $pgate $phi_bar_via
-    via mcon $pgate $phi_bar_via
-    wire m1 $pgate $phi_bar_via $pgate $phi_bar_y
+    gate_bus $n
+    gate_bus $p
+    set ngate [lindex [dict get $n gates] 0]
+    set pgate [lindex [dict get $p gates] 0]
+    wire m1 $ngate [dict get $n pad_y] $ngate $phi_y
+    wire m1 $pgate [dict get $p pad_y] $pgate $phi_bar_y
+    set phi_end [lindex [dict get $n gates] end]
+    set phi_bar_end [lindex [dict get $p gates] end]
 
     # Charge-cancellation dummies
     if {$dummies} {
-        set nd [row $ndevice [expr {$wn / 2.0}] $ln 1 1 $nd_x 0 down]
-        set pd [row $pdevice [expr {$wp / 2.0}] $lp 1 1 $pd_x $py up]
+        set pdummy_y [expr {$prow_top - $pdummy}]
+        set nd [row $ndevice $ndummy $ln 1 $dummy_fingers $dummy_x 0 down $pitch]
+        set pd [row $pdevice $pdummy $lp 1 $dummy_fingers $dummy_x $pdummy_y up $pitch]
         foreach cx [dict get $nd columns] {
-            wire li $cx 0.1 $cx $via_ny
-            via mcon $cx $via_ny
+            rising_column $cx $ndummy $via_ny $pdummy_y $via_py $bus(b)
+            lappend columns(b) $cx
         }
-        wire m1 [lindex $x(b) 0] $via_ny [lindex [dict get $nd columns] end] $via_ny
-        foreach cx [dict get $pd columns] {
-            wire li $cx [expr {$py + $wp / 2.0 - 0.1}] $cx $via_py
-            via mcon $cx $via_py
-        }
-        wire m1 [lindex $x(b) 1] $via_py [lindex [dict get $pd columns] end] $via_py
-
-        dummy_gate $nd $phi_bar_y $pgate
-        dummy_gate $pd $phi_y $ngate
+        gate_bus $nd $phi_bar_x
+        gate_bus $pd $phi_x
+        wire m1 $phi_x $phi_y $phi_x [dict get $pd pad_y]
+        wire m1 $phi_bar_x $phi_bar_y $phi_bar_x [dict get $nd pad_y]
+        set phi_end $phi_x
+        set phi_bar_end $phi_bar_x
     }
 
-    # Rings and ports
-    set right [expr {$width + $margin}]
-    set vss [ring_paint [list -$margin $nlow $right $ntop] p $rw left]
-    set vdd [ring_paint [list -$margin $pbottom $right $ptop] n $rw left]
-    set h [expr {$rule(m1) / 2.0}]
+    # Buses
     foreach side {a b} {
-        set cx [lindex $x($side) 0]
-        pin $side m1 [expr {$cx - $h}] [expr {$mid - $h}] [expr {$cx + $h}] [expr {$mid + $h}] [expr {$side eq "a" ? 1 : 2}]
+        set xs $columns($side)
+        if {$dummies} {
+            lappend xs $outer
+        }
+        wire m2 [tcl::mathfunc::min {*}$xs] $bus($side) [tcl::mathfunc::max {*}$xs] $bus($side)
+    }
+    wire m1 $ngate $phi_y $phi_end $phi_y
+    wire m1 $pgate $phi_bar_y $phi_bar_end $phi_bar_y
+
+    # Rings and ports
+    set vss [ring_paint [list $left $nlow $right $ntop] p $rw left]
+    set vdd [ring_paint [list $left $pbottom $right $ptop] n $rw left]
+    set h [expr {$rule(m1) / 2.0}]
+    set mid [expr {($bus(a) + $bus(b)) / 2.0}]
+    foreach side {a b} index {1 2} {
+        set cx [lindex $columns($side) 0]
+        pin $side m1 [expr {$cx - $h}] [expr {$mid - $h}] [expr {$cx + $h}] [expr {$mid + $h}] $index
     }
     pin phi m1 [expr {$ngate - $h}] [expr {$phi_y - $h}] [expr {$ngate + $h}] [expr {$phi_y + $h}] 3
     pin phi_bar m1 [expr {$pgate - $h}] [expr {$phi_bar_y - $h}] [expr {$pgate + $h}] [expr {$phi_bar_y + $h}] 4

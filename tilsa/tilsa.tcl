@@ -79,17 +79,19 @@ proc tilsa::whole {generator key value low high} {
     }
 }
 
-# Width and total length of one finger of series devices
-proc tilsa::check_size {generator wkey lkey w l series device} {
+# Width and total length of a device of series devices, drawn as parallel fingers of equal width
+proc tilsa::check_size {generator wkey lkey w l series device {fingers 1}} {
     variable wmax
     set wmin [dict get $device wmin]
     set lmin [dict get $device lmin]
     set lmax [dict get $device lmax]
-    if {$w < $wmin - 1e-9} {
-        fail $generator "parameter $wkey = $w um is below the model's minimum width $wmin um"
+    set finger [expr {double($w) / $fingers}]
+    set gives [expr {$fingers > 1 ? "gives $fingers fingers of $finger um," : "is"}]
+    if {$finger < $wmin - 1e-9} {
+        fail $generator "parameter $wkey = $w um $gives below the model's minimum width $wmin um"
     }
-    if {$w > $wmax + 1e-9} {
-        fail $generator "parameter $wkey = $w um is above the widest finger TILSA draws, $wmax um"
+    if {$finger > $wmax + 1e-9} {
+        fail $generator "parameter $wkey = $w um $gives above the widest finger TILSA draws, $wmax um"
     }
     if {$l > $series * $lmax + 1e-9} {
         fail $generator "parameter $lkey = $l um is longer than $series series devices of at most $lmax um allow"
@@ -100,7 +102,10 @@ proc tilsa::check_size {generator wkey lkey w l series device} {
     if {abs([grid [expr {double($l) / $series}]] - double($l) / $series) > 1e-9} {
         fail $generator "parameter $lkey = $l um does not divide into $series devices on the 0.005 um grid"
     }
-    if {abs([grid $w] - $w) > 1e-9} {
+    if {abs([grid $finger] - $finger) > 1e-9} {
+        if {$fingers > 1} {
+            fail $generator "parameter $wkey = $w um does not divide into $fingers fingers on the 0.005 um grid"
+        }
         fail $generator "parameter $wkey = $w um is off the 0.005 um grid"
     }
 }

@@ -52,6 +52,23 @@ set cases {
     switch   {nfet nokit__nfet_01v8_lvt}           nfet
     switch   {nfet sky130_fd_pr__pfet_01v8_lvt}    nfet
     switch   {lp 0.35x}                            lp
+    switch   {fingers 0}                           fingers
+    switch   {fingers 1}                           ok
+    switch   {wn 6.72 wp 6.72 fingers 16}          ok
+    switch   {wn 17 wp 17 fingers 17}              fingers
+    switch   {wn 3 wp 3 fingers 1.5}               fingers
+    switch   {fingers two}                         fingers
+    switch   {wn 0.84 wp 0.84 fingers 2}           ok
+    switch   {wn 0.83 wp 0.84 fingers 2}           wn
+    switch   {wn 0.84 wp 0.83 fingers 2}           wp
+    switch   {wn 0.845 wp 0.84 fingers 2}          wn
+    switch   {wn 0.84 wp 0.845 fingers 2}          wp
+    switch   {wn 200 wp 1 fingers 2}               ok
+    switch   {wn 200.01 wp 1 fingers 2}            wn
+    switch   {wn 1.26 wp 1.26 fingers 3}           ok
+    switch   {wn 1.26 wp 1.26 fingers 3 dummies 1} fingers
+    switch   {wn 0.84 wp 0.84 fingers 2 dummies 1} ok
+    switch   {wn 6.72 wp 6.72 fingers 16 dummies 1} ok
 
     guard_ring {box {0 0 2 2}}                     ok
     guard_ring {box {0 0 2 2} kind n width 0.41}   ok
