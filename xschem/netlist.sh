@@ -1,6 +1,7 @@
 #!/bin/sh
 # Export the primitive schematics as SPICE subcircuits to build/netlist/CELL.spice
 # (TILSA_SIZES and TILSA_BUILD select another sizes file and build folder)
+# The switch schematic is exported once for each switch role, as a subcircuit named after the role.
 
 set -u
 cd "$(dirname "$0")/.." || exit 1
@@ -11,7 +12,8 @@ export PDK_ROOT
 # xschem may exit without a netlist when HOME has no .xschem folder
 mkdir -p "$HOME/.xschem"
 
-cells="inverter switch guard_ring"
+switches="summing_switch plate_switch parking_switch"
+cells="inverter $switches guard_ring"
 sizes=${TILSA_SIZES:-design/sizes.tcl}
 [ -f "$sizes" ] || { echo "netlist: no sizes file $sizes" >&2; exit 1; }
 sizes=$(cd "$(dirname "$sizes")" && pwd)/$(basename "$sizes")
@@ -38,14 +40,26 @@ for cell in $cells; do
 done
 
 # Sizes the schematics need
-models=$(SIZES=$sizes tclsh <<'EOF'
+models=$(SIZES=$sizes SWITCHES=$switches tclsh <<'EOF'
 source $env(SIZES)
 set series [tilsa::size::get inverter series]
 if {![string is integer -strict $series] || $series < 1} {
     puts stderr "inverter series = $series in $env(SIZES): must be a whole number of at least 1"
     exit 1
 }
-foreach cell {inverter switch} {
+foreach cell [list inverter {*}$env(SWITCHES)] {
+    if {![info exists tilsa::size::$cell]} {
+        puts stderr "$env(SIZES) has no sizes of $cell"
+        exit 1
+    }
+    if {$cell ne "inverter"} {
+        foreach key {wn ln wp lp dummies nfet pfet} {
+            if {![dict exists [set tilsa::size::$cell] $key]} {
+                puts stderr "$cell in $env(SIZES) has no $key"
+                exit 1
+            }
+        }
+    }
     dict for {key value} [set tilsa::size::$cell] {
         if {$key ni {nfet pfet} && ![string is double -strict $value]} {
             puts stderr "$cell $key = '$value' in $env(SIZES): not a number"
@@ -60,8 +74,15 @@ EOF
 ports() {
     case $1 in
         inverter) echo "in out vdd vss" ;;
-        switch) echo "a b phi phi_bar vdd vss" ;;
+        *_switch) echo "a b phi phi_bar vdd vss" ;;
         guard_ring) echo "tap" ;;
+    esac
+}
+
+schematic() {
+    case $1 in
+        *_switch) echo switch ;;
+        *) echo "$1" ;;
     esac
 }
 
@@ -73,14 +94,22 @@ for cell in $cells; do
     # Undo is kept in memory because xschem runs that start at the same moment
     # can fail with undo on disk. top_is_subckt is set here and not in the rc,
     # so that testbenches opened with the rc still netlist as decks.
-    if ! xschem -n -s -q -x -r --rcfile xschem/xschemrc \
-            --tcl 'set undo_type memory; set top_is_subckt 1' \
-            -o "$out" "xschem/$cell.sch" < /dev/null > "$log" 2>&1; then
+    tcl='set undo_type memory; set top_is_subckt 1'
+    case $cell in
+        *_switch) tcl="$tcl; set tilsa_switch $cell" ;;
+    esac
+    if ! xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl "$tcl" \
+            -N "$cell.spice" -o "$out" "xschem/$(schematic "$cell").sch" < /dev/null > "$log" 2>&1; then
         cat "$log" >&2
         fail "$cell: xschem failed, see $log"
     fi
 
     [ -s "$netlist" ] || fail "$cell: no netlist written, see $log"
+
+    # The subcircuit takes the role's name in place of the schematic's
+    if [ "$(schematic "$cell")" != "$cell" ]; then
+        sed -i "s/^\.subckt $(schematic "$cell") /.subckt $cell /" "$netlist"
+    fi
 
     subckt=".subckt $cell $(ports "$cell")"
     grep -Fqx "$subckt" "$netlist" || fail "$cell: netlist lacks the line '$subckt'"

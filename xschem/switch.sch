@@ -4,8 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {The half-size dummies on side b take up the channel charge that MN and MP release on turn-off.
-They are netlisted only when the switch size dummies is 1.} -240 -260 0 0 0.25 0.25 {}
+T {One schematic serves every switch role, with the sizes of the role that tilsa_switch names.
+MN and MP carry the total widths, since LVS merges the layout's parallel fingers.
+The half-size dummies on side b take up the channel charge that MN and MP release on turn-off.
+They are netlisted only when the role has dummies 1.} -240 -260 0 0 0.25 0.25 {}
 N 120 -140 120 -110 {lab=b}
 N 120 -50 120 -20 {lab=a}
 N 120 20 120 50 {lab=a}
@@ -23,19 +25,19 @@ N 420 80 460 80 {lab=phi_bar}
 N 500 -80 640 -80 {lab=vdd}
 N 500 80 640 80 {lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -80 0 0 {name=MP
-W="tcleval([tilsa::size::get switch wp])"
-L="tcleval([tilsa::size::get switch lp])"}
+W="tcleval([tilsa::size::get [tilsa::schematic::switch_role] wp])"
+L="tcleval([tilsa::size::get [tilsa::schematic::switch_role] lp])"}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 80 0 0 {name=MN
-W="tcleval([tilsa::size::get switch wn])"
-L="tcleval([tilsa::size::get switch ln])"}
+W="tcleval([tilsa::size::get [tilsa::schematic::switch_role] wn])"
+L="tcleval([tilsa::size::get [tilsa::schematic::switch_role] ln])"}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -80 0 0 {name=MP_DUMMY
-W="tcleval([tilsa::schematic::half switch wp])"
-L="tcleval([tilsa::size::get switch lp])"
-spice_ignore="tcleval([tilsa::schematic::ignore_unless switch dummies])"}
+W="tcleval([tilsa::schematic::half [tilsa::schematic::switch_role] wp])"
+L="tcleval([tilsa::size::get [tilsa::schematic::switch_role] lp])"
+spice_ignore="tcleval([tilsa::schematic::ignore_unless [tilsa::schematic::switch_role] dummies])"}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 80 0 0 {name=MN_DUMMY
-W="tcleval([tilsa::schematic::half switch wn])"
-L="tcleval([tilsa::size::get switch ln])"
-spice_ignore="tcleval([tilsa::schematic::ignore_unless switch dummies])"}
+W="tcleval([tilsa::schematic::half [tilsa::schematic::switch_role] wn])"
+L="tcleval([tilsa::size::get [tilsa::schematic::switch_role] ln])"
+spice_ignore="tcleval([tilsa::schematic::ignore_unless [tilsa::schematic::switch_role] dummies])"}
 C {devices/lab_pin.sym} 120 -140 0 1 {name=p1 lab=b}
 C {devices/lab_pin.sym} 120 -20 0 1 {name=p2 lab=a}
 C {devices/lab_pin.sym} 120 20 0 1 {name=p3 lab=a}

@@ -96,6 +96,15 @@ proc tilsa::schematic::series_length {} {
     expr {double([tilsa::size::get inverter l]) / [series]}
 }
 
+# One schematic serves the three switch roles. netlist.sh names the role that it exports
+# in tilsa_switch through xschem's --tcl option, and the attributes read that role's sizes.
+proc tilsa::schematic::switch_role {} {
+    if {![info exists ::tilsa_switch]} {
+        error "tilsa_switch names no switch role: export switch.sch with --tcl {set tilsa_switch CELL}"
+    }
+    return $::tilsa_switch
+}
+
 proc tilsa::schematic::half {cell key} {
     expr {[tilsa::size::get $cell $key] / 2.0}
 }
