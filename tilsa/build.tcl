@@ -17,8 +17,8 @@ proc build {root} {
     drc off
     snap internal
     file mkdir $out
-    foreach cell {inverter switch} {
-        tilsa::$cell $cell [set tilsa::size::$cell]
+    foreach {cell generator} {inverter inverter summing_switch switch plate_switch switch parking_switch switch} {
+        tilsa::$generator $cell [set tilsa::size::$cell]
         load $cell
         gds write [file join $out $cell.gds]
     }
