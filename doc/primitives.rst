@@ -87,9 +87,15 @@ The block size is one n finger and three p fingers of 0.6 um by 20 um. The plan'
 Transmission gate
 -----------------
 
-The n device sits in a p+ tap ring and the p device above it in an n-well ring. Sides a and b cross between the rings on metal 1, the n gate leaves below and the p gate above. With ``dummies = 1`` a half-width n and p device with both ends on b and their gates on the opposite phase cancel the channel charge that the main devices release into b. Each dummy gate reaches its phase on its own metal 2 track. The dummies need ``wn`` and ``wp`` of at least 0.84 um, since no model covers a device narrower than 0.42 um. A dummy finger of the inverter has a contact between its series devices, so that each of them is shorted to its rail.
+``tilsa::switch`` draws the three switch cells of the block, ``summing_switch``, ``plate_switch`` and ``parking_switch``, each from its own size in design/sizes.tcl. One schematic, xschem/switch.sch, serves all three. xschem/netlist.sh exports it once for each cell with that cell's sizes and renames the subcircuit after the cell. The schematic gives each device its total width, because LVS merges the parallel fingers of the layout.
 
-.. list-table:: Ports of ``switch``
+The n device sits in a p+ tap ring and the p device above it in an n-well ring. Each is folded into ``fingers`` parallel fingers of equal width. Both rows have their contact columns at the same positions, on one pitch set by the longer channel, so the shorter device gets longer source and drain diffusion. Each column runs straight up on metal 1 from the n row to the p row. The columns alternate between sides a and b, starting with a on the left, and the columns of each side join on a metal 2 bus in the channel between the rings. The gate contacts of each row are joined on metal 1. The n gates reach phi on a wire below the p+ tap ring and the p gates reach phi_bar on a wire above the n-well ring, so that each phase lies along an edge of the cell.
+
+With ``dummies = 1`` an n and a p dummy with every column on b and their gates on the opposite phase cancel the channel charge that the main devices release into b. Each dummy is half its device. It has half as many fingers of the same width, or one finger of half the width when the device has one finger, so odd numbers of fingers above one take no dummies. With one finger, ``wn`` and ``wp`` must be at least 0.84 um, since no model covers a device narrower than 0.42 um. The dummies stand beside an a column of the device, on its right, or on its left when one finger ends the device in b on the right. A dummy finger of the inverter has a contact between its series devices, so that each of them is shorted to its rail.
+
+When the switch opens, phi falls and phi_bar rises. Any difference between the capacitances from b to the two phases therefore puts charge on b, which is the summing node in the block. The fringe of the gates to b balances by construction, since a device gate has b on one side over the full width and a dummy gate has b on both sides over half the width. The wiring is drawn to add no difference. The route that brings phi to the p dummy and the route that brings phi_bar to the n dummy pass the dummy's two outer columns at the same distance. Both routes cross both buses, which run on past them to the ring, so that the a bus screens the p dummy from the b bus just as it screens the p device.
+
+.. list-table:: Ports of the switch cells
    :header-rows: 1
 
    * - Port
@@ -113,6 +119,50 @@ The n device sits in a p+ tap ring and the p device above it in an n-well ring. 
    * - vss
      - metal 1
      - Left side of the p+ tap ring
+
+.. list-table:: Parameters of ``tilsa::switch``
+   :header-rows: 1
+
+   * - Parameter
+     - summing_switch
+     - plate_switch
+     - parking_switch
+     - Accepted
+   * - wn
+     - 8 um
+     - 16 um
+     - 4 um
+     - fingers of 0.42 um to 100 um, on the 0.005 um grid
+   * - ln
+     - 0.5 um
+     - 0.5 um
+     - 0.5 um
+     - 0.15 um to 20 um, on the 0.005 um grid
+   * - wp
+     - 1 um
+     - 4 um
+     - 1 um
+     - fingers of 0.42 um to 100 um, on the 0.005 um grid
+   * - lp
+     - 2 um
+     - 2 um
+     - 2 um
+     - 0.35 um to 20 um, on the 0.005 um grid
+   * - fingers
+     - 2
+     - 4
+     - 2
+     - 1 to 16, and 1 or an even number with dummies
+   * - dummies
+     - 1
+     - 0
+     - 1
+     - 0 or 1
+   * - nfet, pfet
+     - the 1.8 V low-threshold devices
+     - the 1.8 V low-threshold devices
+     - the 1.8 V low-threshold devices
+     - sky130_fd_pr__nfet_01v8_lvt and sky130_fd_pr__pfet_01v8_lvt only
 
 The block size is an n device of 48 um by 0.5 um and a p device of 4 um by 2 um, without dummies. Three rows set it. The off current with the supply across must stay under 2.8 nA at every corner, and the largest on-resistance over the input range under 3817 kohm at 0.9 V and under 17176 kohm at 0.7 V (a stretch row).
 
