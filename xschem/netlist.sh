@@ -26,6 +26,7 @@ remove_netlists() {
     for cell in $cells; do
         rm -f "$out/$cell.spice"
     done
+    rm -f "$out/capacitors.spice"
 }
 
 fail() {
@@ -146,3 +147,22 @@ for cell in $cells; do
 
     echo "netlist: $netlist"
 done
+
+# Capacitor counts for the benches, as parameters in units of cap_mim_m3_1
+SIZES=$sizes tclsh > "$out/capacitors.spice" <<'EOF' || fail "$sizes does not give whole capacitor counts"
+source $env(SIZES)
+puts "* Units of each capacitor, written by xschem/netlist.sh from [file tail $env(SIZES)]"
+set line .param
+dict for {name count} $tilsa::size::capacitors {
+    if {$name eq "unit_ff"} {
+        continue
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        puts stderr "capacitor $name = '$count' in $env(SIZES): not a whole number of units"
+        exit 1
+    }
+    append line " $name=$count"
+}
+puts $line
+EOF
+echo "netlist: $out/capacitors.spice"

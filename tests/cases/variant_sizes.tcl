@@ -1,5 +1,6 @@
 # Sizes of the variant build, which signs off the options that the block sizes leave out.
-# These are series devices in the inverter, a switch without dummies and a switch in one finger.
+# These are series devices in the inverter, the summing-node switch without dummies, and switches
+# in one finger with and without dummies.
 
 source [file join [file dirname [file normalize [info script]]] .. .. design sizes.tcl]
 
@@ -8,4 +9,6 @@ namespace eval tilsa::size {
     dict set inverter series 2
     dict set summing_switch dummies 0
     dict set plate_switch fingers 1
+    dict set parking_switch fingers 1
+    dict set parking_switch dummies 1
 }
