@@ -33,13 +33,14 @@ namespace eval tilsa::size {
 
     # Driven plates (vin and the taps to the C_S pieces, the rail switches of C_S1 and C_S2).
     # On-resistance over the input range into a C_S1 half (0.197 pF) at ss_0, and off current
-    # with the supply across at fs_60, where the 2 um p channel leaks most.
+    # with the supply across at fs_60. The p device leaks most there, and more per um in
+    # narrow fingers, so it takes two fingers of 3 um by 3 um.
     variable plate_switch {
         wn 16
         ln 0.5
-        wp 4
-        lp 2
-        fingers 4
+        wp 6
+        lp 3
+        fingers 2
         dummies 0
         nfet sky130_fd_pr__nfet_01v8_lvt
         pfet sky130_fd_pr__pfet_01v8_lvt

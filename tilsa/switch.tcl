@@ -1,7 +1,7 @@
 # Transmission gate
 
 # The n device sits in a p+ tap ring and the p device above it in an n-well ring, both
-# folded into fingers on one column pitch, so that each contact column climbs straight from
+# folded into fingers, each row on its own channel's pitch. Each contact column climbs from
 # the n row to the p row on metal 1. Sides a and b join on metal 2 between the rings. With
 # dummies, half-size n and p devices with every column on b and their gates on the opposite
 # phase cancel the charge that the main devices inject into b.
@@ -35,14 +35,24 @@ proc tilsa::switch {name {params {}}} {
     draw_cell switch $name [list switch_draw $wn $ln $wp $lp $fingers $dummies $ndevice $pdevice]
 }
 
-# A contact column of the n row at x climbs on metal 1 to the p row and meets its side's
-# metal 2 bus at bus_y
-proc tilsa::rising_column {x n_edge n_via p_edge p_via bus_y} {
-    wire li $x $n_edge $x $n_via
-    via mcon $x $n_via
-    wire li $x $p_edge $x $p_via
-    via mcon $x $p_via
-    wire m1 $x $n_via $x $p_via
+# A contact column climbs on metal 1 from the n row at nx to the p row at px, jogging across
+# at jog_y where the two rows' pitches differ, and meets its side's metal 2 bus at bus_y
+proc tilsa::rising_column {nx px n_edge n_via p_edge p_via jog_y bus_y} {
+    wire li $nx $n_edge $nx $n_via
+    via mcon $nx $n_via
+    wire li $px $p_edge $px $p_via
+    via mcon $px $p_via
+    wire m1 $nx $n_via $nx $jog_y
+    wire m1 $nx $jog_y $px $jog_y
+    wire m1 $px $jog_y $px $p_via
+    via via1 $px $bus_y
+}
+
+# A dummy's contact column at x reaches the b bus at bus_y on metal 1 from its row's edge
+proc tilsa::dummy_column {x edge via_y bus_y} {
+    wire li $x $edge $x $via_y
+    via mcon $x $via_y
+    wire m1 $x $via_y $x $bus_y
     via via1 $x $bus_y
 }
 
@@ -70,9 +80,9 @@ proc tilsa::switch_draw {wn ln wp lp fingers dummies ndevice pdevice} {
     set pad [expr {$rule(gate_contact_gap) + $rule(contact)}]
     set landing 0.45
     set track 0.6
+    set jog_pitch 0.5
     set route_space 1.0
     set long [expr {max($ln, $lp)}]
-    set pitch [expr {$long + $column}]
     set main [row_length $long 1 $fingers]
     set nwidth [expr {double($wn) / $fingers}]
     set pwidth [expr {double($wp) / $fingers}]
@@ -80,11 +90,15 @@ proc tilsa::switch_draw {wn ln wp lp fingers dummies ndevice pdevice} {
     set ndummy [expr {$wn / 2.0 / $dummy_fingers}]
     set pdummy [expr {$wp / 2.0 / $dummy_fingers}]
 
+    # The dummy rows keep their own pitches too, the narrower centred under the wider
+    set ndummy_span [expr {[row_length $ln 1 $dummy_fingers] - $column}]
+    set pdummy_span [expr {[row_length $lp 1 $dummy_fingers] - $column}]
+    set dummy_span [expr {max($ndummy_span, $pdummy_span)}]
+
     # Horizontal plan
     # The dummies stand beside an a column, right of the device, or left of it when an odd
     # number of fingers ends the device in b on the right.
     set span [expr {$main - $column}]
-    set dummy_span [expr {[row_length $long 1 $dummy_fingers] - $column}]
     set left [expr {-$margin}]
     set main_x 0
     set right [expr {$main + $margin}]
@@ -107,7 +121,13 @@ proc tilsa::switch_draw {wn ln wp lp fingers dummies ndevice pdevice} {
     set nlow [expr {-$pad - $margin}]
     set via_ny [expr {$nwidth + $landing}]
     set ntop [expr {$via_ny + $landing}]
-    set bus(b) [expr {$ntop + $rw + $track}]
+
+    # Each row keeps its own pitch, since diffusion stretched to the other row's pitch leaks
+    # into the summing nodes at 60 C. The columns then fan out or in between the rows, on
+    # one jog each, ordered so that no jog crosses another column.
+    set jogs [expr {$ln == $lp ? 0 : $fingers + 1}]
+    set jog_base [expr {$ntop + $rw + $track}]
+    set bus(b) [expr {$jog_base + $jogs * $jog_pitch}]
     set bus(a) [expr {$bus(b) + $track}]
     set pbottom [expr {$bus(a) + $track + $rule(well_margin) + $rw}]
     set via_py [expr {$pbottom + $landing}]
@@ -118,15 +138,19 @@ proc tilsa::switch_draw {wn ln wp lp fingers dummies ndevice pdevice} {
     set phi_bar_y [expr {$ptop + $rw + $track}]
 
     # Main devices
-    set n [row $ndevice $nwidth $ln 1 $fingers $main_x 0 down $pitch]
-    set p [row $pdevice $pwidth $lp 1 $fingers $main_x $py up $pitch]
+    set n [row $ndevice $nwidth $ln 1 $fingers $main_x 0 down]
+    set p [row $pdevice $pwidth $lp 1 $fingers $main_x $py up]
     set columns(a) {}
     set columns(b) {}
     set side a
-    foreach cx [dict get $n columns] {
-        rising_column $cx $nwidth $via_ny $py $via_py $bus($side)
-        lappend columns($side) $cx
+    set index 0
+    foreach nx [dict get $n columns] px [dict get $p columns] {
+        set rank [expr {$lp > $ln ? $fingers - $index : $index}]
+        set jog_y [expr {$jogs ? $jog_base + $rank * $jog_pitch : $via_ny}]
+        rising_column $nx $px $nwidth $via_ny $py $via_py $jog_y $bus($side)
+        lappend columns($side) $px
         set side [expr {$side eq "a" ? "b" : "a"}]
+        incr index
     }
     gate_bus $n
     gate_bus $p
@@ -140,10 +164,16 @@ proc tilsa::switch_draw {wn ln wp lp fingers dummies ndevice pdevice} {
     # Charge-cancellation dummies
     if {$dummies} {
         set pdummy_y [expr {$prow_top - $pdummy}]
-        set nd [row $ndevice $ndummy $ln 1 $dummy_fingers $dummy_x 0 down $pitch]
-        set pd [row $pdevice $pdummy $lp 1 $dummy_fingers $dummy_x $pdummy_y up $pitch]
+        set ndummy_x [expr {$dummy_x + ($dummy_span - $ndummy_span) / 2.0}]
+        set pdummy_x [expr {$dummy_x + ($dummy_span - $pdummy_span) / 2.0}]
+        set nd [row $ndevice $ndummy $ln 1 $dummy_fingers $ndummy_x 0 down]
+        set pd [row $pdevice $pdummy $lp 1 $dummy_fingers $pdummy_x $pdummy_y up]
         foreach cx [dict get $nd columns] {
-            rising_column $cx $ndummy $via_ny $pdummy_y $via_py $bus(b)
+            dummy_column $cx $ndummy $via_ny $bus(b)
+            lappend columns(b) $cx
+        }
+        foreach cx [dict get $pd columns] {
+            dummy_column $cx $pdummy_y $via_py $bus(b)
             lappend columns(b) $cx
         }
         gate_bus $nd $phi_bar_x

@@ -3,19 +3,13 @@
 # Draw fingers of series devices from x0 with the diffusion's lower edge at y0. Contact
 # columns sit between fingers and at both ends. Gate contacts are on the pad side, up or
 # down, at the middle of each gate. Returns the column and gate contact centres.
-# A pitch longer than a finger and its column centres each finger in longer diffusion,
-# so that rows of different channel lengths can share their column positions.
-proc tilsa::row {device w lseg series fingers x0 y0 side {pitch {}}} {
+proc tilsa::row {device w lseg series fingers x0 y0 side} {
     variable rule
     set column $rule(column)
     set gap $rule(series_gap)
     set c $rule(contact)
     set finger [expr {$series * $lseg + ($series - 1) * $gap}]
-    if {$pitch eq ""} {
-        set pitch [expr {$finger + $column}]
-    }
-    set offset [grid [expr {($pitch - $finger) / 2.0}]]
-    set length [expr {$fingers * $pitch + $column}]
+    set length [expr {$fingers * $finger + ($fingers + 1) * $column}]
     set y1 [expr {$y0 + $w}]
 
     rect [dict get $device diffusion] $x0 $y0 [expr {$x0 + $length}] $y1
@@ -23,7 +17,7 @@ proc tilsa::row {device w lseg series fingers x0 y0 side {pitch {}}} {
     # Contact columns
     set columns {}
     for {set i 0} {$i <= $fingers} {incr i} {
-        set cx [expr {$x0 + $i * $pitch + $column / 2.0}]
+        set cx [expr {$x0 + $i * ($finger + $column) + $column / 2.0}]
         lappend columns $cx
         rect li [expr {$cx - $c / 2.0}] [expr {$y0 - 0.02}] [expr {$cx + $c / 2.0}] [expr {$y1 + 0.02}]
         rect [dict get $device contact] [expr {$cx - $c / 2.0}] [expr {$y0 + 0.06}] \
@@ -39,7 +33,7 @@ proc tilsa::row {device w lseg series fingers x0 y0 side {pitch {}}} {
     set gates {}
     for {set f 0} {$f < $fingers} {incr f} {
         for {set s 0} {$s < $series} {incr s} {
-            set gx [expr {$x0 + $column / 2.0 + $f * $pitch + $offset + $s * ($lseg + $gap)}]
+            set gx [expr {$x0 + $column + $f * ($finger + $column) + $s * ($lseg + $gap)}]
             set gx2 [expr {$gx + $lseg}]
             set mx [expr {($gx + $gx2) / 2.0}]
             rect [dict get $device layer] $gx $y0 $gx2 $y1
