@@ -4,7 +4,8 @@ TILSA second integrator: drift of V_s2 at mid-scale and the centre of V_s1 that 
 .param vs1_shift=0
 
 * Clock
-.param period={1/9e3}
+.param clock=9k
+.param period={1/clock}
 .param half={period/2}
 .param gap=100n
 .param advance=50n

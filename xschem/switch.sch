@@ -25,18 +25,22 @@ N 420 80 460 80 {lab=phi_bar}
 N 500 -80 640 -80 {lab=vdd}
 N 500 80 640 80 {lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -80 0 0 {name=MP
-W="tcleval([tilsa::size::get [tilsa::schematic::switch_role] wp])"
-L="tcleval([tilsa::size::get [tilsa::schematic::switch_role] lp])"}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 80 0 0 {name=MN
-W="tcleval([tilsa::size::get [tilsa::schematic::switch_role] wn])"
-L="tcleval([tilsa::size::get [tilsa::schematic::switch_role] ln])"}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -80 0 0 {name=MP_DUMMY
-W="tcleval([tilsa::schematic::half [tilsa::schematic::switch_role] wp])"
+W="tcleval([tilsa::schematic::finger wp])"
 L="tcleval([tilsa::size::get [tilsa::schematic::switch_role] lp])"
+mult="tcleval([tilsa::schematic::fingers])"}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 80 0 0 {name=MN
+W="tcleval([tilsa::schematic::finger wn])"
+L="tcleval([tilsa::size::get [tilsa::schematic::switch_role] ln])"
+mult="tcleval([tilsa::schematic::fingers])"}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -80 0 0 {name=MP_DUMMY
+W="tcleval([tilsa::schematic::dummy_finger wp])"
+L="tcleval([tilsa::size::get [tilsa::schematic::switch_role] lp])"
+mult="tcleval([tilsa::schematic::dummy_fingers])"
 spice_ignore="tcleval([tilsa::schematic::ignore_unless [tilsa::schematic::switch_role] dummies])"}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 80 0 0 {name=MN_DUMMY
-W="tcleval([tilsa::schematic::half [tilsa::schematic::switch_role] wn])"
+W="tcleval([tilsa::schematic::dummy_finger wn])"
 L="tcleval([tilsa::size::get [tilsa::schematic::switch_role] ln])"
+mult="tcleval([tilsa::schematic::dummy_fingers])"
 spice_ignore="tcleval([tilsa::schematic::ignore_unless [tilsa::schematic::switch_role] dummies])"}
 C {devices/lab_pin.sym} 120 -140 0 1 {name=p1 lab=b}
 C {devices/lab_pin.sym} 120 -20 0 1 {name=p2 lab=a}

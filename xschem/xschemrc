@@ -105,8 +105,23 @@ proc tilsa::schematic::switch_role {} {
     return $::tilsa_switch
 }
 
-proc tilsa::schematic::half {cell key} {
-    expr {[tilsa::size::get $cell $key] / 2.0}
+# Each device is its fingers through mult, so that a simulation of the schematic sees the
+# finger width, which sets a narrow device's threshold. A dummy is half its device, in half as
+# many fingers of the same width, or one finger of half the width.
+proc tilsa::schematic::fingers {} {
+    tilsa::size::get [switch_role] fingers
+}
+
+proc tilsa::schematic::finger {key} {
+    expr {double([tilsa::size::get [switch_role] $key]) / [fingers]}
+}
+
+proc tilsa::schematic::dummy_fingers {} {
+    expr {max(1, [fingers] / 2)}
+}
+
+proc tilsa::schematic::dummy_finger {key} {
+    expr {[tilsa::size::get [switch_role] $key] / 2.0 / [dummy_fingers]}
 }
 
 proc tilsa::schematic::ignore_unless {cell key} {
