@@ -184,20 +184,31 @@ proc sizing::budget::largest {values} {
     return $pick
 }
 
-proc sizing::budget::switch_off_deck {netlist bench} {
+# The role's bench with its own netlist and the inverter of its V_R. The deck runs in a folder
+# of its own, so a relative .include of the bench is made absolute from the bench's folder.
+proc sizing::budget::switch_off_deck {role netlists bench} {
     variable corner
+    set folder [file dirname [file normalize $bench]]
     set lines [split [sizing::read_file $bench] \n]
     set deck [lindex $lines 0]\n
     append deck [sizing::models $corner] \n
-    append deck ".include $netlist\n"
-    append deck [join [lrange $lines 1 end] \n]
+    append deck ".include [file join $netlists $role.spice]\n"
+    append deck ".include [file join $netlists inverter.spice]\n"
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> path]
+                && [file pathtype $path] eq "relative"} {
+            set line ".include [file join $folder $path]"
+        }
+        append deck $line \n
+    }
+    return $deck
 }
 
 # One clock cycle with phi and phi_bar in antiphase. The charge that each source delivers on
 # its rising edge is what a driver takes from vdd. a and b are held at one level by sources,
 # so no charge reaches one gate from the other through the channel. The channel charge
 # depends on that level, so the deck runs at both rails and at mid-rail.
-proc sizing::budget::gate_charge_deck {netlist level} {
+proc sizing::budget::gate_charge_deck {role netlist level} {
     variable corner
     variable supply
     variable clock_hz
@@ -208,10 +219,10 @@ proc sizing::budget::gate_charge_deck {netlist level} {
     set high [format %.7g [expr {$period / 2 - $edge_s}]]
     set phi_bar_rise [format %.7g [expr {$start + $period / 2}]]
 
-    set deck "TILSA budget: switch gate charge\n"
+    set deck "TILSA budget: $role gate charge\n"
     append deck [sizing::models $corner] \n
     append deck ".include $netlist\n"
-    append deck "Xdut a b phi phi_bar vdd vss switch\n"
+    append deck "Xdut a b phi phi_bar vdd vss $role\n"
     append deck "Vdd vdd 0 $supply\nVss vss 0 0\n"
     append deck "Va a 0 $level\nVb b 0 $level\n"
     append deck "Vphi phi 0 pulse(0 $supply $start $edge_s $edge_s $high $period)\n"
@@ -232,22 +243,23 @@ proc sizing::budget::gate_charge_deck {netlist level} {
     append deck ".endc\n.end\n"
 }
 
-# Cox W_n L_n VDD in fC, from the sizes file, the n gate's charge with the channel at ground
-proc sizing::budget::hand_gate_charge {sizes} {
+# Cox W_n L_n VDD in fC of a switch role, from the sizes file, the n gate's charge with the
+# channel at ground
+proc sizing::budget::hand_gate_charge {sizes role} {
     variable oxide_ff
     variable supply
     set child [interp create]
     try {
         $child eval [list source $sizes]
         foreach key {wn ln} {
-            set $key [$child eval [list tilsa::size::get switch $key]]
+            set $key [$child eval [list tilsa::size::get $role $key]]
             if {![sizing::number [set $key]]} {
-                sizing::fail "$sizes gives switch $key = [set $key], not a number"
+                sizing::fail "$sizes gives $role $key = [set $key], not a number"
             }
         }
     } on error {message options} {
         if {[dict get $options -errorcode] ne {SIZING}} {
-            sizing::fail "$sizes does not give the switch sizes: $message"
+            sizing::fail "$sizes does not give the sizes of $role: $message"
         }
         return -options $options $message
     } finally {
@@ -257,15 +269,15 @@ proc sizing::budget::hand_gate_charge {sizes} {
 }
 
 # The transient and the hand figure must agree within a factor of 2 either way
-proc sizing::budget::compare_charge {simulated hand} {
+proc sizing::budget::compare_charge {role simulated hand} {
     if {![sizing::number $simulated] || ![sizing::number $hand] || $simulated <= 0 || $hand <= 0} {
-        sizing::fail "gate charge $simulated fC from the transient and $hand fC by hand\
+        sizing::fail "$role gate charge $simulated fC from the transient and $hand fC by hand\
             must both be positive"
     }
     set ratio [expr {double($simulated) / $hand}]
     if {$ratio > 2 || $ratio < 0.5} {
-        sizing::fail [format "gate charge %s fC from the transient is %.3g times the hand\
-            figure %s fC, outside a factor of 2" $simulated $ratio $hand]
+        sizing::fail [format "%s gate charge %s fC from the transient is %.3g times the hand\
+            figure %s fC, outside a factor of 2" $role $simulated $ratio $hand]
     }
     return $ratio
 }
@@ -334,6 +346,28 @@ proc sizing::budget::check_cells {counts figures} {
     }
 }
 
+# Every switch count must have its figure and every switch figure its count: an off count the
+# role's off current, a clocked count its gate charge
+proc sizing::budget::check_switches {counts figures} {
+    foreach {kind figure} {switch_off ioff_na switch gate_charge_fc} {
+        set counted [sizing::switch_roles $counts $kind]
+        set measured {}
+        foreach key [dict keys $figures *.$figure] {
+            lappend measured [string range $key 0 end-[string length .$figure]]
+        }
+        foreach role $counted {
+            if {$role ni $measured} {
+                sizing::fail "count.$kind.$role has no figure $role.$figure"
+            }
+        }
+        foreach role $measured {
+            if {$role ni $counted} {
+                sizing::fail "$role.$figure has no count.$kind.$role"
+            }
+        }
+    }
+}
+
 # Netlists of a sizes file into FOLDER/netlist. netlist.sh puts TILSA_BUILD under the
 # repository root, so the folder is handed over relative to the root.
 proc sizing::budget::netlist {sizes folder} {
@@ -394,6 +428,15 @@ proc sizing::budget::main {arguments} {
     close $channel
     set short_netlists [netlist [file join $short sizes.tcl] $short]
 
+    # Switch roles, each a cell of its own netlist
+    set off_roles [sizing::switch_roles $counts switch_off]
+    set clocked_roles [sizing::switch_roles $counts switch]
+    foreach role [lsort -unique [concat $off_roles $clocked_roles]] {
+        if {![file readable [file join $netlists $role.spice]]} {
+            sizing::fail "sizing/branches.txt counts $role, but the netlists of $sizes have no $role"
+        }
+    }
+
     # Decks
     set library [kit_library]
     set decks {}
@@ -405,19 +448,22 @@ proc sizing::budget::main {arguments} {
             dict set runs $cell $name [list $folder [dict get $state q]]
         }
     }
-    set switch_off [file join $work switch off]
     set levels [list ground 0 middle [expr {$supply / 2}] supply $supply]
+    foreach role $off_roles {
+        lappend decks [file join $work switch $role off] [switch_off_deck $role $netlists \
+            [file join $sizing::root benches $role.sp]]
+    }
+    foreach role $clocked_roles {
+        foreach {name level} $levels {
+            lappend decks [file join $work switch $role gate_$name] \
+                [gate_charge_deck $role [file join $netlists $role.spice] $level]
+        }
+    }
     set inverter_trip [file join $work inverter trip]
     set short_trip [file join $short trip]
     lappend decks \
-        $switch_off [switch_off_deck [file join $netlists switch.spice] \
-            [file join $sizing::root benches switch.sp]] \
         $inverter_trip [trip_deck [file join $netlists inverter.spice]] \
         $short_trip [trip_deck [file join $short_netlists inverter.spice]]
-    foreach {name level} $levels {
-        lappend decks [file join $work switch gate_$name] \
-            [gate_charge_deck [file join $netlists switch.spice] $level]
-    }
 
     set failed [sizing::simulate $decks [dict get $options -jobs]]
     if {[llength $failed]} {
@@ -439,28 +485,34 @@ proc sizing::budget::main {arguments} {
     }
     check_cells $counts $figures
 
-    # Switch
-    dict set figures switch.ioff_na \
-        [dict get [sizing::printed [file join $switch_off run.log] ioff_na] ioff_na]
-    set charges {}
-    foreach {name level} $levels {
-        set charge [sizing::printed [file join $work switch gate_$name run.log] \
-            {phi_fc phi_bar_fc gate_charge_fc}]
-        dict set charges $name [dict get $charge gate_charge_fc]
-        dict set figures switch.gate_charge_${name}_fc [dict get $charge gate_charge_fc]
-        puts "switch gate charge with a and b at $level V: [dict get $charge phi_fc] fC on phi,\
-            [dict get $charge phi_bar_fc] fC on phi_bar"
-        if {$name eq "ground"} {
-            set n_charge [dict get $charge phi_fc]
-        }
+    # Switches by role
+    foreach role $off_roles {
+        set log [file join $work switch $role off run.log]
+        dict set figures $role.ioff_na [dict get [sizing::printed $log ioff_na] ioff_na]
+        puts "$role off current: [dict get $figures $role.ioff_na] nA"
     }
-    lassign [largest $charges] level_name largest_charge
-    set hand [format %.4g [hand_gate_charge $sizes]]
-    puts "switch gate charge: largest $largest_charge fC with a and b at $level_name,\
-        n gate $n_charge fC with a and b at ground against $hand fC by hand"
-    dict set figures switch.gate_charge_fc $largest_charge
-    dict set figures switch.gate_charge_n_fc $n_charge
-    dict set figures switch.gate_charge_hand_fc $hand
+    foreach role $clocked_roles {
+        set charges {}
+        foreach {name level} $levels {
+            set charge [sizing::printed [file join $work switch $role gate_$name run.log] \
+                {phi_fc phi_bar_fc gate_charge_fc}]
+            dict set charges $name [dict get $charge gate_charge_fc]
+            dict set figures $role.gate_charge_${name}_fc [dict get $charge gate_charge_fc]
+            puts "$role gate charge with a and b at $level V: [dict get $charge phi_fc] fC on phi,\
+                [dict get $charge phi_bar_fc] fC on phi_bar"
+            if {$name eq "ground"} {
+                set n_charge [dict get $charge phi_fc]
+            }
+        }
+        lassign [largest $charges] level_name largest_charge
+        set hand [format %.4g [hand_gate_charge $sizes $role]]
+        puts "$role gate charge: largest $largest_charge fC with a and b at $level_name,\
+            n gate $n_charge fC with a and b at ground against $hand fC by hand"
+        dict set figures $role.gate_charge_fc $largest_charge
+        dict set figures $role.gate_charge_n_fc $n_charge
+        dict set figures $role.gate_charge_hand_fc $hand
+    }
+    check_switches $counts $figures
 
     # Inverter at its trip point, short-channel fault and block size
     foreach {prefix folder} [list short $short_trip inverter $inverter_trip] {
@@ -469,7 +521,10 @@ proc sizing::budget::main {arguments} {
         dict set figures $prefix.idd_na [dict get $trip idd_na]
         puts "$prefix: trip point [dict get $trip trip_v] V, [dict get $trip idd_na] nA there"
     }
-    compare_charge $n_charge $hand
+    foreach role $clocked_roles {
+        compare_charge $role [dict get $figures $role.gate_charge_n_fc] \
+            [dict get $figures $role.gate_charge_hand_fc]
+    }
 
     set temporary $result.tmp
     sizing::write_figures $temporary $figures \

@@ -176,6 +176,21 @@ proc sizing::write_figures {path figures {title ""}} {
     close $channel
 }
 
+# Switch roles of the branch counts of one kind, count.switch.ROLE or count.switch_off.ROLE,
+# in the order of the file
+proc sizing::switch_roles {counts kind} {
+    set roles {}
+    dict for {key value} $counts {
+        if {$key eq "count.$kind"} {
+            fail "count.$kind names no switch role"
+        }
+        if {[regexp "^count\\.$kind\\.(.+)\$" $key -> role]} {
+            lappend roles $role
+        }
+    }
+    return $roles
+}
+
 proc sizing::figure {figures key} {
     if {![dict exists $figures $key]} {
         fail "no figure $key"

@@ -66,10 +66,28 @@ proc sizing::report::branches {corners budget counts copies} {
     foreach name {i0 i1 i2 j1} {
         lappend rows [list "inverter [string toupper $name]" [dict get $copies $name] $cell]
     }
-    lappend rows [list "switches off" [sizing::figure $counts count.switch_off] \
-        [sizing::figure $budget switch.ioff_na]]
-    lappend rows [list "switch gates" [sizing::figure $counts count.switch] \
-        [expr {[sizing::figure $budget switch.gate_charge_fc] * 1e-15 * $clock_hz * 1e9}]]
+
+    # Switches by role
+    foreach role [sizing::switch_roles $counts switch_off] {
+        lappend rows [list "$role off" [sizing::figure $counts count.switch_off.$role] \
+            [sizing::figure $budget $role.ioff_na]]
+    }
+    foreach role [sizing::switch_roles $counts switch] {
+        lappend rows [list "$role gates" [sizing::figure $counts count.switch.$role] \
+            [expr {[sizing::figure $budget $role.gate_charge_fc] * 1e-15 * $clock_hz * 1e9}]]
+    }
+    foreach {kind figure} {switch_off ioff_na switch gate_charge_fc} {
+        set roles [sizing::switch_roles $counts $kind]
+        foreach key [dict keys $budget *.$figure] {
+            set role [string range $key 0 end-[string length .$figure]]
+            if {$role ni $roles} {
+                sizing::fail "the budget runs have $key, but sizing/branches.txt has no\
+                    count.$kind.$role"
+            }
+        }
+    }
+
+    # Kit cells
     set kit {}
     dict for {key value} $counts {
         if {[regexp {^count\.kit\.(.+)$} $key -> name]} {
@@ -82,6 +100,8 @@ proc sizing::report::branches {corners budget counts copies} {
             sizing::fail "the budget runs have $name, but sizing/branches.txt does not count it"
         }
     }
+
+    # References and DAC
     lappend rows [list "references and DAC" 1 \
         [expr {[reference_charge_c $corners $supply] * $clock_hz * 1e9}]]
     return $rows

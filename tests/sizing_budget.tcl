@@ -1,4 +1,5 @@
-# Budget tests: log and branch-file parsing, the picks and checks, and one real run of inv_1
+# Budget tests: log and branch-file parsing, the picks and checks, the switch decks, and one real
+# run of inv_1
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizing budget.tcl]
@@ -38,11 +39,13 @@ proc state_count {cell} {
 }
 
 proc check_branches {path figures} {
-    sizing::budget::check_cells [sizing::budget::read_branches $path] $figures
+    set counts [sizing::budget::read_branches $path]
+    sizing::budget::check_cells $counts $figures
+    sizing::budget::check_switches $counts $figures
 }
 
-proc hand_charge {name} {
-    format %.4g [sizing::budget::hand_gate_charge [file join $::cases $name]]
+proc hand_charge {name role} {
+    format %.4g [sizing::budget::hand_gate_charge [file join $::cases $name] $role]
 }
 
 proc picked_state {values} {
@@ -76,10 +79,18 @@ foreach cell [dict keys $sizing::budget::cells] {
     dict set figures kit.$cell.each_na 1
     dict set figures kit.$cell.states 2
 }
+foreach role {summing_switch plate_switch} {
+    dict set figures $role.ioff_na 1
+}
+foreach role {summing_switch plate_switch parking_switch} {
+    dict set figures $role.gate_charge_fc 10
+    dict set figures $role.gate_charge_n_fc 5
+}
 set branches [file join $root sizing branches.txt]
-expect_value "committed branches match the kit cells" [list check_branches $branches $figures] ""
+expect_value "committed branches match the kit cells and switch roles" \
+    [list check_branches $branches $figures] ""
 expect_refusal "branches with a garbled line" \
-    [list sizing::budget::read_branches [file join $cases budget_branches_garbled.txt]] "line 13"
+    [list sizing::budget::read_branches [file join $cases budget_branches_garbled.txt]] "line 21"
 expect_refusal "branches with a fractional count" \
     [list sizing::budget::read_branches [file join $cases budget_branches_fraction.txt]] \
     count.inverter
@@ -89,19 +100,49 @@ expect_refusal "branches with a kit count that has no cell figure" \
 expect_refusal "cell figure without a kit count" [list check_branches $branches \
     [dict replace $figures kit.sky130_fd_sc_hd__buf_2.each_na 1]] sky130_fd_sc_hd__buf_2
 
+# Switch counts and figures by role
+expect_refusal "branches with a clocked role that has no gate charge" \
+    [list check_branches [file join $cases budget_branches_unmeasured_role.txt] $figures] \
+    "count.switch.comparator_switch has no figure comparator_switch.gate_charge_fc"
+expect_refusal "branches with switch counts of no role" [list sizing::budget::check_switches \
+    [sizing::budget::read_branches [file join $cases budget_branches_no_role.txt]] $figures] \
+    "count.switch_off names no switch role"
+expect_refusal "off count without its off current" [list check_branches $branches \
+    [dict remove $figures plate_switch.ioff_na]] "count.switch_off.plate_switch has no figure"
+expect_refusal "gate charge of a role without a count" [list check_branches $branches \
+    [dict replace $figures comparator_switch.gate_charge_fc 10]] \
+    "comparator_switch.gate_charge_fc has no count.switch.comparator_switch"
+expect_refusal "off current of a role that no switch count has off" [list check_branches $branches \
+    [dict replace $figures parking_switch.ioff_na 1]] \
+    "parking_switch.ioff_na has no count.switch_off.parking_switch"
+
+# Off-current deck of a role
+set deck [sizing::budget::switch_off_deck plate_switch /netlists \
+    [file join $root benches plate_switch.sp]]
+set includes [regexp -all -inline -line {^\.include .*$} $deck]
+expect_value "off-current deck includes" [list lsort $includes] [lsort [list \
+    ".include /netlists/plate_switch.spice" ".include /netlists/inverter.spice" \
+    ".include [file join $root benches switch.sp]"]]
+check "off-current deck's device under test" \
+    [regexp -line {^Xdut a b phi phi_bar vdd vss plate_switch$} $deck] "no plate_switch under test"
+
 # Gate charge against the hand figure
 foreach line [case_lines [file join $cases budget_charge.txt]] {
     lassign $line simulated hand outcome
-    set script [list sizing::budget::compare_charge $simulated $hand]
+    set script [list sizing::budget::compare_charge plate_switch $simulated $hand]
     if {$outcome eq "ok"} {
         accepted "gate charge $simulated against $hand" $script
     } else {
         expect_refusal "gate charge $simulated against $hand" $script "gate charge"
     }
 }
-expect_value "hand gate charge" {hand_charge budget_switch_sizes.tcl} 76.5
-expect_refusal "hand gate charge of a garbled size" {hand_charge budget_switch_garbled.tcl} \
-    budget_switch_garbled.tcl
+foreach {role charge} {summing_switch 76.5 plate_switch 122.4 parking_switch 61.2} {
+    expect_value "hand gate charge of $role" [list hand_charge budget_switch_sizes.tcl $role] $charge
+}
+expect_refusal "hand gate charge of a garbled size" \
+    {hand_charge budget_switch_garbled.tcl plate_switch} "budget_switch_garbled.tcl gives plate_switch wn"
+expect_refusal "hand gate charge of the single switch size" \
+    {hand_charge budget_switch_sizes.tcl switch} "does not give the sizes of switch"
 
 # Largest over the states
 foreach line [case_lines [file join $cases budget_largest.txt]] {

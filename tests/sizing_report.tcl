@@ -33,8 +33,23 @@ proc json_figure {folder key} {
     return $value
 }
 
-proc report {folder} {
-    sizing::report::run $folder [file join $::cases report_branches.txt]
+proc report {folder {branches report_branches.txt}} {
+    sizing::report::run $folder [file join $::cases $branches]
+}
+
+# Total of a branch of the budget, as the report wrote it
+proc json_branch {folder branch} {
+    set lines [split [sizing::read_file [file join $folder inverter.json]] \n]
+    set start [lsearch -exact $lines "    \"$branch\": \{"]
+    if {$start < 0} {
+        return ""
+    }
+    foreach line [lrange $lines $start+1 $start+3] {
+        if {[regexp {"total_na": ([^,]+)$} $line -> value]} {
+            return $value
+        }
+    }
+    return ""
 }
 
 set scratch [file join $root build sizing_report_test]
@@ -42,9 +57,10 @@ file delete -force $scratch
 file mkdir $scratch
 set folders 0
 
-# Canned inputs by hand: 7 x 40 + 14 x 1 + 29 x 100 fC x 9 kHz + 2 x 1 nA, and the reference
-# charge 0.9/4 x (48 + 32 + 2 x 16) x 12.3 fF x 9 kHz = 2.78964 nA
-set total [expr {280 + 14 + 26.1 + 2 + 0.225 * 112 * 12.3e-15 * 9e3 * 1e9}]
+# Canned inputs by hand: 7 x 40 nA, switches off 1 x 0.5 + 13 x 2 nA, gates (5 x 40 + 20 x 100
+# + 4 x 20) fC x 9 kHz = 20.52 nA, 2 x 1 nA of kit cells, and the reference charge
+# 0.9/4 x (48 + 32 + 2 x 16) x 12.3 fF x 9 kHz = 2.78964 nA
+set total [expr {280 + 26.5 + 20.52 + 2 + 0.225 * 112 * 12.3e-15 * 9e3 * 1e9}]
 set good [folder {}]
 if {[catch {report $good} message]} {
     check "canned report" 0 $message
@@ -56,6 +72,13 @@ if {[catch {report $good} message]} {
     check "canned worst corners" [expr {[json_figure $good worst_gbp_corner] eq "\"ss_0\""
         && [json_figure $good worst_idd_corner] eq "\"ff_60\""
         && [json_figure $good worst_sinad_corner] eq "\"ss_0\""}] "picked the wrong corner"
+    foreach {branch expected} {
+        "summing_switch off" 0.5 "plate_switch off" 26 "summing_switch gates" 1.8
+        "plate_switch gates" 18 "parking_switch gates" 0.72
+    } {
+        check "canned row $branch" [close_to [json_branch $good $branch] $expected 1e-5] \
+            "[json_branch $good $branch] against $expected by hand"
+    }
     check "canned verdicts" [expr {[json_figure $good budget_met] == 1 && [json_figure $good catch_met] == 1
         && [json_figure $good gbp_met] == 1}] "verdicts are not all met"
 }
@@ -72,10 +95,10 @@ refused "worst of no corner" {sizing::report::worst {a.x 1} {} x least} {no corn
 refused "worst of a missing figure" {sizing::report::worst {a.x 1} {a b} x least} {no figure b\.x}
 
 # Just past each limit: the budget at 400 nA and the catch condition
-set just_over [expr {400 - $total + 14 + 0.01}]
-set over [folder [list budget [list switch.ioff_na [expr {$just_over / 14}]]]]
-set just_under [expr {400 - $total + 14 - 0.01}]
-set under [folder [list budget [list switch.ioff_na [expr {$just_under / 14}]]]]
+set just_over [expr {400 - $total + 26 + 0.01}]
+set over [folder [list budget [list plate_switch.ioff_na [expr {$just_over / 13}]]]]
+set just_under [expr {400 - $total + 26 - 0.01}]
+set under [folder [list budget [list plate_switch.ioff_na [expr {$just_under / 13}]]]]
 if {![catch {report $over}] && ![catch {report $under}]} {
     check "budget 10 pA past 400 nA" [expr {[json_figure $over budget_met] == 0}] "met"
     check "budget 10 pA under 400 nA" [expr {[json_figure $under budget_met] == 1}] "not met"
@@ -95,13 +118,23 @@ if {![catch {report $slow}]} {
 set missing [folder {}]
 file delete [file join $missing settling.txt]
 refused "no settling file" [list report $missing] {no file .*settling\.txt}
-refused "garbled budget" [list report [folder {budget {switch.ioff_na 1.0nA}}]] {not 'key number'}
+refused "garbled budget" [list report [folder {budget {plate_switch.ioff_na 1.0nA}}]] {not 'key number'}
 refused "kit cell not counted" [list report [folder {budget {kit.sky130_fd_sc_hd__buf_1.each_na 1}}]] \
     {does not count it}
 refused "kit cell without a figure" [list sizing::report::branches \
+    [sizing::read_figures [file join $cases report_corners.txt]] \
+    {plate_switch.ioff_na 1 plate_switch.gate_charge_fc 1} \
+    {count.switch_off.plate_switch 1 count.switch.plate_switch 1 count.kit.sky130_fd_sc_hd__inv_1 1} \
+    {i0 1 i1 1 i2 1 j1 1}] {no figure kit\.sky130_fd_sc_hd__inv_1\.each_na}
+refused "counted role without figures" [list report [folder {}] report_branches_unmeasured_role.txt] \
+    {no figure comparator_switch\.gate_charge_fc}
+refused "role figures without a count" [list report [folder {budget {sample_switch.gate_charge_fc 10}}]] \
+    {sample_switch\.gate_charge_fc, but sizing/branches\.txt has no count\.switch\.sample_switch}
+refused "off current of a role with no off count" \
+    [list report [folder {budget {parking_switch.ioff_na 1}}]] {no count\.switch_off\.parking_switch}
+refused "switch counts of no role" [list sizing::report::branches \
     [sizing::read_figures [file join $cases report_corners.txt]] {switch.ioff_na 1 switch.gate_charge_fc 1} \
-    {count.switch_off 1 count.switch 1 count.kit.sky130_fd_sc_hd__inv_1 1} {i0 1 i1 1 i2 1 j1 1}] \
-    {no figure kit\.sky130_fd_sc_hd__inv_1\.each_na}
+    {count.switch_off 14 count.switch 29} {i0 1 i1 1 i2 1 j1 1}] {count\.switch_off names no switch role}
 refused "no copies of I1" [list report [folder {corners {copies.i1 0}}]] {copies\.i1 is 0}
 refused "settling on other copies" [list report [folder {settling {i1_copies 3}}]] {ran I1 as 3 copies}
 refused "no passing size" [list report [folder {settling {gbp_min_found 0}}]] {found no I1 size}

@@ -1,5 +1,5 @@
-# Switch sizes with a unit on a width
+# Switch sizes with a unit on the plate switch's n width
 source [file join [file dirname [file normalize [info script]]] .. .. design sizes.tcl]
 namespace eval tilsa::size {
-    dict set switch wn 10u
+    dict set plate_switch wn 10u
 }
