@@ -261,9 +261,9 @@ A single record's SINAD scatters by about 1.8 dB (the note "Behavioural model").
 Current budget at ff_60
 -----------------------
 
-Each branch that draws from vdd is counted at ff_60. The counts are in sizing/branches.txt. Those of the comparator and the clock generator are estimates until those blocks are designed.
+Each branch that draws from vdd is counted at ff_60. The counts are in sizing/branches.txt, with the switches by role. Those of the comparator and the clock generator are estimates until those blocks are designed, and the comparator's six switches are counted as plate switches.
 
-.. list-table::
+.. list-table:: Budget at ff_60, from ``make sizing`` on commit 5989bb6
    :header-rows: 1
 
    * - Branch
@@ -274,14 +274,26 @@ Each branch that draws from vdd is counted at ff_60. The counts are in sizing/br
      - 7
      - 37.80
      - 264.59
-   * - Switches off with a rail on one side, at the worst direction
-     - 14
-     - 1.006
-     - 14.09
-   * - Switch gates, charged once a cycle at 9 kHz
-     - 29
-     - 1.274
-     - 36.95
+   * - Summing-node switches off with a rail on one side, at the worst direction
+     - 1
+     - 0.346
+     - 0.35
+   * - Plate switches off with a rail on one side, at the worst direction
+     - 13
+     - 0.707
+     - 9.19
+   * - Summing-node switch gates, charged once a cycle at 9 kHz
+     - 5
+     - 0.329
+     - 1.65
+   * - Plate switch gates
+     - 20
+     - 0.497
+     - 9.94
+   * - Parking switch gates
+     - 4
+     - 0.123
+     - 0.49
    * - Kit cells (dlxtp_1 1, dfxtp_1 3, buf_1 8, nor2_1 2, inv_1 6), largest leakage over their static states
      - 20
      - 0.003 to 0.032
@@ -293,11 +305,13 @@ Each branch that draws from vdd is counted at ff_60. The counts are in sizing/br
    * - Total
      -
      -
-     - 318.60
+     - 289.18
 
-J1 is counted at its trip-point current over the whole cycle, although it conducts only in phase 1. The switch gate charge is the largest of three transients with both sides of the switch held at ground, mid-rail and vdd, 141.6 fC a cycle, taken at ground, where the n channel is fully inverted. The reference charge is VDD/4 times (C_S + C_S1 + 2 C_S2) a cycle at mid-scale: a C_S piece whose tap is high recharges by about VDD/2, a C_S1 vdd half by VDD/2, and each C_S2 half by VDD when the bit takes it to the other rail, each half the time.
+A switch off for one phase only counts as half a switch, so C_S1's two V_s1 switches make one summing-node switch off and its two rail switches one plate switch off. The parking switches never sit off with a rail across. J1 is counted at its trip-point current over the whole cycle, although it conducts only in phase 1. The gate charge of each role is the largest of three transients with both sides of the switch held at ground, mid-rail and vdd. For every role it is largest at ground, where the n channel is fully inverted, at 36.6 fC a cycle for the summing-node switch, 55.2 fC for the plate switch and 13.7 fC for the parking switch. The reference charge is VDD/4 times (C_S + C_S1 + 2 C_S2) a cycle at mid-scale: a C_S piece whose tap is high recharges by about VDD/2, a C_S1 vdd half by VDD/2, and each C_S2 half by VDD when the bit takes it to the other rail, each half the time.
 
-The margin of 81.4 nA must also hold the clock generator's switching, the comparator's latch, and whatever extraction adds, none of which is counted yet. The switch rows (2.8 nA off current) and the inverter's current row (45 nA) in the primitives' configuration carry this budget into sign-off: with every off switch at its row, 45.8 nA is left for each copy.
+The switches were one transmission gate of n 48 um by 0.5 um before they were sized by role, and their gates took 36.95 nA at 141.6 fC each. With each role sized for its own job the gates take 12.08 nA and the off switches 9.53 nA instead of 14.09 nA, so the block draws 29.4 nA less.
+
+The margin of 110.8 nA must also hold the clock generator's switching, the comparator's latch, and whatever extraction adds, none of which is counted yet. The switch rows (2.8 nA off current) and the inverter's current row (45 nA) in the primitives' configuration carry this budget into sign-off: with every off switch at its row, 49.4 nA is left for each copy.
 
 Short-channel fault
 -------------------
