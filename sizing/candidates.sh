@@ -15,7 +15,9 @@ mkdir -p "$work"
 # Corners and figures of each cell: process, temperature, supply, figure
 corners() {
     case $1 in
-        switch) printf '%s\n' "ff 60 0.9 ioff_na" "fs 60 0.9 ioff_na" "ss 0 0.9 ron_max_kohm" \
+        summing_switch|parking_switch) printf '%s\n' "fs 60 0.9 ioff_na" "ss 0 0.9 ron_vr_kohm" \
+            "sf 0 0.9 ron_vr_kohm" "fs 0 0.9 ron_vr_kohm" "ss 0 0.7 ron_vr_kohm" ;;
+        plate_switch) printf '%s\n' "ff 60 0.9 ioff_na" "fs 60 0.9 ioff_na" "ss 0 0.9 ron_max_kohm" \
             "sf 0 0.9 ron_max_kohm" "ss 0 0.7 ron_max_kohm" ;;
         inverter) printf '%s\n' "sf 0 0.9 trip_v" "fs 60 0.9 trip_v" "ss 0 0.9 gbp_khz" \
             "ss 0 0.7 gbp_khz" "ff 60 0.9 idd_na" ;;
@@ -53,13 +55,17 @@ while read -r cell keys; do
         set -- $(echo "$corner" | tr ':' ' ')
         run=$folder/$1_$2_$3
         mkdir -p "$run"
+        # A switch's bench takes in the common switch measures, which hold the supply, and a
+        # copy of the inverter
         {
             head -n 1 "benches/$cell.sp"
             echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $1"
             echo ".temp $2"
             echo ".include $PWD/$folder/netlist/$cell.spice"
-            tail -n +2 "benches/$cell.sp" | sed "s/^\.param vdd=.*/.param vdd=$3/"
-        } > "$run/run.sp"
+            [ "$cell" = inverter ] || echo ".include $PWD/$folder/netlist/inverter.spice"
+            tail -n +2 "benches/$cell.sp" | sed -e '/^\.include switch\.sp$/{r benches/switch.sp' -e 'd}'
+        } | sed "s/^\.param vdd=.*/.param vdd=$3/" > "$run/run.sp"
+        printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > "$run/.spiceinit"
         (cd "$run" && ngspice -b run.sp > run.log 2>&1)
         value=$(awk -v name="$4" '$1 == name && $2 == "=" { print $3 }' "$run/run.log" | tail -n 1)
         if [ -z "$value" ]; then
