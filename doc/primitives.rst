@@ -87,13 +87,15 @@ The block size is one n finger and three p fingers of 0.6 um by 20 um. The plan'
 Transmission gate
 -----------------
 
-``tilsa::switch`` draws the three switch cells of the block, ``summing_switch``, ``plate_switch`` and ``parking_switch``, each from its own size in design/sizes.tcl. One schematic, xschem/switch.sch, serves all three. xschem/netlist.sh exports it once for each cell with that cell's sizes and renames the subcircuit after the cell. The schematic gives each device its total width, because LVS merges the parallel fingers of the layout.
+``tilsa::switch`` draws the three switch cells of the block, ``summing_switch``, ``plate_switch`` and ``parking_switch``, each from its own size in design/sizes.tcl. One schematic, xschem/switch.sch, serves all three. xschem/netlist.sh exports it once for each cell with that cell's sizes and renames the subcircuit after the cell. The schematic gives each device its fingers through ``mult``, so that a simulation of the schematic sees the finger width, and LVS merges the parallel fingers of the layout.
 
-The n device sits in a p+ tap ring and the p device above it in an n-well ring. Each is folded into ``fingers`` parallel fingers of equal width. Both rows have their contact columns at the same positions, on one pitch set by the longer channel, so the shorter device gets longer source and drain diffusion. Each column runs straight up on metal 1 from the n row to the p row. The columns alternate between sides a and b, starting with a on the left, and the columns of each side join on a metal 2 bus in the channel between the rings. The gate contacts of each row are joined on metal 1. The n gates reach phi on a wire below the p+ tap ring and the p gates reach phi_bar on a wire above the n-well ring, so that each phase lies along an edge of the cell.
+The n device sits in a p+ tap ring and the p device above it in an n-well ring. Each is folded into ``fingers`` parallel fingers of equal width, and each row keeps its own channel's pitch. The contact columns climb on metal 1 from the n row to the p row, with one jog each where the two pitches differ, ordered so that no jog crosses another column. The columns alternate between sides a and b, starting with a on the left, and the columns of each side join on a metal 2 bus in the channel between the rings. The gate contacts of each row are joined on metal 1. The n gates reach phi on a wire below the p+ tap ring and the p gates reach phi_bar on a wire above the n-well ring, so that each phase lies along an edge of the cell.
 
-With ``dummies = 1`` an n and a p dummy with every column on b and their gates on the opposite phase cancel the channel charge that the main devices release into b. Each dummy is half its device. It has half as many fingers of the same width, or one finger of half the width when the device has one finger, so odd numbers of fingers above one take no dummies. With one finger, ``wn`` and ``wp`` must be at least 0.84 um, since no model covers a device narrower than 0.42 um. The dummies stand beside an a column of the device, on its right, or on its left when one finger ends the device in b on the right. A dummy finger of the inverter has a contact between its series devices, so that each of them is shorted to its rail.
+With ``dummies = 1`` an n and a p dummy with every column on b and their gates on the opposite phase cancel the channel charge that the main devices release into b. Each dummy is half its device. It has half as many fingers of the same width, or one finger of half the width when the device has one finger, so odd numbers of fingers above one take no dummies. With one finger, ``wn`` and ``wp`` must be at least 0.84 um, since no model covers a device narrower than 0.42 um. The dummies stand beside an a column of the device, on its right, or on its left when one finger ends the device in b on the right. Each dummy row keeps its own pitch too, the narrower centred under the wider. A dummy finger of the inverter has a contact between its series devices, so that each of them is shorted to its rail.
 
-When the switch opens, phi falls and phi_bar rises. Any difference between the capacitances from b to the two phases therefore puts charge on b, which is the summing node in the block. The fringe of the gates to b balances by construction, since a device gate has b on one side over the full width and a dummy gate has b on both sides over half the width. The wiring is drawn to add no difference. The route that brings phi to the p dummy and the route that brings phi_bar to the n dummy pass the dummy's two outer columns at the same distance. Both routes cross both buses, which run on past them to the ring, so that the a bus screens the p dummy from the b bus just as it screens the p device.
+When the switch opens, phi falls and phi_bar rises. Any difference between the capacitances from b to the two phases therefore puts charge on b, which is the summing node in the block. The fringe of the gates to b balances by construction, since a device gate has b on one side over the full width and a dummy gate has b on both sides over half the width. The wiring is drawn to add no difference. The route that brings phi to the p dummy and the route that brings phi_bar to the n dummy pass the dummy's outer columns at the same distance. Both routes cross both buses, which run on past them to the ring, so that the a bus screens the p dummy from the b bus just as it screens the p device. In the extracted ``summing_switch`` b couples 0.562 fF to phi and 0.564 fF to phi_bar (``signoff extract signoff/tilsa.toml summing_switch`` on commit 3e050e6), against 1.52 fF and 2.17 fF in the first drawing with dummies.
+
+The rows keep their own pitches because diffusion matters on the summing nodes. Its junctions leak into them, most at 60 C. With both rows on the p device's pitch, the n diffusion on the summing switches' nodes was about three times larger, and the first integrator's offset reached 1.75 mV at tt_60 (``signoff run signoff/tilsa.toml`` on commit 46f45f0). The same run with the summing switches' junction areas set to zero in its extracted netlist gave 0.12 mV.
 
 .. list-table:: Ports of the switch cells
    :header-rows: 1
@@ -140,23 +142,23 @@ When the switch opens, phi falls and phi_bar rises. Any difference between the c
      - 0.15 um to 20 um, on the 0.005 um grid
    * - wp
      - 1 um
-     - 4 um
+     - 6 um
      - 1 um
      - fingers of 0.42 um to 100 um, on the 0.005 um grid
    * - lp
      - 2 um
-     - 2 um
+     - 3 um
      - 2 um
      - 0.35 um to 20 um, on the 0.005 um grid
    * - fingers
      - 2
-     - 4
+     - 2
      - 2
      - 1 to 16, and 1 or an even number with dummies
    * - dummies
      - 1
      - 0
-     - 1
+     - 0
      - 0 or 1
    * - nfet, pfet
      - the 1.8 V low-threshold devices
@@ -164,80 +166,204 @@ When the switch opens, phi falls and phi_bar rises. Any difference between the c
      - the 1.8 V low-threshold devices
      - sky130_fd_pr__nfet_01v8_lvt and sky130_fd_pr__pfet_01v8_lvt only
 
-The block size is an n device of 48 um by 0.5 um and a p device of 4 um by 2 um, without dummies. Three rows set it. The off current with the supply across must stay under 2.8 nA at every corner, and the largest on-resistance over the input range under 3817 kohm at 0.9 V and under 17176 kohm at 0.7 V (a stretch row).
+Switches by role
+~~~~~~~~~~~~~~~~
 
-The p device sets the off current, and it leaks most at fs_60, not at ff_60. Its channel must therefore be 2 um long, since at 1.5 um it leaks 3.08 nA at fs_60. The n device adds about 0.15 nA for each 16 um of width at ff_60 and 0.03 nA at fs_60, so its width can carry the on-resistance at ss_0 and 0.7 V. That peak lies near 0.42 V, where both devices are weak. A 1 um n channel gives the same peak as a 0.5 um one (15.7 Mohm against 15.6 Mohm) and 0.19 nA less off current at ff_60, but twice the n gate area.
+The block's switches have different jobs, so each role has a size of its own.
 
-The first size (2 um by 0.15 um and 2 um by 0.35 um) leaks 188 nA at ff_60 and 425 nA at fs_60. In the block, 14 switches sit off with a rail on one side at any time, so that size alone would draw more than six times the 400 nA of the supply row. The gate area of the new size, 32 um2, costs about 2.2 nA of supply current for each switch by hand, since 0.27 pF of gate is charged to 0.9 V once a cycle at 9 kHz. The block's supply budget must count that beside the off current.
-
-.. list-table:: Switch candidates, from ``sh sizing/candidates.sh`` on commit 0331e5f (schematic netlists)
+.. list-table::
    :header-rows: 1
 
-   * - n device (um)
-     - p device (um)
-     - Off current ff_60 (nA)
-     - Off current fs_60 (nA)
-     - Largest R_on ss_0 (kohm)
-     - Largest R_on sf_0 (kohm)
-     - Largest R_on ss_0, 0.7 V (kohm)
-   * - 2 by 0.15
-     - 2 by 0.35
-     - 187.6
-     - 424.9
-     - 2301
-     - 996
-     - 21900
-   * - 4 by 1
-     - 4 by 1
-     - 1.745
-     - 6.469
-     - 3761
-     - 3780
-     - 39938
-   * - 24 by 1
-     - 6 by 1
-     - 1.857
-     - 6.987
-     - 1409
-     - 1450
-     - 14600
-   * - 48 by 0.5
-     - 4 by 1.5
-     - 1.205
-     - 3.075
-     - 1556
-     - 1431
-     - 14582
-   * - 32 by 0.5
-     - 4 by 2
-     - 0.856
-     - 2.246
-     - 2038
-     - 1856
-     - 18787
-   * - 48 by 0.5
-     - 4 by 2
-     - 1.006
-     - 2.279
-     - 1729
-     - 1578
-     - 15570
-   * - 64 by 0.5
-     - 4 by 2
-     - 1.156
-     - 2.312
-     - 1542
-     - 1407
-     - 13646
-   * - 48 by 1
-     - 4 by 2
-     - 0.822
-     - 2.245
-     - 1713
-     - 1721
-     - 15715
+   * - Cell
+     - Switches
+     - Sized for
+   * - summing_switch
+     - node A to V_R, C_F to v_n, C_F to node A, and C_S1's two V_s1 switches
+     - the first integrator's offset, within an on-resistance at V_R that adds at most 5 % to I1's phase-1 time constant of 17 us at ss_0
+   * - plate_switch
+     - vin and the taps to the four C_S pieces, the rail switches of C_S1, the rail and bit switches of C_S2
+     - on-resistance over the input range into a C_S1 half, and off current with the supply across
+   * - parking_switch
+     - the summing plates of C_S1 and C_S2 to V_R and to the I2 input
+     - on-resistance at V_R that adds at most 5 % to I2's phase-2 time constant at ss_0
 
-The study runs each candidate's exported schematic through the project's benches with the kit's combined models. It picks nothing and gates nothing, and it has no tests of its own.
+The summing-node switch sets the offset. Without dummies its charge reaches the input as about 1.25 q/C_S, and the charge of a switch grows with its channel area. Its n device carries it at ss_0, where I1 is slowest, and 8 um gives 277 kohm at V_R against the 354 kohm that 5 % of 17 us into 2.4 pF allows. Its p device carries it at fs, where V_R is high and I1 is four to seventeen times faster, and 1 um keeps the p channel's charge small. Half-size dummies on the summing-node side cancel the rest. The dummies of S_AR and S_FA sit on node A and that of S_Fn on v_n. With the dummy of S_Fn on C_F's side instead, the offset is that of no dummies at all.
+
+C_S1's V_s1 switches take the summing-node cell too, with their dummies on V_s1. The plan counts them as driven-plate switches, whose charge goes into a low-impedance source. At the start of phase 1, though, they close onto I1's output while I1 settles, and at ss_0 and sf_0 the part of their kick that is left at the end of phase 1 stays on C_A and reaches the input unshaped. A plate switch there moved the offset by about 1 mV at sf_0 and fs_60 in the schematic-level integrator.
+
+The plate switch's p device leaks most at fs_60, and more per um in narrow fingers. Folded into four fingers of 1 um, the first plate size leaked 4.26 nA at fs_60 against the 2.8 nA row. Two fingers of 3 um by 3 um leak 2.30 nA, and 16 um of n keeps the largest on-resistance at ss_0 at 2569 kohm, under the 2909 kohm that a C_S1 half allows. The two parking switches of a plate leave equal and opposite charge on it each cycle, so they need no dummies, and 4 um is the smallest n device of the three.
+
+.. list-table:: Switch candidates, from ``sh sizing/candidates.sh`` on commit ea51d82 (schematic netlists, fingers through ``mult``)
+   :header-rows: 1
+
+   * - Cell
+     - n device (um)
+     - p device (um)
+     - Fingers
+     - Off current fs_60 (nA)
+     - R_on at V_R, ss_0 (kohm)
+     - Largest R_on ss_0 (kohm)
+   * - summing_switch
+     - 48 by 0.5
+     - 4 by 2
+     - 4
+     - 4.331
+     - 39.29
+     -
+   * - summing_switch
+     - 12 by 0.5
+     - 4 by 2
+     - 2
+     - 3.120
+     - 166.4
+     -
+   * - summing_switch
+     - 12 by 0.5
+     - 1 by 2
+     - 2
+     - 1.719
+     - 166.6
+     -
+   * - summing_switch
+     - 8 by 0.5
+     - 1 by 2
+     - 2
+     - 1.711
+     - 277.3
+     -
+   * - summing_switch
+     - 4 by 0.5
+     - 1 by 2
+     - 2
+     - 1.703
+     - 651.3
+     -
+   * - plate_switch
+     - 16 by 0.5
+     - 4 by 2
+     - 4
+     - 4.262
+     -
+     - 2281
+   * - plate_switch
+     - 16 by 0.5
+     - 4 by 2
+     - 2
+     - 3.127
+     -
+     - 2488
+   * - plate_switch
+     - 16 by 0.5
+     - 4 by 2
+     - 1
+     - 2.213
+     -
+     - 2716
+   * - plate_switch
+     - 16 by 0.5
+     - 4 by 3
+     - 2
+     - 1.750
+     -
+     - 3122
+   * - plate_switch
+     - 16 by 0.5
+     - 6 by 3
+     - 2
+     - 2.300
+     -
+     - 2569
+   * - plate_switch
+     - 24 by 0.5
+     - 6 by 3
+     - 2
+     - 2.317
+     -
+     - 2164
+   * - parking_switch
+     - 4 by 0.5
+     - 1 by 2
+     - 2
+     - 1.701
+     - 651.3
+     -
+   * - parking_switch
+     - 2 by 0.5
+     - 1 by 2
+     - 1
+     - 1.061
+     - 1300
+     -
+
+The study runs each candidate's exported schematic through the project's benches with the kit's combined models. It picks nothing and gates nothing, and it has no tests of its own. sizing/candidates.txt lists the inverter candidates of the first sizing and the switch candidates above, and the script also prints the sf_0 and fs_0 figures and those at 0.7 V.
+
+Charge and offset
+~~~~~~~~~~~~~~~~~
+
+Each switch cell's bench puts a second copy of the cell between V_R and a held 1 pF node on side b, opens it with 10 ns edges and prints the change of the node's charge, ``charge_fc``. V_R is the trip point of a self-biased copy of the inverter cell, and the bench also gives the on-resistance there, ``ron_vr_kohm``.
+
+The first integrator's bench, benches/integrator.sp, is the transistor-level first integrator on the extracted cells. It has I0 giving V_R on a MIM stand-in of 20 pF for the MOS bypass capacitor, I1 as four copies of the inverter, C_A, C_F and the four C_S pieces at their unit counts of cap_mim_m3_1, the three summing-node switches, the eight plate switches, and C_S1 with its switches as I1's load, its summing plate parking on V_R and then on a self-biased stand-in for I2. vin is at mid-scale and the taps follow an alternating bitstream, so every cycle is at mid-scale. The summing-node switches open on early phases, 50 ns before the others, and the non-overlap gap is 100 ns. The run starts in phase 1 with V_s1 at mid-scale and I1's input on V_R, released after 20 us. The input-referred offset is V_s1's drift per cycle over a1, taken at the end of phase 1 from cycle 8 to cycle 24.
+
+.. list-table:: First integrator's offset (mV), ``signoff run signoff/tilsa.toml`` on commit 3e050e6 and ``signoff sim signoff/variants.toml integrator --samples 0`` on the same commit, extracted cells
+   :header-rows: 1
+
+   * - Corner
+     - With dummies
+     - Without dummies (variant build)
+     - Summing switch charge with dummies (fC)
+     - Without dummies (fC)
+   * - tt_0
+     - -0.059
+     - 6.14
+     - 0.0021
+     - -2.968
+   * - tt_60
+     - 0.678
+     - 6.80
+     - 0.0004
+     - -3.104
+   * - ss_0
+     - -0.226
+     - 4.56
+     - 0.0025
+     - -2.941
+   * - ss_60
+     - 0.573
+     - 6.97
+     - 0.0007
+     - -3.192
+   * - ff_0
+     - 0.077
+     - 6.24
+     - 0.0018
+     - -2.937
+   * - ff_60
+     - 0.783
+     - 6.15
+     - 0.0002
+     - -2.786
+   * - sf_0
+     - -0.513
+     - 6.36
+     - 0.0189
+     - -4.047
+   * - sf_60
+     - 0.482
+     - 9.56
+     - 0.0198
+     - -4.320
+   * - fs_0
+     - 0.387
+     - 4.25
+     - 0.0004
+     - -1.910
+   * - fs_60
+     - 0.697
+     - 1.85
+     - -0.0030
+     - -1.326
+
+The dummies take the systematic offset from 1.85 mV to 9.56 mV down to -0.51 mV to 0.78 mV. The 60 C corners sit about 0.6 mV above the 0 C ones. That part is the leakage of the junctions on the summing nodes, and it does not shrink with the switches' charge. The tt_60 run with the summing switches' junction areas set to zero in its extracted netlist gives 0.12 mV instead of 0.68 mV. Over 40 fixed-seed mismatch samples the offset has a mean of -0.087 mV and a sigma of 0.143 mV at tt_0, and 0.633 mV and 0.179 mV at tt_60, so the mean and three sigma lie between -0.52 mV and 1.17 mV, inside the 3 mV share. The 48 um switch of the first resize gave about 40 mV in a schematic-level integrator without dummies (finding S1 of "Design review of the plan").
 
 Tap ring
 --------
@@ -269,42 +395,58 @@ Every simulation of the project, the sizing study's included, uses the models th
    * - current
      - inverter.idd_na
      - at most 45 nA
-     - At ff_60 the block's 400 nA less the off switches at their row, the switch gates, the kit cells and the reference charge leaves 320.9 nA for seven copies of the cell, 45.8 nA each.
+     - At ff_60 the block's 400 nA less the off switches at their row, the switch gates, the kit cells and the reference charge left 320.9 nA for seven copies of the cell, 45.8 nA each. With the switches sized by role the same sum leaves 48.4 nA each.
    * - gain_bandwidth
      - inverter.gbp_khz
      - at least 6.6 kHz
      - I1 keeps 3 dB of SINAD margin at ss_0 from a gm of 166.3 nS, which four copies share at 41.6 nS each, 6.62 kHz into 1 pF.
-   * - on_resistance
-     - switch.ron_kohm
-     - at most 3817 kohm
-     - One C_S piece (150 fF) settles to 2^-14 (9.70 time constants) within a tenth of half a 9 kHz period, 5.556 us.
-   * - on_resistance_range
-     - switch.ron_max_kohm
-     - at most 3817 kohm
-     - The same settling over the modulator's input range, VDD/6 to 5 VDD/6.
-   * - off_current
-     - switch.ioff_na
+   * - summing_on_resistance
+     - summing_switch.ron_vr_kohm
+     - at most 354 kohm, at ss_0 and sf_0
+     - Into the 2.4 pF that it charges, R_on adds at most 5 % to I1's phase-1 time constant of 17.04 us. I1 is four to seventeen times faster at the other corners.
+   * - summing_charge
+     - summing_switch.charge_fc
+     - -0.94 fC to 0.94 fC
+     - The whole systematic share of 2 mV, 2 mV x 590.4 fF / 1.25, taken by one switch and its dummies.
+   * - summing_off_current, plate_off_current, parking_off_current
+     - CELL.ioff_na
      - at most 2.8 nA
-     - Set with the first budget, in which four inverter rows of 80 nA took 320 nA of the block's 400 nA at ff_60 and half the rest, 40 nA, went to the 14 switches that sit off with a rail on one side at any time. These are one switch of each C_S piece, of each half of C_S1 and of C_S2, and the comparator's six switches, counted whole until the comparator is designed. 40 nA / 14 = 2.86 nA.
-   * - on_resistance_low_voltage (stretch)
-     - switch.ron_kohm
-     - at most 17176 kohm
-     - The 3817 kohm limit times 9/2, because the 2 kHz phases are 9/2 times longer.
-   * - on_resistance_range_low_voltage (stretch)
-     - switch.ron_max_kohm
-     - at most 17176 kohm
-     - As above, over the input range.
+     - Set with the first budget, in which four inverter rows of 80 nA took 320 nA of the block's 400 nA at ff_60 and half the rest, 40 nA, went to the 14 switches that sit off with a rail on one side at any time. These are one switch of each C_S piece (4), two of C_S1 (2, its rail switches in phase 1 and its V_s1 switches in phase 2), two of C_S2 (2), and the comparator's six, counted whole until the comparator is designed. 40 nA / 14 = 2.86 nA. The count by role is the same.
+   * - plate_on_resistance, plate_on_resistance_range
+     - plate_switch.ron_kohm, plate_switch.ron_max_kohm
+     - at most 2909 kohm
+     - A C_S1 half (196.8 fF), the largest piece a plate switch drives, settles to 2^-14 (9.70 time constants) within a tenth of half a 9 kHz period, 5.556 us, at mid-rail and over the input range, VDD/6 to 5 VDD/6.
+   * - parking_on_resistance
+     - parking_switch.ron_vr_kohm
+     - at most 2485 kohm, at ss_0 and sf_0
+     - Into C_S1 (393.6 fF), R_on adds at most 5 % to I2's phase-2 time constant of 19.56 us.
+   * - offset_systematic
+     - integrator.offset_mv
+     - -2 mV to 2 mV
+     - The systematic share of the specification's 5 mV offset row (|mean| + 3 sigma).
+   * - offset_mismatch
+     - integrator.offset_mv, mean and three sigma of 40 samples at tt_0 and tt_60
+     - -3 mV to 3 mV
+     - The mismatch share, at the corners where the specification's offset row draws its samples.
+   * - summing, plate and parking on-resistance in the low-voltage mode (stretch)
+     - as at 0.9 V
+     - 1593, 13090 and 11182 kohm
+     - Each 0.9 V limit times 9/2, because the 2 kHz phases are 9/2 times longer.
+   * - offset_systematic_low_voltage (stretch)
+     - integrator.offset_mv at 0.7 V and 2 kHz
+     - -2 mV to 2 mV
+     - As at 0.9 V.
    * - gain_bandwidth_low_voltage (stretch)
      - inverter.gbp_khz
      - at least 1.47 kHz
      - The 6.6 kHz floor times 2/9, rounded up.
 
-The inverter bench finds the trip point by a coarse and a fine DC sweep and sets the input source from that vector. It then reads the current from the operating point, the gain at 1 mHz and the unity-gain frequency from an AC sweep with 1 pF on the output. The switch bench holds 1 mV across the closed gate, once at mid-rail and once swept over the input range, and takes the largest on-resistance of the sweep. It then opens the gate, puts the supply on side a and ground on side b and the other way round, reads the current where it leaves the switch on the low side, and prints the larger of the two.
+The inverter bench finds the trip point by a coarse and a fine DC sweep and sets the input source from that vector. It then reads the current from the operating point, the gain at 1 mHz and the unity-gain frequency from an AC sweep with 1 pF on the output. Each switch cell's bench (benches/summing_switch.sp, plate_switch.sp and parking_switch.sp, with the measures in benches/switch.sp) holds 1 mV across the closed gate at mid-rail, at V_R and swept over the input range, and takes the largest on-resistance of the sweep. It then opens a second copy onto the held node for the charge. Last it opens the gate, puts the supply on side a and ground on side b and the other way round, reads the current where it leaves the switch on the low side, and prints the larger of the two. The rows of the dummies' charge and of the first integrator's offset are in signoff/tilsa.toml alone, since the variant build draws the summing-node switch without dummies.
 
 Results
 -------
 
-Figures of run 1, ``signoff run signoff/tilsa.toml`` on commit 2e090ef, on the extracted netlists (capacitance only), at VDD = 0.9 V. The run ended in SIGNOFF PASS with DRC and LVS clean. The inverter measures 1029 um2 with 87 fF of wiring, and the switch 291 um2 with 17 fF.
+Figures of run 3, ``signoff run signoff/tilsa.toml`` on commit 3e050e6, on the extracted netlists (capacitance only), at VDD = 0.9 V. The run ended in SIGNOFF PASS with DRC and LVS clean. The inverter measures 1029 um2 and gives the same figures as in run 1 on commit 2e090ef. The summing switch measures 190 um2, the plate switch 194 um2 and the parking switch 91 um2.
 
 .. list-table::
    :header-rows: 1
@@ -314,66 +456,91 @@ Figures of run 1, ``signoff run signoff/tilsa.toml`` on commit 2e090ef, on the e
      - Gain (dB)
      - Current (nA)
      - GBW into 1 pF (kHz)
-     - R_on mid-rail (kohm)
-     - R_on largest (kohm)
-     - Off current (nA)
    * - tt_0
      - 0.4379
      - 45.35
      - 4.162
      - 28.18
-     - 64.48
-     - 477.4
-     - 0.00731
    * - tt_60
      - 0.4678
      - 46.71
      - 17.26
      - 82.81
-     - 15.93
-     - 100.1
-     - 0.312
    * - ss_0
      - 0.4137
      - 44.56
      - 1.126
      - 8.38
-     - 135.8
-     - 1730
-     - 0.00356
    * - ss_60
-     - 0.4450
+     - 0.445
      - 46.34
      - 6.613
      - 37.47
-     - 28.58
-     - 225.1
-     - 0.135
    * - ff_0
      - 0.4614
      - 46.13
      - 13.07
      - 75.17
-     - 31.16
-     - 161.7
-     - 0.0233
    * - ff_60
      - 0.4884
      - 46.26
      - 37.8
      - 148.1
-     - 9.105
-     - 56.99
-     - 1.01
 
-The current spreads 34 times between ss_0 and ff_60. The sizing study sets how many copies of the cell each inverter needs from these two ends, the gain-bandwidth at ss_0 and the current at ff_60.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Plate R_on mid-rail (kohm)
+     - Plate R_on largest (kohm)
+     - Summing off current (nA)
+     - Plate off current (nA)
+     - Parking off current (nA)
+   * - tt_0
+     - 190.7
+     - 677.4
+     - 0.004998
+     - 0.004442
+     - 0.002745
+   * - tt_60
+     - 45.82
+     - 131.7
+     - 0.08596
+     - 0.1561
+     - 0.06498
+   * - ss_0
+     - 418.7
+     - 2569
+     - 0.004027
+     - 0.002688
+     - 0.002015
+   * - ss_60
+     - 86.11
+     - 320.5
+     - 0.02612
+     - 0.0514
+     - 0.01409
+   * - ff_0
+     - 86.93
+     - 215.9
+     - 0.01684
+     - 0.01663
+     - 0.01408
+   * - ff_60
+     - 25.04
+     - 69.23
+     - 0.5923
+     - 0.7347
+     - 0.5547
+
+The summing switch has 277 kohm at V_R at ss_0 and 11.7 kohm at sf_0, the parking switch 651 kohm and 25.1 kohm. The current spreads 34 times between ss_0 and ff_60. The sizing study sets how many copies of the cell each inverter needs from these two ends, the gain-bandwidth at ss_0 and the current at ff_60.
 
 Crossings
 ---------
 
-The plan runs each block's shortest bench once at the crossings that the ranges allow. For these two cells they are the skewed corners, which run 1 holds as corners of the configuration, and ss_0 and ff_60 at 0.7 V. The 0.7 V figures come from run 2, ``signoff sim signoff/tilsa.toml inverter --corner ss_0 --at vdd=0.7`` and the same for ff_60 and for the switch bench, on the extracted netlists of commit 2e090ef. The crossings of the MIM corners with the transistor corners do not apply, since neither cell has a capacitor. The trip-point row is for 0.9 V, so its figures at 0.7 V are shown but not judged.
+The plan runs each block's shortest bench once at the crossings that the ranges allow. For the cells they are the skewed corners, which the configuration holds as corners, and ss_0 and ff_60 at 0.7 V, which its stretch rows print. The inverter's 0.7 V figures come from run 2, ``signoff sim signoff/tilsa.toml inverter --corner ss_0 --at vdd=0.7`` and the same for ff_60, on the extracted netlists of commit 2e090ef. The trip-point row is for 0.9 V, so its figures at 0.7 V are shown but not judged.
 
-.. list-table::
+.. list-table:: Inverter
    :header-rows: 1
 
    * - Corner
@@ -381,66 +548,134 @@ The plan runs each block's shortest bench once at the crossings that the ranges 
      - Gain (dB)
      - Current (nA)
      - GBW into 1 pF (kHz)
-     - R_on mid-rail (kohm)
-     - R_on largest (kohm)
-     - Off current (nA)
      - Run
    * - sf_0
      - 0.3574
      - 44.26
      - 1.146
      - 8.585
-     - 23.87
-     - 1575
-     - 0.0175
      - 1
    * - sf_60
      - 0.3883
      - 46.16
      - 6.829
      - 39.27
-     - 7.597
-     - 206.8
-     - 0.579
      - 1
    * - fs_0
      - 0.5190
      - 46.00
      - 13.06
      - 72.95
-     - 127.1
-     - 169.3
-     - 0.0656
      - 1
    * - fs_60
      - 0.5452
      - 44.94
      - 36.24
      - 137.8
-     - 29.09
-     - 60.86
-     - 2.28
      - 1
    * - ss_0, 0.7 V
      - 0.3284
      - 43.45
      - 0.0934
      - 0.8024
-     - 1963
-     - 15580
-     - 0.00316
      - 2
    * - ff_60, 0.7 V
      - 0.4065
      - 44.79
      - 8.974
      - 48.88
-     - 62.10
-     - 153.5
-     - 0.958
      - 2
 
-Every row holds at the skewed corners. The trip point comes within 4.8 mV of its upper limit at fs_60 and 7.4 mV of its lower limit at sf_0. At 0.7 V the switch's largest on-resistance is 15.6 Mohm at ss_0, under the 17.2 Mohm stretch limit, and the inverter's gain-bandwidth 0.80 kHz. That cleared the stretch floor of run 1, 0.445 kHz, but not the 1.47 kHz that the sizing study's bar gives, and signoff/pending lists the miss.
+.. list-table:: Switches, run 3
+   :header-rows: 1
+
+   * - Corner
+     - Summing R_on at V_R (kohm)
+     - Parking R_on at V_R (kohm)
+     - Plate R_on largest (kohm)
+     - Summing off current (nA)
+     - Plate off current (nA)
+     - Parking off current (nA)
+   * - sf_0
+     - 11.71
+     - 25.11
+     - 2296
+     - 0.006407
+     - 0.007344
+     - 0.003291
+   * - sf_60
+     -
+     -
+     - 290.6
+     - 0.09889
+     - 0.196
+     - 0.05093
+   * - fs_0
+     -
+     -
+     - 227.9
+     - 0.06784
+     - 0.06905
+     - 0.06588
+   * - fs_60
+     -
+     -
+     - 74.11
+     - 1.711
+     - 2.3
+     - 1.701
+   * - ss_0, 0.7 V
+     - 6150
+     - 14126
+     - 24289
+     -
+     -
+     -
+   * - ff_60, 0.7 V
+     - 487.7
+     - 545.1
+     - 205.6
+     -
+     -
+     -
+
+Every binding row holds at the skewed corners. The trip point comes within 4.8 mV of its upper limit at fs_60 and 7.4 mV of its lower limit at sf_0. At 0.7 V the inverter's gain-bandwidth is 0.80 kHz at ss_0, under the 1.47 kHz that the sizing study's bar gives, and each switch's on-resistance at ss_0 is above its stretch limit, the 0.9 V limit times 9/2. The switches are sized for the binding rows, which a stretch row never moves, and signoff/pending lists these misses.
+
+The first integrator has capacitors, so its bench also ran at the MIM corners against the transistor corners, outside the configuration, on the extracted netlists of run 3 with the kit's high and low capacitor parameters in place of the nominal ones. Its offset scales with the MIM corner and stays within the 2 mV row.
+
+.. list-table:: First integrator's offset at the MIM corners (mV)
+   :header-rows: 1
+
+   * - Corner
+     - MIM nominal
+     - MIM high
+     - MIM low
+   * - tt_0
+     - -0.059
+     - -0.047
+     - -0.073
+   * - tt_60
+     - 0.678
+     - 0.567
+     - 0.822
+   * - ss_0
+     - -0.226
+     - -0.187
+     - -0.266
+   * - ff_60
+     - 0.783
+     - 0.656
+     - 0.950
+   * - sf_0
+     - -0.513
+     - -0.454
+     - -0.588
+   * - fs_60
+     - 0.697
+     - 0.566
+     - 0.863
+
+In the low-voltage mode, at 0.7 V and 2 kHz, the offset is -0.35 mV at ss_0 and 3.94 mV at ff_60 (run 3's stretch row). The junctions of the summing nodes leak for 9/2 times longer a cycle, and the ff_60 run with the summing switches' junction areas set to zero in its extracted netlist gives 1.40 mV. signoff/pending lists the miss.
 
 Second source
 -------------
@@ -477,21 +712,27 @@ The gain-bandwidth was compared with gm/(2 pi 1 pF), with gm the sum of both dev
 
 For the block size, tests/gain_bandwidth.sh repeats the gain-bandwidth comparison at ss_0 on every ``make unit``. It holds the output at the bench's trip point, steps the input 1 mV either side, and takes gm from the change of the output current. On commit f23114b, gm/(2 pi 1 pF) is 8.434 kHz and the bench gives 8.422 kHz. The test fails when the two differ by more than 25 %.
 
-The off current is compared on every ``make unit`` by tests/off_current.sh. It builds an op deck of the schematic's two devices at ff_60, both off with 0.9 V across, and sums their currents. It then runs the switch bench on the schematic netlist at ff_60 with ``signoff sim`` and fails when the two differ by more than 25 %. On commit 2e090ef the op deck gives 1.006 nA and the bench 1.010 nA.
+The off current is compared on every ``make unit`` by tests/off_current.sh. It builds an op deck of the plate switch's two devices, finger by finger, at ff_60, both off with 0.9 V across, and sums their currents. It then runs the plate switch's bench on the schematic netlist at ff_60 with ``signoff sim`` and fails when the two differ by more than 25 %. The op deck gives 0.7390 nA and the bench 0.7347 nA.
+
+The first integrator's offset is compared on every ``make unit`` by tests/integrator_charge.sh with the charge of one summing-node switch times 1.25/C_S. Both run on the variant build's schematic netlists at tt_0, where the summing-node switch has no dummies. The switch bench gives -2.855 fC and the hand figure is 6.045 mV, against 6.036 mV from the integrator bench. The test fails when the two differ by more than 25 %. On the extracted variant cells of run 3 the same comparison gives -2.968 fC, 6.28 mV by hand and 6.14 mV from the bench.
+
+tests/integrator_bench.sh moves vin by 2 mV and by -2 mV with ideal switches, conductances that follow phi and carry no charge, and the bench must print the shift within 5 %. It prints 1.977 mV and -1.970 mV, 1.3 % short because of I1's finite gain.
+
+Both unit-test figures of this section come from ``make unit`` on commit COMMIT_UNIT.
 
 Tests
 -----
 
 tests/generators.tcl runs each case of tests/cases/generator_parameters.tcl in Magic. Every limit of the tables above has a case just inside and one just past it, and the cases also cover unknown and wrong-kind device names (the made-up kit name nokit), garbled values, unknown keys and a parameter list of odd length. A refused case must be refused by the generator's own check, name the parameter, and leave no cell behind. tests/netlist.sh edits a copy of the sizes and checks that the schematic export follows a changed size and a change of series devices, and refuses a missing key, a device name that does not match the kit symbol, a garbled number and an illegal series count.
 
-tests/switch_bench.sh runs the switch bench with stand-in cells of known off current. One leaks 12 nA with side a high and 9 nA with side b high, the other the reverse, and the bench must print 12 nA for both. A cell without its phi_bar port and a missing cell must make the run fail without a figure.
+tests/switch_bench.sh runs the plate switch's bench with stand-in cells of known off current and coupling. One leaks 12 nA with side a high and 9 nA with side b high, the other the reverse, and the bench must print 12 nA for both. One couples 1 fF from phi to side b and must print -0.8991 fC, and one couples 1 fF from phi_bar and must print 0.8991 fC. A cell without its phi_bar port and a missing cell must make the run fail without a figure. tests/integrator_bench.sh refuses the same two cases for the first integrator's bench.
 
 Variant build
 -------------
 
-The block sizes leave out two options, series devices and the switch's dummies. signoff/variants.toml signs both off with the same corners, benches and rows, on cells drawn from the sizes in tests/cases/variant_sizes.tcl: an inverter of two 20 um devices in series per finger (l = 40 um, the block size's three p fingers of 0.6 um), and the block-size switch with dummies of half width, 24 um and 2 um. ``make`` builds this variant into build/variants beside the block-size cells.
+The block sizes leave out three options, series devices, the summing-node switch without dummies and a switch of one finger with dummies. signoff/variants.toml signs them off with the same corners, benches and rows, on cells drawn from the sizes in tests/cases/variant_sizes.tcl: an inverter of two 20 um devices in series per finger (l = 40 um, the block size's three p fingers of 0.6 um), the summing switch without dummies, and the parking switch in one finger with dummies. ``make`` builds this variant into build/variants beside the block-size cells. The rows of the dummies' charge and of the first integrator's offset stay in signoff/tilsa.toml, and the variant's summing switch gives the offset without dummies in the table above.
 
-Figures of ``signoff run signoff/variants.toml`` on commit 2e090ef, ending in SIGNOFF PASS with DRC and LVS clean. The inverter measures 2021 um2 and the switch 594 um2. The skewed corners hold every row as well, with the trip point between 0.3589 V at sf_0 and 0.5459 V at fs_60.
+``signoff run signoff/variants.toml`` on commit 3e050e6 ends in SIGNOFF OPEN with DRC and LVS clean. The inverter measures 2021 um2, the summing switch 105 um2 and the parking switch 155 um2. The inverter's figures are those of ``signoff run signoff/variants.toml`` on commit 2e090ef.
 
 .. list-table::
    :header-rows: 1
@@ -501,61 +742,40 @@ Figures of ``signoff run signoff/variants.toml`` on commit 2e090ef, ending in SI
      - Gain (dB)
      - Current (nA)
      - GBW into 1 pF (kHz)
-     - R_on mid-rail (kohm)
-     - R_on largest (kohm)
-     - Off current (nA)
    * - tt_0
      - 0.4390
      - 49.69
      - 2.221
      - 14.48
-     - 64.48
-     - 477.4
-     - 0.00911
    * - tt_60
      - 0.4684
      - 50.39
      - 8.657
      - 39.7
-     - 15.93
-     - 100.1
-     - 0.314
    * - ss_0
      - 0.4154
      - 49.50
      - 0.6227
      - 4.563
-     - 135.8
-     - 1730
-     - 0.00536
    * - ss_60
      - 0.4459
      - 50.28
      - 3.453
      - 18.68
-     - 28.58
-     - 225.1
-     - 0.137
    * - ff_0
      - 0.4618
      - 49.97
      - 6.654
      - 36.68
-     - 31.16
-     - 161.7
-     - 0.0251
    * - ff_60
      - 0.4890
      - 49.96
      - 18.47
      - 69.93
-     - 9.105
-     - 56.99
-     - 1.01
 
-Doubling the channel halves the current and the gain-bandwidth and adds 3.7 dB to 4.9 dB of gain. It also takes the gain-bandwidth at ss_0 and 0.7 V to 0.443 kHz. Against the bars that the sizing study set later, the variant's 4.56 kHz at ss_0 misses the 6.6 kHz gain-bandwidth row (``signoff run signoff/variants.toml`` on commit dcf5322, SIGNOFF OPEN). The block does not use this variant, and signoff/pending lists the miss. The dummies leave the switch's on-resistance unchanged and add 2 pA of off current at fs_60.
+Doubling the channel halves the current and the gain-bandwidth and adds 3.7 dB to 4.9 dB of gain. It also takes the gain-bandwidth at ss_0 and 0.7 V to 0.443 kHz. The variant's 4.56 kHz at ss_0 misses the 6.6 kHz gain-bandwidth row that the sizing study set. The block does not use this variant, and signoff/pending lists the miss.
 
 Open items
 ----------
 
-The switch has no bench for the charge it injects yet, so the dummies' width is not chosen by their purpose, and the block size leaves them out. The comparator, the MOS capacitor, the cap array and the shielded route are not drawn yet. Each has its row in signoff/pending.
+The comparator's switches are sized with the comparator, and the off-current row counts six of them until then. The comparator, the MOS capacitor, the cap array and the shielded route are not drawn yet. Each has its row in signoff/pending, as have the low-voltage stretch rows that the switches and the first integrator miss.

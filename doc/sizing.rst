@@ -19,7 +19,7 @@ Every inverter of the block is built from copies of one drawn cell, the ``invert
      - 37.8 nA each
      - Same drawn cell as I1, so the trip points match to first order. One copy of I2 costs under 0.3 dB of SINAD at ss_0
 
-I1's four copies amount to 2.4 um of n channel and 7.2 um of p channel at L = 20 um, a W/L of 0.12 on the n side and 0.36 on the p side, and every other inverter to a quarter of that. With these copies the model gives 76.0 dB with the FIR and 75.4 dB without it at ss_0, the slowest corner. The block draws an estimated 318.6 nA at ff_60, 81.4 nA under the limit, and the short-channel fault lifts it 375.9 nA past the limit. Every figure in this note comes from ``make sizing`` on commit dcf5322 unless a table names another run. CI repeats that run on every commit and gives the same figures.
+I1's four copies amount to 2.4 um of n channel and 7.2 um of p channel at L = 20 um, a W/L of 0.12 on the n side and 0.36 on the p side, and every other inverter to a quarter of that. With these copies the model gives 76.0 dB with the FIR and 75.4 dB without it at ss_0, the slowest corner. The block draws an estimated 296.6 nA at ff_60, 103.4 nA under the limit, and the short-channel fault lifts it 353.9 nA past the limit. Every figure in this note comes from ``make sizing`` on commit dcf5322 unless a table names another run. The budget and the short-channel fault come from ``make sizing`` on commit 3e050e6, after the switches were sized by role.
 
 Running the study
 -----------------
@@ -263,7 +263,7 @@ Current budget at ff_60
 
 Each branch that draws from vdd is counted at ff_60. The counts are in sizing/branches.txt, with the switches by role. Those of the comparator and the clock generator are estimates until those blocks are designed, and the comparator's six switches are counted as plate switches.
 
-.. list-table:: Budget at ff_60, from ``make sizing`` on commit 5989bb6
+.. list-table:: Budget at ff_60, from ``make sizing`` on commit 3e050e6
    :header-rows: 1
 
    * - Branch
@@ -276,23 +276,23 @@ Each branch that draws from vdd is counted at ff_60. The counts are in sizing/br
      - 264.59
    * - Summing-node switches off with a rail on one side, at the worst direction
      - 1
-     - 0.346
-     - 0.35
+     - 0.592
+     - 0.59
    * - Plate switches off with a rail on one side, at the worst direction
      - 13
-     - 0.707
-     - 9.19
+     - 0.739
+     - 9.61
    * - Summing-node switch gates, charged once a cycle at 9 kHz
      - 5
-     - 0.329
-     - 1.65
+     - 0.328
+     - 1.64
    * - Plate switch gates
      - 20
-     - 0.497
-     - 9.94
+     - 0.833
+     - 16.66
    * - Parking switch gates
      - 4
-     - 0.123
+     - 0.121
      - 0.49
    * - Kit cells (dlxtp_1 1, dfxtp_1 3, buf_1 8, nor2_1 2, inv_1 6), largest leakage over their static states
      - 20
@@ -305,13 +305,13 @@ Each branch that draws from vdd is counted at ff_60. The counts are in sizing/br
    * - Total
      -
      -
-     - 289.18
+     - 296.55
 
-A switch off for one phase only counts as half a switch, so C_S1's two V_s1 switches make one summing-node switch off and its two rail switches one plate switch off. The parking switches never sit off with a rail across. J1 is counted at its trip-point current over the whole cycle, although it conducts only in phase 1. The gate charge of each role is the largest of three transients with both sides of the switch held at ground, mid-rail and vdd. For every role it is largest at ground, where the n channel is fully inverted, at 36.6 fC a cycle for the summing-node switch, 55.2 fC for the plate switch and 13.7 fC for the parking switch. The reference charge is VDD/4 times (C_S + C_S1 + 2 C_S2) a cycle at mid-scale: a C_S piece whose tap is high recharges by about VDD/2, a C_S1 vdd half by VDD/2, and each C_S2 half by VDD when the bit takes it to the other rail, each half the time.
+A switch off for one phase only counts as half a switch, so C_S1's two V_s1 switches make one summing-node switch off and its two rail switches one plate switch off. The parking switches never sit off with a rail across. J1 is counted at its trip-point current over the whole cycle, although it conducts only in phase 1. The gate charge of each role is the largest of three transients with both sides of the switch held at ground, mid-rail and vdd. It is 36.4 fC a cycle for the summing-node switch and 13.5 fC for the parking switch, both at ground, where the n channel is fully inverted, and 92.6 fC for the plate switch at vdd, where its p channel of 18 um2 is. The schematic gives each device its fingers, so these figures see the finger widths of the layout, and the off currents agree with the extracted cells' benches within 1 %. The reference charge is VDD/4 times (C_S + C_S1 + 2 C_S2) a cycle at mid-scale: a C_S piece whose tap is high recharges by about VDD/2, a C_S1 vdd half by VDD/2, and each C_S2 half by VDD when the bit takes it to the other rail, each half the time.
 
-The switches were one transmission gate of n 48 um by 0.5 um before they were sized by role, and their gates took 36.95 nA at 141.6 fC each. With each role sized for its own job the gates take 12.08 nA and the off switches 9.53 nA instead of 14.09 nA, so the block draws 29.4 nA less.
+The switches were one transmission gate of n 48 um by 0.5 um before they were sized by role, and their gates took 36.95 nA at 141.6 fC each. With each role sized for its own job the gates take 18.79 nA and the off switches 10.20 nA instead of 14.09 nA, so the block draws 22.05 nA less.
 
-The margin of 110.8 nA must also hold the clock generator's switching, the comparator's latch, and whatever extraction adds, none of which is counted yet. The switch rows (2.8 nA off current) and the inverter's current row (45 nA) in the primitives' configuration carry this budget into sign-off: with every off switch at its row, 49.4 nA is left for each copy.
+The margin of 103.4 nA must also hold the clock generator's switching, the comparator's latch, and whatever extraction adds, none of which is counted yet. The switch rows (2.8 nA off current) and the inverter's current row (45 nA) in the primitives' configuration carry this budget into sign-off: with every off switch at its row, 48.4 nA is left for each copy.
 
 Short-channel fault
 -------------------
@@ -320,9 +320,9 @@ The fault inverter_short_channel cuts I1's L from 20 um to 5 um at the same W. O
 
 .. code-block:: text
 
-   I1 + I_rest         = 151.19 + 167.41 = 318.60 nA   (81.40 nA under 400 nA)
-   I1_short + I_rest   = 608.53 + 167.41 = 775.94 nA   (375.93 nA past 400 nA)
-   4.1 I1 + I_rest     = 619.89 + 167.41 = 787.30 nA
+   I1 + I_rest         = 151.19 + 145.36 = 296.55 nA   (103.45 nA under 400 nA)
+   I1_short + I_rest   = 608.53 + 145.36 = 753.89 nA   (353.89 nA past 400 nA)
+   4.1 I1 + I_rest     = 619.89 + 145.36 = 765.25 nA
 
 Both conditions hold with wide margin, so the fault can be caught by the supply row. I1 is four copies of the cell that I0, I2 and J1 share, so the patch must change a length of I1 alone. The top-level generator must give I1 that key, and signoff/pending keeps the fault open until then.
 
@@ -350,8 +350,8 @@ Second sources
      - the charge model's time constants
      - within 1e-9 (tests/model/test_settling.py)
    * - Switch gate charge
-     - Cox W_n L_n VDD with Cox = 8.5 fF/um2, for the n gate with both sides at ground
-     - 129.4 fC against 183.6 fC. The script fails outside a factor of 2
+     - Cox W_n L_n VDD with Cox = 8.5 fF/um2, for the n gate of each role with both sides at ground
+     - 22.8, 42.9 and 10.5 fC against 30.6, 61.2 and 15.3 fC for the summing-node, plate and parking switches (``make sizing`` on commit 3e050e6). The script fails outside a factor of 2
    * - Reference charge
      - the canned budget of tests/sizing_report.tcl against the sum by hand
      - within 1e-5
@@ -362,7 +362,7 @@ Second sources
 Tests
 -----
 
-tests/sizing.tcl, tests/sizing_budget.tcl and tests/sizing_report.tcl run on every ``make unit``, and tests/model/test_settling.py with the model's tests. They refuse ngspice logs with a missing, repeated or garbled figure, transfer files that are garbled, short, of one column or not rising, figure files with a garbled line or a repeated key, and a sizes file without a capacitor or with no copy of I1. Worst corners are picked right with unequal values in both orders. The budget 10 pA past and under 400 nA, the catch condition 10 pA either side, the gate-charge comparison at 2.01 and 1/2.01, the gain-bandwidth comparison at 1.24 and 1.26 and a SINAD of 70.99 dB against 71 dB each give their verdict. One real run at ss_0 checks the transfer's slope against gm.
+tests/sizing.tcl, tests/sizing_budget.tcl and tests/sizing_report.tcl run on every ``make unit``, and tests/model/test_settling.py with the model's tests. They refuse ngspice logs with a missing, repeated or garbled figure, transfer files that are garbled, short, of one column or not rising, figure files with a garbled line or a repeated key, and a sizes file without a capacitor or with no copy of I1. The budget refuses a switch count without a role, a role counted but not measured, a role measured but not counted, and a missing off current, and its sum is checked with unequal figures for the roles. Worst corners are picked right with unequal values in both orders. The budget 10 pA past and under 400 nA, the catch condition 10 pA either side, the gate-charge comparison at 2.01 and 1/2.01, the gain-bandwidth comparison at 1.24 and 1.26 and a SINAD of 70.99 dB against 71 dB each give their verdict. One real run at ss_0 checks the transfer's slope against gm.
 
 Open items
 ----------

@@ -9,22 +9,23 @@ trap 'rm -rf "$scratch"' EXIT
 # Devices of the block size
 devices=$(tclsh <<'TCL'
 source design/sizes.tcl
-foreach key {nfet wn ln pfet wp lp} {
+foreach key {nfet wn ln pfet wp lp fingers} {
     lappend line [tilsa::size::get plate_switch $key]
 }
 puts $line
 TCL
 ) || { echo "off current: cannot read the plate switch size"; exit 1; }
 set -- $devices
-[ $# -eq 6 ] || { echo "off current: the plate switch size has no $*"; exit 1; }
+[ $# -eq 7 ] || { echo "off current: the plate switch size has no $*"; exit 1; }
 
-# Side a at 0.9 V and side b at 0 V, with both gates off; each device's current is read on side b
+# Side a at 0.9 V and side b at 0 V, with both gates off; each device's current is read on side b.
+# Each device is its fingers, since a narrow p finger leaks more per um.
 cat > "$scratch/op.sp" <<DECK
 Switch devices off at ff_60
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
 .temp 60
-XMN a vss bn vss $1 W=$2 L=$3
-XMP a vdd bp vdd $4 W=$5 L=$6
+XMN a vss bn vss $1 W={$2/$7} L=$3 m=$7
+XMP a vdd bp vdd $4 W={$5/$7} L=$6 m=$7
 Vdd vdd 0 0.9
 Vss vss 0 0
 Va a 0 0.9

@@ -54,7 +54,7 @@ foreach cell [list inverter {*}$env(SWITCHES)] {
         exit 1
     }
     if {$cell ne "inverter"} {
-        foreach key {wn ln wp lp dummies nfet pfet} {
+        foreach key {wn ln wp lp fingers dummies nfet pfet} {
             if {![dict exists [set tilsa::size::$cell] $key]} {
                 puts stderr "$cell in $env(SIZES) has no $key"
                 exit 1
