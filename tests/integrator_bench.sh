@@ -56,6 +56,7 @@ while read -r cell shift expected; do
     fi
 
     if [ "$outcome" = ok ]; then
+        [ -z "$figure" ] || echo "case $index: vin shifted by $shift mV gives offset_mv = $figure"
         passed=$((passed + 1))
     else
         failed=$((failed + 1))
