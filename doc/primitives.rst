@@ -189,7 +189,7 @@ The block's switches have different jobs, so each role has a size of its own.
 
 The summing-node switch sets the offset. Without dummies its charge reaches the input as about 1.25 q/C_S, and the charge of a switch grows with its channel area. Its n device carries it at ss_0, where I1 is slowest, and 8 um gives 277 kohm at V_R against the 354 kohm that 5 % of 17 us into 2.4 pF allows. Its p device carries it at fs, where V_R is high and I1 is four to seventeen times faster, and 1 um keeps the p channel's charge small. Half-size dummies on the summing-node side cancel the rest. The dummies of S_AR and S_FA sit on node A and that of S_Fn on v_n. With the dummy of S_Fn on C_F's side instead, the offset is that of no dummies at all.
 
-C_S1's V_s1 switches take the summing-node cell too, with their dummies on V_s1. The plan counts them as driven-plate switches, whose charge goes into a low-impedance source. At the start of phase 1, though, they close onto I1's output while I1 settles, and at ss_0 and sf_0 the part of their kick that is left at the end of phase 1 stays on C_A and reaches the input unshaped. A plate switch there moved the offset by about 1 mV at sf_0 and fs_60 in the schematic-level integrator.
+C_S1's V_s1 switches take the summing-node cell too, with their dummies on V_s1. The plan counts them as driven-plate switches, whose charge goes into a low-impedance source. At the start of phase 1, though, they close onto I1's output while I1 settles, and at ss_0 and sf_0 the part of their kick that is left at the end of phase 1 stays on C_A and reaches the input unshaped. In schematic-level runs of the first integrator's bench made while sizing, and not kept, a plate switch there moved the offset by about 1 mV at sf_0 and fs_60.
 
 The plate switch's p device leaks most at fs_60, and more per um in narrow fingers. Folded into four fingers of 1 um, the first plate size leaked 4.26 nA at fs_60 against the 2.8 nA row. Two fingers of 3 um by 3 um leak 2.30 nA, and 16 um of n keeps the largest on-resistance at ss_0 at 2569 kohm, under the 2909 kohm that a C_S1 half allows. The two parking switches of a plate leave equal and opposite charge on it each cycle, so they need no dummies, and 4 um is the smallest n device of the three.
 
@@ -718,7 +718,7 @@ The first integrator's offset is compared on every ``make unit`` by tests/integr
 
 tests/integrator_bench.sh moves vin by 2 mV and by -2 mV with ideal switches, conductances that follow phi and carry no charge, and the bench must print the shift within 5 %. It prints 1.977 mV and -1.970 mV, 1.3 % short because of I1's finite gain.
 
-Both unit-test figures of this section come from ``make unit`` on commit COMMIT_UNIT.
+The figures of these three tests come from their runs on commit e4f8b34.
 
 Tests
 -----

@@ -5,14 +5,14 @@ TILSA is a Tcl library of SKY130 layout primitives for inverter-based switched-c
 | Procedure | Draws | State |
 |---|---|---|
 | `tilsa::inverter` | Inverter with interdigitated n and p fingers between dummies, in its own guard ring | Signed off at its block size |
-| `tilsa::switch` | Transmission gate with optional half-size dummies | Signed off at its block size, and with dummies in the variant build |
+| `tilsa::switch` | Transmission gate folded into fingers, with optional half-size dummies | Signed off in three cells by role (summing node, driven plate, parking), with the first integrator's offset bench |
 | `tilsa::guard_ring` | p+ tap ring, or n-well ring with n+ taps, around a box | Drawn inside the two cells above |
 | `tilsa::caparray` | Common-centroid cap_mim_m3_1 array with a ring of dummy units | Not written yet |
 | `tilsa::comparator` | Clocked-inverter preamplifier and latch | Not written yet |
 | `tilsa::moscap` | MOS bypass capacitor | Not written yet |
 | `tilsa::shielded_route` | Route on one metal with grounded shields beside and below | Not written yet |
 
-The primitives that exist are described, with their ports, parameters and figures, in the note "Primitives" (doc/primitives.rst). signoff/tilsa.toml signs them off at their block sizes with the project's own rows, and signoff/variants.toml signs off the options that the block sizes leave out (series devices and the switch's dummies).
+The primitives that exist are described, with their ports, parameters and figures, in the note "Primitives" (doc/primitives.rst). signoff/tilsa.toml signs them off at their block sizes with the project's own rows, and signoff/variants.toml signs off the options that the block sizes leave out (series devices, the summing-node switch without dummies and a switch of one finger with dummies).
 
 The behavioural model of the loop, with the spectrum and step measures that the benches use, is described with its figures in the note "Behavioural model". The note "Inverter sizing" (doc/sizing.rst) sets how many copies of the inverter cell each of the block's inverters gets, from the settling at ss_0 and the supply current at ff_60.
 
