@@ -18,8 +18,9 @@ namespace eval tilsa::size {
     # the main devices put on b when they open.
 
     # First-integrator summing node (node A to V_R, C_F to v_n, C_F to node A) and the V_s1
-    # switches of C_S1. As narrow as 5 % of I1's 17 us phase-1 time constant at ss_0 allows
-    # into 2.4 pF. The short p device keeps its charge small where it conducts, at fs.
+    # switches of C_S1, whose kick on I1's output reaches the input where I1 settles slowly.
+    # The n device adds under 5 % to I1's 17 us phase-1 time constant at ss_0 into 2.4 pF, and
+    # the narrow p device keeps its charge small where it conducts, at fs.
     variable summing_switch {
         wn 8
         ln 0.5
