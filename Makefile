@@ -66,8 +66,8 @@ unit: $(VENV)/ready netlists
 	status=0; \
 	$(RECORD_CPU) "unit generators" $(MAGIC) tests/generators.tcl < /dev/null || status=1; \
 	$(RECORD_CPU) "unit netlist" sh tests/netlist.sh || status=1; \
-	$(RECORD_CPU) "unit switch bench" sh tests/switch_bench.sh || status=1; \
-	$(RECORD_CPU) "unit integrator bench" sh tests/integrator_bench.sh || status=1; \
+	$(RECORD_CPU) "unit switch bench" sh tests/bench_cases.sh tests/cases/switch_bench.txt || status=1; \
+	$(RECORD_CPU) "unit integrator bench" sh tests/bench_cases.sh tests/cases/integrator_bench.txt || status=1; \
 	$(RECORD_CPU) "unit integrator charge" sh tests/integrator_charge.sh || status=1; \
 	$(RECORD_CPU) "unit off current" sh tests/off_current.sh || status=1; \
 	$(RECORD_CPU) "unit gain-bandwidth" sh tests/gain_bandwidth.sh || status=1; \

@@ -716,7 +716,7 @@ The off current is compared on every ``make unit`` by tests/off_current.sh. It b
 
 The first integrator's offset is compared on every ``make unit`` by tests/integrator_charge.sh with the charge of one summing-node switch times 1.25/C_S. Both run on the variant build's schematic netlists at tt_0, where the summing-node switch has no dummies. The switch bench gives -2.855 fC and the hand figure is 6.045 mV, against 6.036 mV from the integrator bench. The test fails when the two differ by more than 25 %. On the extracted variant cells of run 3 the same comparison gives -2.968 fC, 6.28 mV by hand and 6.14 mV from the bench.
 
-tests/integrator_bench.sh moves vin by 2 mV and by -2 mV with ideal switches, conductances that follow phi and carry no charge, and the bench must print the shift within 5 %. It prints 1.977 mV and -1.970 mV, 1.3 % short because of I1's finite gain.
+The cases of tests/cases/integrator_bench.txt move vin by 2 mV and by -2 mV with ideal switches, conductances that follow phi and carry no charge, and the bench must print the shift within 5 %. It prints 1.977 mV and -1.970 mV, 1.3 % short because of I1's finite gain.
 
 The figures of these three tests come from their runs on commit e4f8b34.
 
@@ -725,7 +725,7 @@ Tests
 
 tests/generators.tcl runs each case of tests/cases/generator_parameters.tcl in Magic. Every limit of the tables above has a case just inside and one just past it, and the cases also cover unknown and wrong-kind device names (the made-up kit name nokit), garbled values, unknown keys and a parameter list of odd length. A refused case must be refused by the generator's own check, name the parameter, and leave no cell behind. tests/netlist.sh edits a copy of the sizes and checks that the schematic export follows a changed size and a change of series devices, and refuses a missing key, a device name that does not match the kit symbol, a garbled number and an illegal series count.
 
-tests/switch_bench.sh runs the plate switch's bench with stand-in cells of known off current and coupling. One leaks 12 nA with side a high and 9 nA with side b high, the other the reverse, and the bench must print 12 nA for both. One couples 1 fF from phi to side b and must print -0.8991 fC, and one couples 1 fF from phi_bar and must print 0.8991 fC. A cell without its phi_bar port and a missing cell must make the run fail without a figure. tests/integrator_bench.sh refuses the same two cases for the first integrator's bench.
+tests/bench_cases.sh runs a bench deck with the stand-in cells of a case list. The cases of tests/cases/switch_bench.txt run the plate switch's bench with cells of known off current and coupling. One leaks 12 nA with side a high and 9 nA with side b high, the other the reverse, and the bench must print 12 nA for both. One couples 1 fF from phi to side b and must print -0.8991 fC, and one couples 1 fF from phi_bar and must print 0.8991 fC. A cell without its phi_bar port and a missing cell must make the run fail without a figure, and the first integrator's bench has the same two cases.
 
 Variant build
 -------------

@@ -324,6 +324,21 @@ proc sizing::budget::read_branches {path} {
     return $counts
 }
 
+# Every counted name must be measured and every measured name counted. count and figure are
+# the keys of a name, with %s in its place.
+proc sizing::budget::pair {counted measured count figure} {
+    foreach name $counted {
+        if {$name ni $measured} {
+            sizing::fail "[format $count $name] has no figure [format $figure $name]"
+        }
+    }
+    foreach name $measured {
+        if {$name ni $counted} {
+            sizing::fail "[format $figure $name] has no [format $count $name]"
+        }
+    }
+}
+
 # Every counted kit cell must have a figure and every figure a count
 proc sizing::budget::check_cells {counts figures} {
     set counted {}
@@ -334,37 +349,18 @@ proc sizing::budget::check_cells {counts figures} {
     foreach key [dict keys $figures kit.*.each_na] {
         lappend measured [string range $key 4 end-8]
     }
-    foreach cell $counted {
-        if {$cell ni $measured} {
-            sizing::fail "count.kit.$cell has no figure kit.$cell.each_na"
-        }
-    }
-    foreach cell $measured {
-        if {$cell ni $counted} {
-            sizing::fail "kit.$cell.each_na has no count.kit.$cell"
-        }
-    }
+    pair $counted $measured count.kit.%s kit.%s.each_na
 }
 
 # Every switch count must have its figure and every switch figure its count: an off count the
 # role's off current, a clocked count its gate charge
 proc sizing::budget::check_switches {counts figures} {
     foreach {kind figure} {switch_off ioff_na switch gate_charge_fc} {
-        set counted [sizing::switch_roles $counts $kind]
         set measured {}
         foreach key [dict keys $figures *.$figure] {
             lappend measured [string range $key 0 end-[string length .$figure]]
         }
-        foreach role $counted {
-            if {$role ni $measured} {
-                sizing::fail "count.$kind.$role has no figure $role.$figure"
-            }
-        }
-        foreach role $measured {
-            if {$role ni $counted} {
-                sizing::fail "$role.$figure has no count.$kind.$role"
-            }
-        }
+        pair [sizing::switch_roles $counts $kind] $measured count.$kind.%s %s.$figure
     }
 }
 

@@ -1,0 +1,91 @@
+#!/bin/sh
+# Bench tests: each case runs a bench deck with stand-in cells, and perhaps an edit of the deck,
+# and must print the figure within its tolerance, or print no figure when "fail" is expected
+
+cd "$(dirname "$0")/.." || exit 1
+root=$PWD
+list=${1:?usage: sh tests/bench_cases.sh CASES}
+[ -f "$list" ] || { echo "bench cases: no list $list"; exit 1; }
+scratch=$(mktemp -d)
+trap 'rm -rf "$scratch"' EXIT
+inverter=$root/build/netlist/inverter.spice
+[ -s "$inverter" ] || { echo "bench cases: no inverter netlist $inverter, run make netlists"; exit 1; }
+: "${PDK_ROOT:=/opt/pdk}"
+printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > "$scratch/.spiceinit"
+
+# A deck's own includes, found beside the deck or from the root as signoff finds them
+resolve() {
+    while IFS= read -r line; do
+        case $line in
+            .include\ *)
+                file=${line#.include }
+                if [ -f "$(dirname "$deck_path")/$file" ]; then
+                    echo ".include $root/$(dirname "$deck_path")/$file"
+                else
+                    echo ".include $root/$file"
+                fi ;;
+            *) printf '%s\n' "$line" ;;
+        esac
+    done
+}
+
+passed=0
+failed=0
+index=0
+while read -r deck_path cell name expected tolerance edit; do
+    case $deck_path in
+        ''|'#'*) continue ;;
+    esac
+    index=$((index + 1))
+    deck=$scratch/case_$index.sp
+    log=$scratch/case_$index.log
+
+    # The bench with the case's cell in place of the one signoff supplies
+    body=$(tail -n +2 "$deck_path" | resolve)
+    edited=$(printf '%s\n' "$body" | sed "${edit:-}")
+    {
+        head -n 1 "$deck_path"
+        echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"
+        echo ".include $inverter"
+        [ "$cell" = none ] || echo ".include $root/$cell"
+        printf '%s\n' "$edited"
+    } > "$deck"
+
+    figure=
+    if [ -n "$edit" ] && [ "$edited" = "$body" ]; then
+        outcome="edit changed nothing"
+    else
+        if (cd "$scratch" && SPICE_USERINIT_DIR=$scratch ngspice -b "$deck") > "$log" 2>&1; then
+            status=0
+        else
+            status=1
+        fi
+        figure=$(awk -v name="$name" '$1 == name && $2 == "=" { print $3 }' "$log")
+        if [ "$expected" = fail ]; then
+            if [ -z "$figure" ]; then
+                outcome=ok
+            else
+                outcome="ran with $name = '$figure'"
+            fi
+        elif [ "$status" -ne 0 ] || [ -z "$figure" ]; then
+            outcome="no figure"
+        elif awk -v got="$figure" -v want="$expected" -v within="$tolerance" \
+                'BEGIN { exit !(got / want > 1 - within && got / want < 1 + within) }'; then
+            outcome=ok
+        else
+            outcome="$name = $figure"
+        fi
+    fi
+
+    if [ "$outcome" = ok ]; then
+        [ -z "$figure" ] || echo "case $index ($cell${edit:+, $edit}): $name = $figure"
+        passed=$((passed + 1))
+    else
+        failed=$((failed + 1))
+        echo "FAIL case $index ($deck_path, $cell${edit:+, $edit}): expected $name $expected, got $outcome"
+        [ -f "$log" ] && sed 's/^/    /' "$log" | tail -n 20
+    fi
+done < "$list"
+
+echo "bench cases of $list: $passed passed, $failed failed"
+[ "$failed" -eq 0 ] && [ "$passed" -gt 0 ]
