@@ -85,7 +85,7 @@ Vreset reset 0 PULSE(1 0 20u 1n 1n 1 2)
 .control
 set num_threads=1
 
-* The step limit of 500 ns keeps the drift of a settled run within about 0.05 mV a cycle.
+* A step limit of 500 ns gives the offset within 2 uV of one of 50 ns at tt_0, ff_60 and sf_0.
 let stop = (settle + cycles + 1) * period
 tran 500n $&stop
 
