@@ -97,7 +97,7 @@ The round returned no report on this field. A later review took it alone and fou
    * - L1
      - With the second integrator's summing-node plates parked on the rails, V_s1 centres 1.5 (V_trip2 - VDD/2) away from mid-rail and leaves its window at ff_60.
      - A DC run at vin = VDD/2 prints the mean of V_s1 - VDD/2 at the six corners and at sf and fs. The swing rows hold at every corner.
-     - The plates park on V_R in the charge model, and its unit test holds the centre within 1 mV. The charge of the second integrator's summing-node switches moves the centre by q/C_S1 per coulomb that reaches C_F2 a cycle. The two parking switches of a plate leave equal and opposite charge on it, so by hand the pair cancels, and benches/second_integrator.sp gives a shift of -0.81 mV to 1.37 mV over the ten corners (``signoff sim signoff/tilsa.toml second_integrator`` on commit 3e050e6), 0.08 mV at tt_0. With side b of the switches to the I2 input on that input instead, the pair breaks, 2.78 fC reaches C_F2 at tt_0 and the bench gives 6.92 mV against 7.07 mV by hand. The DC run waits for dsm's schematic, and the swing rows for the sinad bench.
+     - The plates park on V_R in the charge model, and its unit test holds the centre within 1 mV. The charge of the second integrator's summing-node switches moves the centre by q/C_S1 per coulomb that reaches C_F2 a cycle. The two parking switches of a plate leave equal and opposite charge on it, so by hand the pair cancels, and benches/second_integrator.sp gives a shift of -0.81 mV to 1.37 mV over the ten corners (``signoff sim signoff/tilsa.toml second_integrator`` on commit a75a7f5), 0.08 mV at tt_0. Dummies on the parking switches would break the pair where they sit on the I2 input: in schematic-level runs of the same bench made while choosing, and not kept, 2.78 fC then reached C_F2 at tt_0 and the bench gave 6.92 mV against 7.07 mV by hand. The parking switches therefore have no dummies. The DC run waits for dsm's schematic, and the swing rows for the sinad bench.
      - project:bench:centre, dsm:spec:swing_low, dsm:spec:swing_high
    * - L2
      - The first switch size leaks 188 nA at ff_60 and 425 nA at fs_60 with the supply across, and 14 such switches are off with a rail on one side at any time.

@@ -304,7 +304,7 @@ Each switch cell's bench puts a second copy of the cell between V_R and a held 1
 
 The first integrator's bench, benches/integrator.sp, is the transistor-level first integrator on the extracted cells. It has I0 giving V_R on a MIM stand-in of 20 pF for the MOS bypass capacitor, I1 as four copies of the inverter, C_A, C_F and the four C_S pieces at their unit counts of cap_mim_m3_1, the three summing-node switches, the eight plate switches, and C_S1 with its switches as I1's load, its summing plate parking on V_R and then on a self-biased stand-in for I2. vin is at mid-scale and the taps follow an alternating bitstream, so every cycle is at mid-scale. The summing-node switches open on early phases, 50 ns before the others, and the non-overlap gap is 100 ns. The run starts in phase 1 with V_s1 at mid-scale and I1's input on V_R, released after 20 us. The input-referred offset is V_s1's drift per cycle over a1, taken at the end of phase 1 from cycle 8 to cycle 24.
 
-.. list-table:: First integrator's offset (mV), ``signoff run signoff/tilsa.toml`` on commit 3e050e6 and ``signoff sim signoff/variants.toml integrator --samples 0`` on the same commit, extracted cells
+.. list-table:: First integrator's offset (mV), ``signoff run signoff/tilsa.toml`` on commit 3e050e6 and ``signoff sim signoff/variants.toml integrator --samples 0`` on commit a75a7f5, extracted cells
    :header-rows: 1
 
    * - Corner
