@@ -87,7 +87,7 @@ The block size is one n finger and three p fingers of 0.6 um by 20 um. The plan'
 Transmission gate
 -----------------
 
-``tilsa::switch`` draws the three switch cells of the block, ``summing_switch``, ``plate_switch`` and ``parking_switch``, each from its own size in design/sizes.tcl. One schematic, xschem/switch.sch, serves all three. xschem/netlist.sh exports it once for each cell with that cell's sizes and renames the subcircuit after the cell. The schematic gives each device its fingers through ``mult``, so that a simulation of the schematic sees the finger width, and LVS merges the parallel fingers of the layout.
+``tilsa::transmission_gate`` draws the three switch cells of the block, ``summing_switch``, ``plate_switch`` and ``parking_switch``, each from its own size in design/sizes.tcl. One schematic, xschem/transmission_gate.sch, serves all three. xschem/netlist.sh exports it once for each cell with that cell's sizes and renames the subcircuit after the cell. The schematic gives each device its fingers through ``mult``, so that a simulation of the schematic sees the finger width, and LVS merges the parallel fingers of the layout.
 
 The n device sits in a p+ tap ring and the p device above it in an n-well ring. Each is folded into ``fingers`` parallel fingers of equal width, and each row keeps its own channel's pitch. The contact columns climb on metal 1 from the n row to the p row, with one jog each where the two pitches differ, ordered so that no jog crosses another column. The columns alternate between sides a and b, starting with a on the left, and the columns of each side join on a metal 2 bus in the channel between the rings. The gate contacts of each row are joined on metal 1. The n gates reach phi on a wire below the p+ tap ring and the p gates reach phi_bar on a wire above the n-well ring, so that each phase lies along an edge of the cell.
 
@@ -122,7 +122,7 @@ The rows keep their own pitches because diffusion matters on the summing nodes. 
      - metal 1
      - Left side of the p+ tap ring
 
-.. list-table:: Parameters of ``tilsa::switch``
+.. list-table:: Parameters of ``tilsa::transmission_gate``
    :header-rows: 1
 
    * - Parameter

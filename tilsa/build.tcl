@@ -17,7 +17,7 @@ proc build {root} {
     drc off
     snap internal
     file mkdir $out
-    foreach {cell generator} {inverter inverter summing_switch switch plate_switch switch parking_switch switch} {
+    foreach {cell generator} {inverter inverter summing_switch transmission_gate plate_switch transmission_gate parking_switch transmission_gate} {
         tilsa::$generator $cell [set tilsa::size::$cell]
         load $cell
         gds write [file join $out $cell.gds]

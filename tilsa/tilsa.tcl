@@ -152,7 +152,7 @@ proc tilsa::pin {name layer x1 y1 x2 y2 index} {
 proc tilsa::via {kind x y} {
     variable rule
     set h [expr {$rule(contact) / 2.0}]
-    ::switch -- $kind {
+    switch -- $kind {
         mcon {
             rect mcon [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
             set m [expr {$rule(m1) / 2.0 + 0.03}]
@@ -186,6 +186,6 @@ proc tilsa::finish {name} {
     return $name
 }
 
-foreach part {guard_ring transistor inverter switch} {
+foreach part {guard_ring transistor inverter transmission_gate} {
     source [file join $tilsa::here $part.tcl]
 }

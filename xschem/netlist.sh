@@ -1,7 +1,7 @@
 #!/bin/sh
 # Export the primitive schematics as SPICE subcircuits to build/netlist/CELL.spice
 # (TILSA_SIZES and TILSA_BUILD select another sizes file and build folder)
-# The switch schematic is exported once for each switch role, as a subcircuit named after the role.
+# The transmission-gate schematic is exported once for each switch role, as a subcircuit named after the role.
 
 set -u
 cd "$(dirname "$0")/.." || exit 1
@@ -82,7 +82,7 @@ ports() {
 
 schematic() {
     case $1 in
-        *_switch) echo switch ;;
+        *_switch) echo transmission_gate ;;
         *) echo "$1" ;;
     esac
 }
@@ -97,7 +97,7 @@ for cell in $cells; do
     # so that testbenches opened with the rc still netlist as decks.
     tcl='set undo_type memory; set top_is_subckt 1'
     case $cell in
-        *_switch) tcl="$tcl; set tilsa_switch $cell" ;;
+        *_switch) tcl="$tcl; set tilsa_role $cell" ;;
     esac
     if ! xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl "$tcl" \
             -N "$cell.spice" -o "$out" "xschem/$(schematic "$cell").sch" < /dev/null > "$log" 2>&1; then

@@ -12,8 +12,7 @@ if {![info exists env(PDK)] || $env(PDK) eq {}} {
 }
 source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
 
-# Our folder goes first because xschem's own devices library has a switch.sym
-# too, and a bare switch.sym must find ours.
+# Our folder goes first, so that our symbols shadow any of the same name in the kit's libraries
 set XSCHEM_LIBRARY_PATH $tilsa_xschem_dir:$XSCHEM_LIBRARY_PATH
 
 # The kit's rc opens a TCP listener for a waveform viewer. We clear it because
@@ -97,23 +96,23 @@ proc tilsa::schematic::series_length {} {
 }
 
 # One schematic serves the three switch roles. netlist.sh names the role that it exports
-# in tilsa_switch through xschem's --tcl option, and the attributes read that role's sizes.
-proc tilsa::schematic::switch_role {} {
-    if {![info exists ::tilsa_switch]} {
-        error "tilsa_switch names no switch role: export switch.sch with --tcl {set tilsa_switch CELL}"
+# in tilsa_role through xschem's --tcl option, and the attributes read that role's sizes.
+proc tilsa::schematic::role {} {
+    if {![info exists ::tilsa_role]} {
+        error "tilsa_role names no switch role: export transmission_gate.sch with --tcl {set tilsa_role CELL}"
     }
-    return $::tilsa_switch
+    return $::tilsa_role
 }
 
 # Each device is its fingers through mult, so that a simulation of the schematic sees the
 # finger width, which sets a narrow device's threshold. A dummy is half its device, in half as
 # many fingers of the same width, or one finger of half the width.
 proc tilsa::schematic::fingers {} {
-    tilsa::size::get [switch_role] fingers
+    tilsa::size::get [role] fingers
 }
 
 proc tilsa::schematic::finger {key} {
-    expr {double([tilsa::size::get [switch_role] $key]) / [fingers]}
+    expr {double([tilsa::size::get [role] $key]) / [fingers]}
 }
 
 proc tilsa::schematic::dummy_fingers {} {
@@ -121,7 +120,7 @@ proc tilsa::schematic::dummy_fingers {} {
 }
 
 proc tilsa::schematic::dummy_finger {key} {
-    expr {[tilsa::size::get [switch_role] $key] / 2.0 / [dummy_fingers]}
+    expr {[tilsa::size::get [role] $key] / 2.0 / [dummy_fingers]}
 }
 
 proc tilsa::schematic::ignore_unless {cell key} {

@@ -5,34 +5,33 @@
 # the n row to the p row on metal 1. Sides a and b join on metal 2 between the rings. With
 # dummies, half-size n and p devices with every column on b and their gates on the opposite
 # phase cancel the charge that the main devices inject into b.
-proc tilsa::switch {name {params {}}} {
-    variable rule
+proc tilsa::transmission_gate {name {params {}}} {
     set defaults {wn 0.42 ln 0.15 wp 0.42 lp 0.35 fingers 1 dummies 0
         nfet sky130_fd_pr__nfet_01v8_lvt pfet sky130_fd_pr__pfet_01v8_lvt}
-    set p [parameters switch $defaults $params {wn ln wp lp}]
+    set p [parameters transmission_gate $defaults $params {wn ln wp lp}]
     dict with p {}
-    set ndevice [device switch nfet $nfet n]
-    set pdevice [device switch pfet $pfet p]
-    whole switch fingers $fingers 1 16
-    whole switch dummies $dummies 0 1
-    check_size switch wn ln $wn $ln 1 $ndevice $fingers
-    check_size switch wp lp $wp $lp 1 $pdevice $fingers
+    set ndevice [device transmission_gate nfet $nfet n]
+    set pdevice [device transmission_gate pfet $pfet p]
+    whole transmission_gate fingers $fingers 1 16
+    whole transmission_gate dummies $dummies 0 1
+    check_size transmission_gate wn ln $wn $ln 1 $ndevice $fingers
+    check_size transmission_gate wp lp $wp $lp 1 $pdevice $fingers
     if {$dummies && $fingers > 1 && $fingers % 2} {
-        fail switch "parameter fingers = $fingers is odd, so half-size dummies cannot have fingers of the device's width"
+        fail transmission_gate "parameter fingers = $fingers is odd, so half-size dummies cannot have fingers of the device's width"
     }
     if {$dummies && $fingers == 1} {
         foreach {key value device} [list wn $wn $ndevice wp $wp $pdevice] {
             set half [expr {$value / 2.0}]
             if {$half < [dict get $device wmin] - 1e-9} {
-                fail switch "parameter $key = $value um gives half-width dummies below the model's minimum width [dict get $device wmin] um"
+                fail transmission_gate "parameter $key = $value um gives half-width dummies below the model's minimum width [dict get $device wmin] um"
             }
             if {abs([grid $half] - $half) > 1e-9} {
-                fail switch "parameter $key = $value um gives half-width dummies off the 0.005 um grid"
+                fail transmission_gate "parameter $key = $value um gives half-width dummies off the 0.005 um grid"
             }
         }
     }
 
-    draw_cell switch $name [list switch_draw $wn $ln $wp $lp $fingers $dummies $ndevice $pdevice]
+    draw_cell transmission_gate $name [list transmission_gate_draw $wn $ln $wp $lp $fingers $dummies $ndevice $pdevice]
 }
 
 # A contact column climbs on metal 1 from the n row at nx to the p row at px, jogging across
@@ -72,7 +71,7 @@ proc tilsa::gate_bus {row {x {}}} {
 # gates to b balances between devices and dummies by construction. The two phase routes
 # pass the dummy's outer columns at the same distance, and both buses run on past both
 # routes, so that the a bus screens the p dummy from the b bus as it screens the p device.
-proc tilsa::switch_draw {wn ln wp lp fingers dummies ndevice pdevice} {
+proc tilsa::transmission_gate_draw {wn ln wp lp fingers dummies ndevice pdevice} {
     variable rule
     set margin $rule(ring_margin)
     set rw $rule(ring_width)

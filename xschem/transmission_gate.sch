@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {One schematic serves every switch role, with the sizes of the role that tilsa_switch names.
-MN and MP carry the total widths, since LVS merges the layout's parallel fingers.
+T {One schematic serves every switch role, with the sizes of the role that tilsa_role names.
+MN and MP are their fingers through mult, which LVS merges with the layout's parallel fingers.
 The half-size dummies on side b take up the channel charge that MN and MP release on turn-off.
 They are netlisted only when the role has dummies 1.} -240 -260 0 0 0.25 0.25 {}
 N 120 -140 120 -110 {lab=b}
@@ -26,22 +26,22 @@ N 500 -80 640 -80 {lab=vdd}
 N 500 80 640 80 {lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -80 0 0 {name=MP
 W="tcleval([tilsa::schematic::finger wp])"
-L="tcleval([tilsa::size::get [tilsa::schematic::switch_role] lp])"
+L="tcleval([tilsa::size::get [tilsa::schematic::role] lp])"
 mult="tcleval([tilsa::schematic::fingers])"}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 80 0 0 {name=MN
 W="tcleval([tilsa::schematic::finger wn])"
-L="tcleval([tilsa::size::get [tilsa::schematic::switch_role] ln])"
+L="tcleval([tilsa::size::get [tilsa::schematic::role] ln])"
 mult="tcleval([tilsa::schematic::fingers])"}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -80 0 0 {name=MP_DUMMY
 W="tcleval([tilsa::schematic::dummy_finger wp])"
-L="tcleval([tilsa::size::get [tilsa::schematic::switch_role] lp])"
+L="tcleval([tilsa::size::get [tilsa::schematic::role] lp])"
 mult="tcleval([tilsa::schematic::dummy_fingers])"
-spice_ignore="tcleval([tilsa::schematic::ignore_unless [tilsa::schematic::switch_role] dummies])"}
+spice_ignore="tcleval([tilsa::schematic::ignore_unless [tilsa::schematic::role] dummies])"}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 80 0 0 {name=MN_DUMMY
 W="tcleval([tilsa::schematic::dummy_finger wn])"
-L="tcleval([tilsa::size::get [tilsa::schematic::switch_role] ln])"
+L="tcleval([tilsa::size::get [tilsa::schematic::role] ln])"
 mult="tcleval([tilsa::schematic::dummy_fingers])"
-spice_ignore="tcleval([tilsa::schematic::ignore_unless [tilsa::schematic::switch_role] dummies])"}
+spice_ignore="tcleval([tilsa::schematic::ignore_unless [tilsa::schematic::role] dummies])"}
 C {devices/lab_pin.sym} 120 -140 0 1 {name=p1 lab=b}
 C {devices/lab_pin.sym} 120 -20 0 1 {name=p2 lab=a}
 C {devices/lab_pin.sym} 120 20 0 1 {name=p3 lab=a}

@@ -5,7 +5,7 @@ TILSA is a Tcl library of SKY130 layout primitives for inverter-based switched-c
 | Procedure | Draws | State |
 |---|---|---|
 | `tilsa::inverter` | Inverter with interdigitated n and p fingers between dummies, in its own guard ring | Signed off at its block size |
-| `tilsa::switch` | Transmission gate folded into fingers, with optional half-size dummies | Signed off in three cells by role (summing node, driven plate, parking), with the first integrator's offset bench |
+| `tilsa::transmission_gate` | Transmission gate folded into fingers, with optional half-size dummies | Signed off in three cells by role (summing node, driven plate, parking), with the first integrator's offset bench |
 | `tilsa::guard_ring` | p+ tap ring, or n-well ring with n+ taps, around a box | Drawn inside the two cells above |
 | `tilsa::caparray` | Common-centroid cap_mim_m3_1 array with a ring of dummy units | Not written yet |
 | `tilsa::comparator` | Clocked-inverter preamplifier and latch | Not written yet |
