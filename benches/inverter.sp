@@ -9,21 +9,9 @@ Vss vss 0 0
 Vin in 0 dc {vdd/2} ac 1
 Cload out vss {cload}
 
+.include trip_point.sp
+
 .control
-set num_threads=1
-
-* Supply for the sweep
-op
-let supply = v(vdd)
-
-* Trip point, coarse then fine
-dc Vin 0 $&supply 1m
-meas dc trip_coarse when v(out)=v(in)
-let low = trip_coarse - 2m
-let high = trip_coarse + 2m
-dc Vin $&low $&high 1u
-meas dc trip_v when v(out)=v(in)
-
 * Bias at the trip point
 * The source is set from the vector, not from printed digits, because at 47 dB a 10 uV error moves the output by 2 mV.
 alter @Vin[dc] = trip_v
@@ -32,7 +20,7 @@ let idd_na = -i(Vdd) * 1e9
 print idd_na
 
 * Open-loop gain into the load
-* The gain is read at 1 mHz, more than four decades below the output pole at ss_0 (about 30 Hz).
+* The gain is read at 1 mHz, more than four decades below the output pole, which is lowest at ss_0 (about 50 Hz).
 ac dec 100 1m 100meg
 meas ac a0_db find vdb(out) at=1m
 meas ac gbp_hz when vdb(out)=0

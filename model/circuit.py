@@ -14,9 +14,12 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.linalg import expm
 
+from model import design
 from model.loop import checked_input
 
 BOLTZMANN = 1.380649e-23
+
+SIZES = design.capacitors()
 
 # Nodes that a source holds in every phase
 DRIVEN = ("vin", "vr", "vdd", "vss", "tap0", "tap1", "tap2", "tap3", "bit")
@@ -138,18 +141,19 @@ class Settling:
 
 @dataclass
 class Block:
-    """Capacitors, inverters and clock of the block; the defaults are the plan's counts with ideal inverters."""
+    """Capacitors, inverters and clock of the block; the defaults are the counts of design/sizes.tcl with ideal
+    inverters."""
 
     vdd: float = 0.9
     clock_hz: float = 9e3
     gap_s: float = 0.0
-    unit_f: float = 12.3e-15
-    cs_units: int = 48
-    ca_units: int = 192
-    cf_units: int = 384
-    cs1_units: int = 32
-    cs2_units: int = 16
-    cf2_units: int = 65
+    unit_f: float = SIZES["unit_f"]
+    cs_units: int = SIZES["cs"]
+    ca_units: int = SIZES["ca"]
+    cf_units: int = SIZES["cf"]
+    cs1_units: int = SIZES["cs1"]
+    cs2_units: int = SIZES["cs2"]
+    cf2_units: int = SIZES["cf2"]
     taps: int = 4
 
     # Parasitics at the inverter inputs and outputs
@@ -184,6 +188,27 @@ class Block:
     def coefficients(self):
         return {"a1": self.cs_units / self.cf_units, "c1": self.cs1_units / self.cf2_units,
                 "a2": self.cs2_units / self.cf2_units}
+
+    def closed_loop(self, cin, cout):
+        """Load and feedback factor of I1 in phase 1 and in phase 2, with cin and cout of I1 itself.
+
+        In phase 1 I1 drives C_S1 and C_F in series with C_A and its own input. In phase 2 it drives C_F in
+        series with C_S, which meets C_A in series with the input.
+        """
+        unit = self.unit_f
+        cs, ca, cf, cs1 = self.cs_units * unit, self.ca_units * unit, self.cf_units * unit, self.cs1_units * unit
+        beta1 = cf / (cf + ca + cin)
+        load1 = cs1 + cout + cf * (ca + cin) / (cf + ca + cin)
+        cx = cs + ca * cin / (ca + cin)
+        beta2 = cf / (cf + cx) * ca / (ca + cin)
+        load2 = cout + cf * cx / (cf + cx)
+        return (load1, beta1), (load2, beta2)
+
+    def slow_phase(self, cin, cout):
+        """The phase, 1 or 2, whose load over feedback factor is the larger, with its load and feedback factor."""
+        phases = self.closed_loop(cin, cout)
+        index = max((0, 1), key=lambda k: phases[k][0] / phases[k][1])
+        return index + 1, phases[index][0], phases[index][1]
 
     def capacitors(self):
         """(name, farads, plus plate nodes, minus plate nodes), the nodes given for phase 1 and phase 2."""

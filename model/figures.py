@@ -142,8 +142,9 @@ def main(folder):
     # Eq. 11
     figures["eq11_stnr_db"] = stnr_eq11(0.6e-12, 2.4e-12)
     figures["eq11_paper_db"] = PAPER_STNR_DB
-    unit = circuit.Block().unit_f
-    figures["eq11_block_60c_db"] = stnr_eq11(48 * unit, 192 * unit, kt=circuit.BOLTZMANN * 333.15)
+    sizes = circuit.Block()
+    figures["eq11_block_60c_db"] = stnr_eq11(sizes.cs_units * sizes.unit_f, sizes.ca_units * sizes.unit_f,
+                                             kt=circuit.BOLTZMANN * 333.15)
 
     # Settling of the first size at ss_0, whose extracted inverter gives 5.124 kHz into 1 pF
     first_size = circuit.Modulator(circuit.Block(gbw1_hz=5.124e3, gbw2_hz=5.124e3))

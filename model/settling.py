@@ -3,8 +3,8 @@
 Both integrators' inverters follow the large-signal transfer that sizing/inverter.tcl measured at a corner,
 scaled as a wider device of the same length would be, with its gain and its input and output capacitance.
 Beside each figure the same loop runs with single-pole settling of the same gm. The study finds the smallest
-gain-bandwidth at which SINAD with the FIR keeps its margin, and the model's SINAD of the present size at
-every corner. It writes build/sizing/settling.txt, one "key value" pair a line, for sizing/report.tcl.
+I1 at which SINAD with the FIR keeps its margin over the specification, and the model's SINAD of the present
+size at every corner, and writes build/sizing/settling.txt for sizing/report.tcl.
 """
 
 import argparse
@@ -16,9 +16,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import circuit, figures, spectrum
+from model import circuit, design, figures, spectrum
 
-SPECIFICATION_DB = 68.0
 MARGIN_DB = 3.0
 LENGTH = 8192
 TONE_BIN = 3
@@ -77,31 +76,22 @@ def read_transfer(path):
 class Corner:
     """The inverter's figures at one corner, and the blocks of the charge model that follow from them."""
 
-    def __init__(self, folder, name):
+    def __init__(self, folder, name, corner, specification):
         values = read_figures(Path(folder) / "corners.txt")
         self.name = name
         self.gain = 10 ** (figure(values, f"{name}.a0_db") / 20)
+        self.gm_s = figure(values, f"{name}.gm_s")
         self.cin_f = figure(values, f"{name}.cin_f")
         self.cout_f = figure(values, f"{name}.cout_f")
-        temperature = name.rsplit("_", 1)[-1]
-        if not temperature.isdigit():
-            raise StudyError(f"corner {name} does not end in its temperature")
-        self.temp_c = float(temperature)
+        self.temp_c = corner["temp"]
+        self.vdd = corner["vdd"]
+        self.clock_hz = specification["clock_hz"]
+        self.capacitors = {f"{key}_units": int(figure(values, f"capacitors.{key}"))
+                           for key in ("cs", "ca", "cf", "cs1", "cs2", "cf2")}
+        self.capacitors["unit_f"] = design.femtofarads(figure(values, "capacitors.unit_ff"))
         self.transfer = read_transfer(Path(folder) / name / "transfer.txt")
-        self.check_capacitors(values)
 
-    @staticmethod
-    def check_capacitors(values):
-        # The model's counts against the block's, so that both use one set of capacitors
-        block = circuit.Block()
-        for key, count in (("cs", block.cs_units), ("ca", block.ca_units), ("cf", block.cf_units),
-                           ("cs1", block.cs1_units), ("cs2", block.cs2_units), ("cf2", block.cf2_units)):
-            farads = figure(values, f"block.{key}_f")
-            if abs(farads / (count * block.unit_f) - 1) > 1e-6:
-                raise StudyError(f"block.{key}_f is {farads:.4g} F, the model has {count} units of "
-                                 f"{block.unit_f:.4g} F")
-
-    def block(self, scale1, scale2, taps, single_pole=False):
+    def block(self, scale1=1.0, scale2=1.0, taps=4, single_pole=False):
         """The charge model with I1 and I2 as scale1 and scale2 times the measured cell."""
         first = self.transfer.scaled(scale1)
         second = self.transfer.scaled(scale2)
@@ -110,31 +100,20 @@ class Corner:
             laws = {"gbw1_hz": first.gm / (2 * math.pi * 1e-12), "gbw2_hz": second.gm / (2 * math.pi * 1e-12)}
 
         # J1, one cell, loads the second integrator's output
-        return circuit.Block(taps=taps, gain1=self.gain, gain2=self.gain, gate1_f=scale1 * self.cin_f,
-                             gate2_f=scale2 * self.cin_f, load1_f=scale1 * self.cout_f + WIRING_F,
+        return circuit.Block(vdd=self.vdd, clock_hz=self.clock_hz, taps=taps, gain1=self.gain, gain2=self.gain,
+                             gate1_f=scale1 * self.cin_f, gate2_f=scale2 * self.cin_f,
+                             load1_f=scale1 * self.cout_f + WIRING_F,
                              load2_f=scale2 * self.cout_f + self.cin_f + WIRING_F,
-                             temperature_k=self.temp_c + 273.15, seed=SEED, **laws)
+                             temperature_k=self.temp_c + 273.15, seed=SEED, **self.capacitors, **laws)
+
+    def slow_phase(self, scale):
+        """Phase, load and feedback factor of I1's slower phase, as scale copies of the cell."""
+        return self.block().slow_phase(scale * self.cin_f, scale * self.cout_f)
 
     def gbp_hz(self, scale):
-        """Gain-bandwidth into the first integrator's load in its slower phase, as sizing/inverter.tcl takes it."""
-        load, _ = slow_phase(circuit.Block(), scale * self.cin_f, scale * self.cout_f)
-        return self.transfer.scaled(scale).gm / (2 * math.pi * load)
-
-
-def closed_loop(block, cin, cout):
-    """Load and feedback factor of I1 in phase 1 and in phase 2, by hand from the capacitors."""
-    unit = block.unit_f
-    cs, ca, cf, cs1 = block.cs_units * unit, block.ca_units * unit, block.cf_units * unit, block.cs1_units * unit
-    beta1 = cf / (cf + ca + cin)
-    load1 = cs1 + cout + cf * (ca + cin) / (cf + ca + cin)
-    cx = cs + ca * cin / (ca + cin)
-    beta2 = cf / (cf + cx) * ca / (ca + cin)
-    load2 = cout + cf * cx / (cf + cx)
-    return (load1, beta1), (load2, beta2)
-
-
-def slow_phase(block, cin, cout):
-    return max(closed_loop(block, cin, cout), key=lambda phase: phase[0] / phase[1])
+        """Gain-bandwidth of scale copies into the first integrator's load in its slower phase, with the
+        transfer's gm."""
+        return self.transfer.scaled(scale).gm / (2 * math.pi * self.slow_phase(scale)[1])
 
 
 def sinad(job):
@@ -164,10 +143,8 @@ def smallest_passing(scales, values, floor):
     return found
 
 
-def study(folder, corner_name, scale2, workers):
+def study(corner, scale2, floor, workers):
     """The table of SINAD against I1's scale at one corner, with I2 fixed, and the smallest passing scale."""
-    corner = Corner(folder, corner_name)
-    floor = SPECIFICATION_DB + MARGIN_DB
     results = {"floor_db": floor}
 
     # Table at the corner
@@ -209,15 +186,22 @@ def study(folder, corner_name, scale2, workers):
     return results, table
 
 
-def at_corners(folder, corner_names, scale1, scale2, workers):
-    """SINAD with and without the FIR of the chosen I1 and I2 at every corner."""
-    corners = [Corner(folder, name) for name in corner_names]
+def at_corners(corners, scale1, scale2, workers):
+    """Load and gain-bandwidth of one copy and of I1, and SINAD with and without the FIR, at every corner.
+
+    One copy's gain-bandwidth takes the AC gm of corners.txt and I1's the transfer's, which the settling follows.
+    """
     values = run_all([(corner, scale1, scale2, taps, False) for corner in corners for taps in (4, 1)], workers)
     results = {}
     for index, corner in enumerate(corners):
+        phase, load, beta = corner.slow_phase(1.0)
+        results[f"{corner.name}.slow_phase"] = phase
+        results[f"{corner.name}.load_f"] = load
+        results[f"{corner.name}.beta"] = beta
+        results[f"{corner.name}.gbp_hz"] = corner.gm_s / (2 * math.pi * load)
+        results[f"{corner.name}.gbp_i1_hz"] = corner.gbp_hz(scale1)
         results[f"{corner.name}.sinad_fir_db"] = values[2 * index]
         results[f"{corner.name}.sinad_nofir_db"] = values[2 * index + 1]
-        results[f"{corner.name}.gbp_hz"] = corner.gbp_hz(scale1)
     return results
 
 
@@ -238,18 +222,28 @@ def write(folder, corner_name, results, table):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m model.settling")
     parser.add_argument("folder", help="sizing folder with corners.txt and CORNER/transfer.txt")
-    parser.add_argument("--corner", default="ss_0")
-    parser.add_argument("--corners", default="tt_0 tt_60 ss_0 ss_60 ff_0 ff_60 sf_0 sf_60 fs_0 fs_60")
+    parser.add_argument("--corner", default="ss_0", help="corner of the study, the slowest")
+    parser.add_argument("--corners", help="corners to run the chosen size at, by default every corner")
     parser.add_argument("--jobs", type=int, default=1)
     arguments = parser.parse_args(argv)
     try:
+        specification = design.specification()
+        corners = design.corners()
+        names = list(corners) if arguments.corners is None else arguments.corners.split()
+        for name in [arguments.corner] + names:
+            if name not in corners:
+                raise StudyError(f"no corner {name} in {design.PRIMITIVES}")
+
         # Copies of the cell in I1 and I2, from the sizes that corners.txt was made from
         values = read_figures(Path(arguments.folder) / "corners.txt")
         first, second = figure(values, "copies.i1"), figure(values, "copies.i2")
-        results, table = study(arguments.folder, arguments.corner, second, arguments.jobs)
+        floor = specification["sinad_db"] + MARGIN_DB
+        study_corner = Corner(arguments.folder, arguments.corner, corners[arguments.corner], specification)
+        results, table = study(study_corner, second, floor, arguments.jobs)
         results["i1_copies"] = first
         results["i2_copies"] = second
-        results.update(at_corners(arguments.folder, arguments.corners.split(), first, second, arguments.jobs))
+        results.update(at_corners([Corner(arguments.folder, name, corners[name], specification) for name in names],
+                                  first, second, arguments.jobs))
     except ValueError as error:
         print(f"settling: {error}", file=sys.stderr)
         return 1

@@ -1,15 +1,12 @@
-# Per-branch figures of the ff_60 supply-current budget
+# Branch figures of the supply-current budget
 #
-# We hold the block's supply current at ff_60 to its budget branch by branch, before the block
-# is simulated whole. This script simulates one copy of each kind of branch that draws from vdd,
-# and sizing/branches.txt says how many of each the block has.
+# We hold the block's supply current to its limit branch by branch, before the block is simulated
+# whole. This script simulates one copy of each kind of branch that draws from vdd at the budget
+# corner, and sizing/branches.txt says how many of each the block has.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval sizing::budget {
-    variable corner ff_60
-    variable supply 0.9
-    variable clock_hz 9e3
     variable edge_s 10e-9
 
     # Gate capacitance of the 4.1 nm oxide, fF/um2
@@ -23,6 +20,10 @@ namespace eval sizing::budget {
         sky130_fd_sc_hd__nor2_1 {A B}
         sky130_fd_sc_hd__inv_1 {A}
     }
+}
+
+proc sizing::budget::supply {} {
+    dict get [sizing::corner $sizing::budget_corner] vdd
 }
 
 proc sizing::budget::kit_library {} {
@@ -118,15 +119,14 @@ proc sizing::budget::states {cell inputs} {
 }
 
 proc sizing::budget::kit_deck {library cell name state} {
-    variable corner
-    variable supply
+    set supply [supply]
     set nets {}
     foreach port [ports $library $cell] {
         lappend nets [net $port]
     }
 
     set deck "TILSA budget: $cell, $name\n"
-    append deck [sizing::models $corner] \n
+    append deck [sizing::models $sizing::budget_corner] \n
     append deck ".include $library\n"
     append deck "Xcell $nets $cell\n"
     append deck "Vdd vdd 0 $supply\n"
@@ -155,7 +155,7 @@ proc sizing::budget::kit_deck {library cell name state} {
 # Supply current of one state. A cell that should hold a value must show it on Q, because
 # a nodeset only starts the op and does not force the state.
 proc sizing::budget::kit_current {log q} {
-    variable supply
+    set supply [supply]
     if {$q eq ""} {
         return [dict get [sizing::printed $log idd_na] idd_na]
     }
@@ -184,24 +184,10 @@ proc sizing::budget::largest {values} {
     return $pick
 }
 
-# The role's bench with its own netlist and the inverter of its V_R. The deck runs in a folder
-# of its own, so a relative .include of the bench is made absolute from the bench's folder.
+# The role's bench with its own netlist and the inverter of its V_R
 proc sizing::budget::switch_off_deck {role netlists bench} {
-    variable corner
-    set folder [file dirname [file normalize $bench]]
-    set lines [split [sizing::read_file $bench] \n]
-    set deck [lindex $lines 0]\n
-    append deck [sizing::models $corner] \n
-    append deck ".include [file join $netlists $role.spice]\n"
-    append deck ".include [file join $netlists inverter.spice]\n"
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> path]
-                && [file pathtype $path] eq "relative"} {
-            set line ".include [file join $folder $path]"
-        }
-        append deck $line \n
-    }
-    return $deck
+    sizing::deck $bench $sizing::budget_corner \
+        [list [file join $netlists $role.spice] [file join $netlists inverter.spice]]
 }
 
 # One clock cycle with phi and phi_bar in antiphase. The charge that each source delivers on
@@ -209,10 +195,9 @@ proc sizing::budget::switch_off_deck {role netlists bench} {
 # so no charge reaches one gate from the other through the channel. The channel charge
 # depends on that level, so the deck runs at both rails and at mid-rail.
 proc sizing::budget::gate_charge_deck {role netlist level} {
-    variable corner
-    variable supply
-    variable clock_hz
     variable edge_s
+    set supply [supply]
+    set clock_hz [dict get [sizing::specification] clock_hz]
     set start 1e-6
     set window 1e-6
     set period [format %.7g [expr {1.0 / $clock_hz}]]
@@ -220,7 +205,7 @@ proc sizing::budget::gate_charge_deck {role netlist level} {
     set phi_bar_rise [format %.7g [expr {$start + $period / 2}]]
 
     set deck "TILSA budget: $role gate charge\n"
-    append deck [sizing::models $corner] \n
+    append deck [sizing::models $sizing::budget_corner] \n
     append deck ".include $netlist\n"
     append deck "Xdut a b phi phi_bar vdd vss $role\n"
     append deck "Vdd vdd 0 $supply\nVss vss 0 0\n"
@@ -243,29 +228,16 @@ proc sizing::budget::gate_charge_deck {role netlist level} {
     append deck ".endc\n.end\n"
 }
 
-# Cox W_n L_n VDD in fC of a switch role, from the sizes file, the n gate's charge with the
-# channel at ground
+# Cox W_n L_n VDD in fC of a switch role, the n gate's charge with the channel at ground
 proc sizing::budget::hand_gate_charge {sizes role} {
     variable oxide_ff
-    variable supply
-    set child [interp create]
-    try {
-        $child eval [list source $sizes]
-        foreach key {wn ln} {
-            set $key [$child eval [list tilsa::size::get $role $key]]
-            if {![sizing::number [set $key]]} {
-                sizing::fail "$sizes gives $role $key = [set $key], not a number"
-            }
+    foreach key {wn ln} {
+        set $key [sizing::size $sizes $role $key]
+        if {![sizing::number [set $key]]} {
+            sizing::fail "$sizes gives $role $key = [set $key], not a number"
         }
-    } on error {message options} {
-        if {[dict get $options -errorcode] ne {SIZING}} {
-            sizing::fail "$sizes does not give the sizes of $role: $message"
-        }
-        return -options $options $message
-    } finally {
-        interp delete $child
     }
-    expr {$oxide_ff * $wn * $ln * $supply}
+    expr {$oxide_ff * $wn * $ln * [supply]}
 }
 
 # The transient and the hand figure must agree within a factor of 2 either way
@@ -282,32 +254,15 @@ proc sizing::budget::compare_charge {role simulated hand} {
     return $ratio
 }
 
-# Trip point by a coarse then a fine sweep as in benches/inverter.sp, output unloaded
+# Trip point as the inverter bench finds it, output unloaded
 proc sizing::budget::trip_deck {netlist} {
-    variable corner
-    variable supply
     set deck "TILSA budget: inverter trip point\n"
-    append deck [sizing::models $corner] \n
+    append deck [sizing::models $sizing::budget_corner] \n
     append deck ".include $netlist\n"
     append deck "Xdut in out vdd vss inverter\n"
-    append deck "Vdd vdd 0 $supply\nVss vss 0 0\nVin in 0 [expr {$supply / 2}]\n"
-    append deck [string map {"\n    " "\n"} {.control
-    set num_threads=1
-    op
-    let supply = v(vdd)
-    dc Vin 0 $&supply 1m
-    meas dc trip_coarse when v(out)=v(in)
-    let low = trip_coarse - 2m
-    let high = trip_coarse + 2m
-    dc Vin $&low $&high 1u
-    meas dc trip_v when v(out)=v(in)
-    alter @Vin[dc] = trip_v
-    op
-    let idd_na = -i(Vdd) * 1e9
-    print idd_na
-    .endc
-    .end
-    }]
+    append deck "Vdd vdd 0 [supply]\nVss vss 0 0\nVin in 0 [expr {[supply] / 2}]\n"
+    append deck ".include [file join $sizing::root benches trip_point.sp]\n"
+    append deck ".control\nalter @Vin\[dc\] = trip_v\nop\nlet idd_na = -i(Vdd) * 1e9\nprint idd_na\n.endc\n.end\n"
 }
 
 # Counts of the branches. Every count must be a whole number of at least 1.
@@ -364,43 +319,15 @@ proc sizing::budget::check_switches {counts figures} {
     }
 }
 
-# Netlists of a sizes file into FOLDER/netlist. netlist.sh puts TILSA_BUILD under the
-# repository root, so the folder is handed over relative to the root.
-proc sizing::budget::netlist {sizes folder} {
-    set root [file split $sizing::root]
-    set path [file split [file normalize $folder]]
-    set common 0
-    while {$common < [llength $root] && [lindex $root $common] eq [lindex $path $common]} {
-        incr common
-    }
-    set relative [lrepeat [expr {[llength $root] - $common}] ..]
-    lappend relative {*}[lrange $path $common end]
-    set relative [expr {[llength $relative] ? [file join {*}$relative] : "."}]
-
-    file mkdir $folder
-    set log [file join $folder netlist.log]
-    set script [file join $sizing::root xschem netlist.sh]
-    set environment [list TILSA_SIZES=[file normalize $sizes] TILSA_BUILD=$relative]
-    if {[catch {exec env {*}$environment sh $script > $log 2>@1}]} {
-        sizing::fail "netlist of $sizes failed, see $log"
-    }
-    return [file join [file normalize $folder] netlist]
-}
-
-proc sizing::budget::options {arguments} {
+proc sizing::budget::main {arguments} {
+    variable cells
     set options [sizing::options "tclsh sizing/budget.tcl ?-sizes FILE? ?-out DIR? ?-jobs N?" \
         [dict create -sizes [file join $sizing::root design sizes.tcl] \
             -out [file join $sizing::root build sizing] -jobs 4] $arguments]
     if {![file readable [dict get $options -sizes]]} {
         sizing::fail "no sizes file [dict get $options -sizes]"
     }
-    return $options
-}
-
-proc sizing::budget::main {arguments} {
-    variable cells
-    variable supply
-    set options [options $arguments]
+    set supply [supply]
     set sizes [file normalize [dict get $options -sizes]]
     set out [file normalize [dict get $options -out]]
     set work [file join $out budget]
@@ -412,7 +339,7 @@ proc sizing::budget::main {arguments} {
     file mkdir $work
 
     # Netlists of the block size and of the short-channel fault
-    set netlists [netlist $sizes $out]
+    set netlists [sizing::netlist $sizes $out]
     set short [file join $work short]
     file mkdir $short
     set channel [open [file join $short sizes.tcl] w]
@@ -422,7 +349,7 @@ proc sizing::budget::main {arguments} {
     puts $channel "    dict set inverter series 1"
     puts $channel "}"
     close $channel
-    set short_netlists [netlist [file join $short sizes.tcl] $short]
+    set short_netlists [sizing::netlist [file join $short sizes.tcl] $short]
 
     # Switch roles, each a cell of its own netlist
     set off_roles [sizing::switch_roles $counts switch_off]

@@ -1,20 +1,20 @@
-# Figures of the block's inverter at the sizing corners, for the sizing study. Gain, current
-# and the small-signal capacitances come from ngspice at the trip point. The first
-# integrator's load and feedback factor in both clock phases follow from them and the block's
-# capacitors, and give the gain-bandwidth that settles the slower phase.
+# Figures of the block's inverter cell at the sizing corners
+#
+# ngspice finds the cell's trip point at each corner and takes its current, gm, g_ds and small-signal
+# capacitances there, with the large-signal transfer that the settling study scales. The figures
+# go to corners.txt with the block's capacitor counts and copies, for the settling study and the report.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval sizing::inverter {
-    variable supply 0.9
     variable frequency 1
-    variable capacitor_keys {cs ca cf cs1 cs2 cf2}
+    variable capacitor_keys {unit_ff cs ca cf cs1 cs2 cf2}
     variable inverter_names {i0 i1 i2 j1}
     variable operating {trip_v idd_na gm_s gds_s cin_f cout_f}
-    variable keys {
-        trip_v idd_na gm_s gds_s a0_db gm_over_id cin_f cout_f load1_f beta1 load2_f beta2
-        load_f beta slow_phase gbp_hz gbp_ac_hz transfer_gm_s
-    }
+    variable keys {trip_v idd_na gm_s gds_s a0_db gm_over_id cin_f cout_f transfer_gm_s}
+
+    # The transfer's slope at zero error must agree with the AC gm within this ratio
+    variable gm_ratio 1.05
 }
 
 proc sizing::inverter::corner_fail {corner log message} {
@@ -22,13 +22,12 @@ proc sizing::inverter::corner_fail {corner log message} {
     sizing::fail "$corner: $message, see $log"
 }
 
-# Capacitor sizes
-# The sizes file is sourced in its own interpreter so that the file's namespace stays out of ours.
+# Capacitor counts and the unit's capacitance
 proc sizing::inverter::capacitors {sizes} {
     variable capacitor_keys
     set counts {}
-    foreach key [list unit_ff {*}$capacitor_keys] {
-        set value [size $sizes capacitors $key]
+    foreach key $capacitor_keys {
+        set value [sizing::size $sizes capacitors $key]
         if {![sizing::number $value] || $value <= 0} {
             sizing::fail "$sizes gives capacitors $key = '$value', not a positive number"
         }
@@ -42,7 +41,7 @@ proc sizing::inverter::copies {sizes} {
     variable inverter_names
     set copies {}
     foreach name $inverter_names {
-        set value [size $sizes inverters $name]
+        set value [sizing::size $sizes inverters $name]
         if {![string is integer -strict $value] || $value < 1} {
             sizing::fail "$sizes gives inverters $name = '$value', not a whole number of at least 1"
         }
@@ -51,103 +50,43 @@ proc sizing::inverter::copies {sizes} {
     return $copies
 }
 
-proc sizing::inverter::size {sizes cell key} {
-    set reader [interp create]
-    try {
-        if {[catch {$reader eval [list source $sizes]} message]} {
-            sizing::fail "$sizes does not load: $message"
-        }
-        if {[catch {$reader eval [list tilsa::size::get $cell $key]} value]} {
-            sizing::fail "$sizes gives no $cell $key"
-        }
-    } finally {
-        interp delete $reader
-    }
-    return $value
-}
-
-# Path of target relative to base
-proc sizing::inverter::relative {target base} {
-    set to [file split [file normalize $target]]
-    set from [file split [file normalize $base]]
-    set common 0
-    while {$common < [llength $to] && $common < [llength $from]
-            && [lindex $to $common] eq [lindex $from $common]} {
-        incr common
-    }
-    set parts [lrepeat [expr {[llength $from] - $common}] ..]
-    lappend parts {*}[lrange $to $common end]
-    if {![llength $parts]} {
-        return .
-    }
-    file join {*}$parts
-}
-
-# netlist.sh puts TILSA_BUILD under the repository root, so an output folder elsewhere is
-# given to it as a path relative to the root.
-proc sizing::inverter::netlist {sizes out} {
-    set root $sizing::root
-    set build [relative $out $root]
-    set netlist [file join $out netlist inverter.spice]
-    set command [list env TILSA_SIZES=[file normalize $sizes] TILSA_BUILD=$build \
-        sh [file join $root xschem netlist.sh]]
-    if {[catch {exec {*}$command 2>@1} message]} {
-        sizing::fail "no netlist from $sizes: $message"
-    }
-    if {![file readable $netlist]} {
-        sizing::fail "netlist.sh wrote no $netlist"
-    }
-    return $netlist
-}
-
-# Start of the control block, with the trip point search on the unloaded instance Xfree
-# Every source that takes the trip point is set from the vector, not from printed digits,
-# because at 45 dB a 10 uV error moves the output by 2 mV.
-proc sizing::inverter::control {sources} {
-    variable supply
-    set lines [list ".control" "set num_threads=1" "set numdgt=10" "" "* Trip point" \
-        "dc Vin_free 0 $supply 1m" \
-        "meas dc trip_coarse when v(out_free)=v(in_free)" \
-        "let low = trip_coarse - 2m" \
-        "let high = trip_coarse + 2m" \
-        "dc Vin_free \$&low \$&high 1u" \
-        "meas dc trip_fine when v(out_free)=v(in_free)"]
-    foreach source $sources {
-        lappend lines "alter @$source\[dc\] = trip_fine"
-    }
-    return $lines
-}
-
-# First deck: trip point, supply current, small-signal figures and the transfer
-# Xgm holds its output and takes the AC on its input, Xgds holds its input and takes the AC
-# on its output. ngspice's i(V) flows into the source's positive node, so the current that
+# Trip point, supply current, small-signal figures and the transfer
+# Xdut takes the trip point search and the current. Xgm holds its output and takes the AC on
+# its input, Xgds holds its input and takes the AC on its output. Every source is set from
+# the trip point vector, not from printed digits, because at 45 dB a 10 uV error moves the
+# output by 2 mV. ngspice's i(V) flows into the source's positive node, so the current that
 # the inverter draws from a node is -i.
 proc sizing::inverter::deck {corner netlist} {
-    variable supply
     variable frequency
+    set supply [dict get [sizing::corner $corner] vdd]
+    set middle [expr {$supply / 2}]
     set lines [list "TILSA inverter at $corner" [sizing::models $corner] ".include $netlist" ""]
     lappend lines \
-        "Xfree in_free out_free vdd_free 0 inverter" \
-        "Vdd_free vdd_free 0 $supply" \
-        "Vin_free in_free 0 dc [expr {$supply / 2}]" \
-        "" \
-        "Xgm in_gm out_gm vdd 0 inverter" \
-        "Vin_gm in_gm 0 dc [expr {$supply / 2}] ac 1" \
-        "Vout_gm out_gm 0 dc [expr {$supply / 2}] ac 0" \
-        "" \
-        "Xgds in_gds out_gds vdd 0 inverter" \
-        "Vin_gds in_gds 0 dc [expr {$supply / 2}] ac 0" \
-        "Vout_gds out_gds 0 dc [expr {$supply / 2}] ac 1" \
+        "Xdut in out vdd 0 inverter" \
         "Vdd vdd 0 $supply" \
-        ""
-    lappend lines {*}[control {Vin_free Vin_gm Vout_gm Vin_gds Vout_gds}]
-    lappend lines \
-        "let trip_v = trip_fine" \
-        "print trip_v" \
+        "Vin in 0 dc $middle" \
         "" \
-        "* Supply current at the trip point" \
+        "Xgm in_gm out_gm vdd_small 0 inverter" \
+        "Vin_gm in_gm 0 dc $middle ac 1" \
+        "Vout_gm out_gm 0 dc $middle ac 0" \
+        "" \
+        "Xgds in_gds out_gds vdd_small 0 inverter" \
+        "Vin_gds in_gds 0 dc $middle ac 0" \
+        "Vout_gds out_gds 0 dc $middle ac 1" \
+        "Vdd_small vdd_small 0 $supply" \
+        "" \
+        ".include [file join $sizing::root benches trip_point.sp]" \
+        "" \
+        ".control" \
+        "set numdgt=10"
+    foreach source {Vin Vin_gm Vout_gm Vin_gds Vout_gds} {
+        lappend lines "alter @$source\[dc\] = trip_v"
+    }
+    lappend lines \
+        "" \
+        "* Supply current" \
         "op" \
-        "let idd_na = -i(Vdd_free) * 1e9" \
+        "let idd_na = -i(Vdd) * 1e9" \
         "print idd_na" \
         "" \
         "* Small-signal figures" \
@@ -176,36 +115,10 @@ proc sizing::inverter::deck {corner netlist} {
     return "[join $lines \n]\n"
 }
 
-# Second deck: open-loop gain-bandwidth into the integrator's load
-proc sizing::inverter::ac_deck {corner netlist capacitance} {
-    variable supply
-    set lines [list "TILSA inverter gain-bandwidth at $corner" [sizing::models $corner] \
-        ".include $netlist" ""]
-    lappend lines \
-        "Xfree in_free out_free vdd 0 inverter" \
-        "Vdd vdd 0 $supply" \
-        "Vin_free in_free 0 dc [expr {$supply / 2}] ac 1" \
-        "Cload out_free 0 $capacitance" \
-        ""
-    lappend lines {*}[control {Vin_free}]
-    lappend lines \
-        "" \
-        "* Unity gain" \
-        "ac dec 100 1 100meg" \
-        "meas ac unity_hz when vdb(out_free)=0" \
-        "let gbp_ac_hz = unity_hz" \
-        "print gbp_ac_hz" \
-        ".endc" \
-        "" \
-        ".end"
-    return "[join $lines \n]\n"
-}
-
-# Operating point figures of a first-deck log
+# Operating point figures of a log
 # A value that is not positive means a sign convention of the deck no longer holds.
 proc sizing::inverter::operating_point {corner log} {
     variable operating
-    variable supply
     if {[catch {sizing::printed $log $operating} figures]} {
         corner_fail $corner $log $figures
     }
@@ -214,6 +127,7 @@ proc sizing::inverter::operating_point {corner log} {
             corner_fail $corner $log "$name = $value is not positive"
         }
     }
+    set supply [dict get [sizing::corner $corner] vdd]
     if {[dict get $figures trip_v] >= $supply} {
         corner_fail $corner $log "trip_v = [dict get $figures trip_v] is not below the supply"
     }
@@ -277,68 +191,24 @@ proc sizing::inverter::transfer_slope {rows path} {
     return $slope
 }
 
-# The first integrator's load and feedback factor in each phase. The slower phase, whose load
-# over beta is the larger, sets the gain-bandwidth.
-proc sizing::inverter::loads {block cin cout} {
-    set cs [dict get $block cs_f]
-    set ca [dict get $block ca_f]
-    set cf [dict get $block cf_f]
-    set cs1 [dict get $block cs1_f]
-
-    set beta1 [expr {$cf / ($cf + $ca + $cin)}]
-    set load1 [expr {$cs1 + $cout + $cf * ($ca + $cin) / ($cf + $ca + $cin)}]
-
-    set cx [expr {$cs + $ca * $cin / ($ca + $cin)}]
-    set beta2 [expr {$cf / ($cf + $cx) * $ca / ($ca + $cin)}]
-    set load2 [expr {$cout + $cf * $cx / ($cf + $cx)}]
-
-    set slow [expr {$load1 / $beta1 >= $load2 / $beta2 ? 1 : 2}]
-    dict create load1_f $load1 beta1 $beta1 load2_f $load2 beta2 $beta2 \
-        load_f [set load$slow] beta [set beta$slow] slow_phase $slow
-}
-
-# True when neither value exceeds the other by more than ratio
-proc sizing::inverter::agree {first second ratio} {
-    if {$first <= 0 || $second <= 0} {
+# The DC transfer's slope against the AC gm, neither larger than the other by more than gm_ratio
+proc sizing::inverter::gm_agrees {transfer_gm_s gm_s} {
+    variable gm_ratio
+    if {$transfer_gm_s <= 0 || $gm_s <= 0} {
         return 0
     }
-    expr {max($first, $second) <= $ratio * min($first, $second)}
-}
-
-proc sizing::inverter::gbp_agrees {gbp_hz gbp_ac_hz} {
-    agree $gbp_hz $gbp_ac_hz 1.25
-}
-
-proc sizing::inverter::block_figures {counts} {
-    variable capacitor_keys
-    set unit [expr {[dict get $counts unit_ff] * 1e-15}]
-    set block {}
-    foreach key $capacitor_keys {
-        dict set block ${key}_f [expr {[dict get $counts $key] * $unit}]
-    }
-    return $block
-}
-
-proc sizing::inverter::failed_runs {failed corners} {
-    set runs {}
-    foreach folder $failed {
-        lappend runs "[dict get $corners $folder] (see [file join $folder run.log])"
-    }
-    sizing::fail "ngspice failed at [join $runs {, }]"
+    expr {max($transfer_gm_s, $gm_s) <= $gm_ratio * min($transfer_gm_s, $gm_s)}
 }
 
 proc sizing::inverter::table {corners figures} {
-    set format "%-6s %8s %8s %8s %6s %6s %8s %6s %5s %8s %8s %9s"
-    puts [format $format corner trip_mv idd_na gm_ns a0_db gm/id load_pf beta phase \
-        gbp_khz ac_khz tr_gm_ns]
+    set format "%-6s %8s %8s %8s %6s %6s %9s"
+    puts [format $format corner trip_mv idd_na gm_ns a0_db gm/id tr_gm_ns]
     foreach corner $corners {
-        foreach key {trip_v idd_na gm_s a0_db gm_over_id load_f beta slow_phase gbp_hz gbp_ac_hz transfer_gm_s} {
+        foreach key {trip_v idd_na gm_s a0_db gm_over_id transfer_gm_s} {
             set $key [dict get $figures $corner.$key]
         }
         puts [format $format $corner [format %.2f [expr {$trip_v * 1e3}]] [format %.3f $idd_na] \
             [format %.2f [expr {$gm_s * 1e9}]] [format %.1f $a0_db] [format %.1f $gm_over_id] \
-            [format %.3f [expr {$load_f * 1e12}]] [format %.3f $beta] $slow_phase \
-            [format %.2f [expr {$gbp_hz / 1e3}]] [format %.2f [expr {$gbp_ac_hz / 1e3}]] \
             [format %.2f [expr {$transfer_gm_s * 1e9}]]]
     }
 }
@@ -348,10 +218,9 @@ proc sizing::inverter::main {arguments} {
     set options [sizing::options \
         "tclsh sizing/inverter.tcl ?-sizes FILE? ?-out DIR? ?-jobs N? ?-corners LIST? ?-netlist FILE?" \
         [dict create -sizes [file join $sizing::root design sizes.tcl] -out [file join $sizing::root build sizing] \
-            -jobs 4 -corners [sizing::corner_names] -netlist ""] $arguments]
+            -jobs 4 -corners [dict keys [sizing::corners]] -netlist ""] $arguments]
     set sizes [file normalize [dict get $options -sizes]]
     set out [file normalize [dict get $options -out]]
-    set jobs [dict get $options -jobs]
     set corners [dict get $options -corners]
     if {![llength $corners] || [llength [lsort -unique $corners]] != [llength $corners]} {
         sizing::fail "-corners {$corners} must name each corner once"
@@ -363,19 +232,19 @@ proc sizing::inverter::main {arguments} {
     # Sizes and netlist
     set result [file join $out corners.txt]
     file delete -force $result
-    set block [block_figures [capacitors $sizes]]
+    set capacitors [capacitors $sizes]
     set copies [copies $sizes]
     file mkdir $out
     set netlist [dict get $options -netlist]
     if {$netlist eq ""} {
-        set netlist [netlist $sizes $out]
+        set netlist [file join [sizing::netlist $sizes $out] inverter.spice]
     } elseif {![file readable $netlist]} {
         sizing::fail "no netlist $netlist"
     } else {
         set netlist [file normalize $netlist]
     }
 
-    # Operating point and transfer
+    # Runs
     set decks {}
     set runs {}
     foreach corner $corners {
@@ -383,15 +252,24 @@ proc sizing::inverter::main {arguments} {
         file delete -force $folder
         lappend decks $folder [deck $corner $netlist]
         dict set runs $folder $corner
-        dict set runs [file join $folder ac] $corner
     }
-    set failed [sizing::simulate $decks $jobs]
+    set failed [sizing::simulate $decks [dict get $options -jobs]]
     if {[llength $failed]} {
-        failed_runs $failed $runs
+        set names {}
+        foreach folder $failed {
+            lappend names "[dict get $runs $folder] (see [file join $folder run.log])"
+        }
+        sizing::fail "ngspice failed at [join $names {, }]"
     }
 
+    # Figures
     set figures {}
-    set decks {}
+    dict for {key value} $capacitors {
+        dict set figures capacitors.$key $value
+    }
+    dict for {key value} $copies {
+        dict set figures copies.$key $value
+    }
     foreach corner $corners {
         set folder [file join $out $corner]
         set log [file join $folder run.log]
@@ -402,56 +280,22 @@ proc sizing::inverter::main {arguments} {
         if {[catch {transfer_slope [read_transfer $transfer] $transfer} transfer_gm_s]} {
             corner_fail $corner $log $transfer_gm_s
         }
+        if {![gm_agrees $transfer_gm_s $gm_s]} {
+            corner_fail $corner $log "the transfer's slope $transfer_gm_s S and the AC gm $gm_s S differ by\
+                more than [expr {round(($sizing::inverter::gm_ratio - 1) * 100)}] %"
+        }
 
-        set load [loads $block $cin_f $cout_f]
         set corner_figures [dict merge $point [dict create \
             a0_db [expr {20 * log10($gm_s / $gds_s)}] \
-            gm_over_id [expr {$gm_s / ($idd_na * 1e-9)}]] $load]
-        dict set corner_figures gbp_hz [expr {$gm_s / (2 * acos(-1) * [dict get $load load_f])}]
-        dict set corner_figures transfer_gm_s $transfer_gm_s
-        dict set figures $corner $corner_figures
-
-        set capacitance [expr {[dict get $load load_f] - $cout_f}]
-        lappend decks [file join $folder ac] [ac_deck $corner $netlist $capacitance]
-    }
-
-    # Gain-bandwidth into the load
-    set failed [sizing::simulate $decks $jobs]
-    if {[llength $failed]} {
-        failed_runs $failed $runs
-    }
-    set result_figures {}
-    dict for {key value} $block {
-        dict set result_figures block.$key [format %.7g $value]
-    }
-    dict for {key value} $copies {
-        dict set result_figures copies.$key $value
-    }
-    foreach corner $corners {
-        set log [file join $out $corner ac run.log]
-        if {[catch {sizing::printed $log gbp_ac_hz} printed]} {
-            corner_fail $corner $log $printed
-        }
-        set gbp_ac_hz [dict get $printed gbp_ac_hz]
-        set gbp_hz [dict get $figures $corner gbp_hz]
-        if {![gbp_agrees $gbp_hz $gbp_ac_hz]} {
-            corner_fail $corner $log "gbp_ac_hz $gbp_ac_hz and gm/(2 pi load_f) $gbp_hz differ by more than 25 %"
-        }
-        dict set figures $corner gbp_ac_hz $gbp_ac_hz
+            gm_over_id [expr {$gm_s / ($idd_na * 1e-9)}] \
+            transfer_gm_s $transfer_gm_s]]
         foreach key $keys {
-            set value [dict get $figures $corner $key]
-            if {$key ne "slow_phase"} {
-                set value [format %.7g $value]
-            }
-            dict set result_figures $corner.$key $value
+            dict set figures $corner.$key [format %.7g [dict get $corner_figures $key]]
         }
     }
 
-    # Figures file, renamed into place only when complete
-    set partial $result.partial
-    sizing::write_figures $partial $result_figures "Inverter at the sizing corners from [relative $sizes $sizing::root]"
-    file rename -force $partial $result
-    table $corners $result_figures
+    sizing::write_figures $result $figures "Inverter at the sizing corners from $sizes"
+    table $corners $figures
     puts "inverter: $result"
 }
 

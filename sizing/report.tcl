@@ -1,19 +1,18 @@
-# The sizing study's decision figures, from the corners, the budget runs and the settling study.
+# The sizing study's decision figures, merged from the corners, the budget runs and the settling study
 #
-# This merges what sizing/inverter.tcl, sizing/budget.tcl and python -m model.settling wrote into
-# build/sizing/inverter.json, sums the supply-current budget at ff_60 branch by branch, and states
-# the short-channel fault's catch condition. It refuses a missing or garbled input.
+# This sums the supply-current budget at the budget corner branch by branch, states the short-channel
+# fault's catch condition, and writes build/sizing/inverter.json. It refuses a missing or garbled input.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+package require json
+package require json::write
 
 namespace eval sizing::report {
-    variable limit_na 400.0
-    variable clock_hz 9e3
-    variable supply 0.9
-    variable corner ff_60
-
     # The plan's ratio of I1's current with L cut from 20 um to 5 um
     variable plan_ratio 4.1
+
+    # The settling study's corner, where I1 settles slowest
+    variable study_corner ss_0
 }
 
 # Worst corner of a figure, by least or greatest; ties go to the earlier corner
@@ -50,18 +49,19 @@ proc sizing::report::copies {corners} {
 # mid-scale, by hand. A C_S piece whose tap is high recharges by VDD/2, a C_S1 vdd half by
 # VDD/2, and each C_S2 half by VDD when the bit takes it to the other rail, each half the time.
 proc sizing::report::reference_charge_c {figures supply} {
-    set cs [sizing::figure $figures block.cs_f]
-    set cs1 [sizing::figure $figures block.cs1_f]
-    set cs2 [sizing::figure $figures block.cs2_f]
-    expr {$supply / 4 * ($cs + $cs1 + 2 * $cs2)}
+    set unit [expr {[sizing::figure $figures capacitors.unit_ff] * 1e-15}]
+    set units 0
+    foreach {key weight} {cs 1 cs1 1 cs2 2} {
+        set units [expr {$units + $weight * [sizing::figure $figures capacitors.$key]}]
+    }
+    expr {$supply / 4 * $units * $unit}
 }
 
-# Branches of the ff_60 budget as a list of {branch count each_na}
-proc sizing::report::branches {corners budget counts copies} {
-    variable corner
-    variable clock_hz
-    variable supply
-    set cell [sizing::figure $corners $corner.idd_na]
+# Branches of the budget as a list of {branch count each_na}
+proc sizing::report::branches {corners budget counts copies specification} {
+    set clock_hz [dict get $specification clock_hz]
+    set supply [dict get $specification supply_v]
+    set cell [sizing::figure $corners $sizing::budget_corner.idd_na]
     set rows {}
     foreach name {i0 i1 i2 j1} {
         lappend rows [list "inverter [string toupper $name]" [dict get $copies $name] $cell]
@@ -121,49 +121,46 @@ proc sizing::report::catch_margin {total i1 i1_short limit} {
     expr {$total - $i1 + $i1_short - $limit}
 }
 
-proc sizing::report::json_value {value} {
-    if {[sizing::number $value]} {
-        return [format %.6g $value]
-    }
-    return "\"[string map {\\ \\\\ \" \\\"} $value]\""
-}
-
-proc sizing::report::json {pairs {indent "  "}} {
-    set lines {}
+# JSON of nested key and value lists, numbers to six digits
+proc sizing::report::json {pairs} {
+    set members {}
     foreach {key value} $pairs {
         if {[llength $value] > 1 && [llength $value] % 2 == 0 && ![sizing::number $value]} {
-            lappend lines "$indent\"$key\": [json $value "$indent  "]"
+            lappend members $key [json $value]
+        } elseif {[sizing::number $value]} {
+            lappend members $key [format %.6g $value]
         } else {
-            lappend lines "$indent\"$key\": [json_value $value]"
+            lappend members $key [json::write string $value]
         }
     }
-    return "\{\n[join $lines ",\n"]\n[string range $indent 2 end]\}"
+    json::write object {*}$members
 }
 
 proc sizing::report::run {folder counts_file} {
-    variable limit_na
-    variable corner
     variable plan_ratio
+    variable study_corner
+    set specification [sizing::specification]
+    set limit_na [dict get $specification supply_current_na]
     set corners [sizing::read_figures [file join $folder corners.txt]]
     set budget [sizing::read_figures [file join $folder budget.txt]]
     set settling [sizing::read_figures [file join $folder settling.txt]]
     set counts [sizing::read_figures $counts_file]
     set copies [copies $corners]
-    set names [sizing::corner_names]
+    set names [dict keys [sizing::corners]]
 
     # Corners
     set table {}
     foreach name $names {
         set row {}
-        foreach key {trip_v a0_db gm_over_id idd_na gbp_hz gbp_ac_hz} {
+        foreach key {trip_v a0_db gm_over_id idd_na} {
             lappend row $key [sizing::figure $corners $name.$key]
         }
-        lappend row gbp_i1_hz [sizing::figure $settling $name.gbp_hz]
-        lappend row sinad_fir_db [sizing::figure $settling $name.sinad_fir_db]
-        lappend row sinad_nofir_db [sizing::figure $settling $name.sinad_nofir_db]
+        foreach key {gbp_hz gbp_i1_hz sinad_fir_db sinad_nofir_db} {
+            lappend row $key [sizing::figure $settling $name.$key]
+        }
         lappend table $name $row
     }
-    lassign [worst $corners $names gbp_hz least] slow slow_gbp
+    lassign [worst $settling $names gbp_hz least] slow slow_gbp
     lassign [worst $corners $names idd_na greatest] hungry hungry_idd
     lassign [worst $settling $names sinad_fir_db least] poor poor_sinad
 
@@ -175,12 +172,12 @@ proc sizing::report::run {folder counts_file} {
     if {[sizing::figure $settling i1_copies] != $i1_copies} {
         sizing::fail "the settling study ran I1 as [sizing::figure $settling i1_copies] copies, the corners have $i1_copies"
     }
-    set gbp_i1 [sizing::figure $settling ss_0.gbp_hz]
+    set gbp_i1 [sizing::figure $settling $study_corner.gbp_i1_hz]
 
-    # Budget at ff_60
-    set rows [branches $corners $budget $counts $copies]
+    # Budget
+    set rows [branches $corners $budget $counts $copies $specification]
     set total [total $rows]
-    set i1 [expr {$i1_copies * [sizing::figure $corners $corner.idd_na]}]
+    set i1 [expr {$i1_copies * [sizing::figure $corners $sizing::budget_corner.idd_na]}]
     set i1_short [expr {$i1_copies * [sizing::figure $budget short.idd_na]}]
     set margin [catch_margin $total $i1 $i1_short $limit_na]
     set plan_margin [catch_margin $total $i1 [expr {$plan_ratio * $i1}] $limit_na]
@@ -221,12 +218,12 @@ proc sizing::report::run {folder counts_file} {
 
     # Printed report
     set text {}
-    lappend text [format "%-7s %8s %7s %9s %9s %10s %10s %10s %8s %8s" corner trip_v a0_db gm/Id idd_na gbp_hz \
-        gbp_ac_hz gbp_i1_hz fir_db nofir_db]
+    lappend text [format "%-7s %8s %7s %9s %9s %10s %10s %8s %8s" corner trip_v a0_db gm/Id idd_na gbp_hz \
+        gbp_i1_hz fir_db nofir_db]
     foreach {name row} $table {
         dict with row {
-            lappend text [format "%-7s %8.4f %7.2f %9.2f %9.3f %10.1f %10.1f %10.1f %8.1f %8.1f" $name $trip_v $a0_db \
-                $gm_over_id $idd_na $gbp_hz $gbp_ac_hz $gbp_i1_hz $sinad_fir_db $sinad_nofir_db]
+            lappend text [format "%-7s %8.4f %7.2f %9.2f %9.3f %10.1f %10.1f %8.1f %8.1f" $name $trip_v $a0_db \
+                $gm_over_id $idd_na $gbp_hz $gbp_i1_hz $sinad_fir_db $sinad_nofir_db]
         }
     }
     lappend text ""
@@ -242,19 +239,12 @@ proc sizing::report::run {folder counts_file} {
 }
 
 if {[info script] eq $::argv0} {
-    set folder build/sizing
-    set counts [file join $sizing::root sizing branches.txt]
-    foreach {option value} $argv {
-        switch -- $option {
-            -out {set folder $value}
-            -branches {set counts $value}
-            default {
-                puts stderr "usage: tclsh sizing/report.tcl ?-out DIR? ?-branches FILE?"
-                exit 2
-            }
-        }
-    }
-    if {[catch {sizing::report::run $folder $counts} message]} {
+    if {[catch {
+        set options [sizing::options "tclsh sizing/report.tcl ?-out DIR? ?-branches FILE?" \
+            [dict create -out [file join $sizing::root build sizing] \
+                -branches [file join $sizing::root sizing branches.txt]] $argv]
+        sizing::report::run [dict get $options -out] [dict get $options -branches]
+    } message]} {
         puts stderr $message
         exit 1
     }

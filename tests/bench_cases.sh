@@ -10,24 +10,7 @@ scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 inverter=$root/build/netlist/inverter.spice
 [ -s "$inverter" ] || { echo "bench cases: no inverter netlist $inverter, run make netlists"; exit 1; }
-: "${PDK_ROOT:=/opt/pdk}"
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > "$scratch/.spiceinit"
-
-# A deck's own includes, found beside the deck or from the root as signoff finds them
-resolve() {
-    while IFS= read -r line; do
-        case $line in
-            .include\ *)
-                file=${line#.include }
-                if [ -f "$(dirname "$deck_path")/$file" ]; then
-                    echo ".include $root/$(dirname "$deck_path")/$file"
-                else
-                    echo ".include $root/$file"
-                fi ;;
-            *) printf '%s\n' "$line" ;;
-        esac
-    done
-}
 
 passed=0
 failed=0
@@ -41,15 +24,15 @@ while read -r deck_path cell name expected tolerance edit; do
     log=$scratch/case_$index.log
 
     # The bench with the case's cell in place of the one signoff supplies
-    body=$(tail -n +2 "$deck_path" | resolve)
+    netlists=$inverter
+    [ "$cell" = none ] || netlists="$netlists $root/$cell"
+    if ! body=$(tclsh sizing/deck.tcl -bench "$deck_path" -corner tt_0 -netlists "$netlists"); then
+        failed=$((failed + 1))
+        echo "FAIL case $index ($deck_path, $cell): no deck"
+        continue
+    fi
     edited=$(printf '%s\n' "$body" | sed "${edit:-}")
-    {
-        head -n 1 "$deck_path"
-        echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"
-        echo ".include $inverter"
-        [ "$cell" = none ] || echo ".include $root/$cell"
-        printf '%s\n' "$edited"
-    } > "$deck"
+    printf '%s\n' "$edited" > "$deck"
 
     figure=
     if [ -n "$edit" ] && [ "$edited" = "$body" ]; then

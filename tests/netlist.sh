@@ -15,8 +15,10 @@ while read -r expected edit; do
     esac
     index=$((index + 1))
     copy=$scratch/case_$index
-    mkdir -p "$copy"
+    mkdir -p "$copy/signoff" "$copy/sizing"
     cp -r "$root/xschem" "$root/design" "$copy"
+    cp "$root/signoff/primitives_spec.toml" "$copy/signoff"
+    cp "$root/sizing/common.tcl" "$copy/sizing"
     sed -i "$edit" "$copy/design/sizes.tcl"
     if cmp -s "$copy/design/sizes.tcl" "$root/design/sizes.tcl"; then
         outcome="edit changed nothing"

@@ -51,46 +51,79 @@ foreach {file pattern} {
 refused "sizing_figures_repeat.txt" [list sizing::read_figures [file join $cases sizing_figures_repeat.txt]] \
     {line 13 repeats ss_0.gm_s}
 
-# Gain-bandwidth comparison just inside and just past 25 %
-foreach {gbp_hz gbp_ac_hz outcome} {1260 1000 0 1000 1260 0 1240 1000 1 1000 1240 1 1000 0 0 0 0 0} {
-    set result [sizing::inverter::gbp_agrees $gbp_hz $gbp_ac_hz]
-    check "gbp $gbp_hz against $gbp_ac_hz" [expr {$result == $outcome}] "gbp_agrees gave $result"
+# gm comparison just inside and just past 5 %, in both orders
+foreach {transfer_gm gm outcome} {1051 1000 0 1000 1051 0 1049 1000 1 1000 1049 1 1000 0 0 0 0 0} {
+    set result [sizing::inverter::gm_agrees $transfer_gm $gm]
+    check "gm $transfer_gm against $gm" [expr {$result == $outcome}] "gm_agrees gave $result"
 }
 
-# Loads of the two phases, against hand values in pF
-set block {cs_f 1e-12 ca_f 2e-12 cf_f 4e-12 cs1_f 0.5e-12}
-set load [sizing::inverter::loads $block 1e-12 0.1e-12]
-foreach {key expected} {load1_f 2.314286e-12 beta1 0.5714286 load2_f 1.276471e-12 beta2 0.4705882
-        load_f 2.314286e-12 beta 0.5714286} {
-    check "phase 1 slower, $key" [close_to [dict get $load $key] $expected 1e-6] "$key [dict get $load $key]"
-}
-check "phase 1 slower" [expr {[dict get $load slow_phase] == 1}] "slow_phase [dict get $load slow_phase]"
-dict set block cs_f 10e-12
-set load [sizing::inverter::loads $block 1e-12 0.1e-12]
-foreach {key expected} {load2_f 3.009091e-12 beta2 0.1818182 load_f 3.009091e-12 beta 0.1818182} {
-    check "phase 2 slower, $key" [close_to [dict get $load $key] $expected 1e-6] "$key [dict get $load $key]"
-}
-check "phase 2 slower" [expr {[dict get $load slow_phase] == 2}] "slow_phase [dict get $load slow_phase]"
-
-# Decks
+# Deck
 set netlist /netlist/inverter.spice
-foreach {name script printed} [list \
-        deck [list sizing::inverter::deck ss_0 $netlist] $sizing::inverter::operating \
-        ac_deck [list sizing::inverter::ac_deck ss_0 $netlist 1.5e-12] gbp_ac_hz] {
-    set text [accepted $name $script]
-    set lines [split $text \n]
-    set models [accepted "$name models" {sizing::models ss_0}]
-    set model_lines [lsearch -all -inline -regexp $lines {^\.(lib|inc)}]
-    check "$name includes" [expr {$model_lines eq [list [lindex [split $models \n] 0] ".include $netlist"]}] \
-        "model and netlist lines: $model_lines"
-    check "$name temperature" [expr {".temp 0" in $lines}] "no .temp 0"
-    check "$name threads" [expr {"set num_threads=1" in $lines}] "no set num_threads=1"
-    foreach figure $printed {
-        check "$name prints $figure" [expr {[llength [lsearch -all -exact $lines "print $figure"]] == 1}] \
-            "does not print $figure once"
-    }
+set text [accepted deck [list sizing::inverter::deck ss_0 $netlist]]
+set lines [split $text \n]
+set models [accepted "deck models" {sizing::models ss_0}]
+set model_lines [lsearch -all -inline -regexp $lines {^\.(lib|inc)}]
+set expected [list [lindex [split $models \n] 0] ".include $netlist" \
+    ".include [file join $root benches trip_point.sp]"]
+check "deck includes" [expr {$model_lines eq $expected}] "model and netlist lines: $model_lines"
+check "deck temperature" [expr {".temp 0" in $lines}] "no .temp 0"
+check "deck supply" [expr {"Vdd vdd 0 0.9" in $lines}] "no Vdd vdd 0 0.9"
+foreach figure [lrange $sizing::inverter::operating 1 end] {
+    check "deck prints $figure" [expr {[llength [lsearch -all -exact $lines "print $figure"]] == 1}] \
+        "does not print $figure once"
 }
-check "ac_deck load" [expr {"Cload out_free 0 1.5e-12" in $lines}] "no Cload line"
+
+# Corners and specification
+set corners [accepted "corners" {sizing::corners [file join $cases spec_good.toml]}]
+set read {}
+dict for {name corner} $corners {
+    lappend read $name [dict get $corner process] [dict get $corner temp] [dict get $corner vdd]
+}
+check "corners read" [expr {$read eq {tt_0 tt 0 0.7 ss_60 ss 60 0.7}}] "read $corners"
+set specification [accepted "specification" {sizing::specification [file join $cases spec_good.toml]}]
+check "specification read" [expr {$specification eq {supply_v 0.7 clock_hz 2000.0 supply_current_na 300 sinad_db 70}}] \
+    "read $specification"
+foreach {file pattern} {
+    spec_corner_garbled.toml {line 14 is not 'key = value': temp: 60}
+    spec_corner_repeated.toml {repeats corner tt_0}
+    spec_corner_process.toml {gives corner ss_60 the process 'slow'}
+    spec_corner_no_vdd.toml {has a corner without vdd}
+    spec_corner_temp.toml {gives corner ss_60 temp = 'hot', not a number}
+    spec_absent.toml {no file .*spec_absent\.toml}
+} {
+    refused $file [list sizing::corners [file join $cases $file]] $pattern
+}
+foreach {file pattern} {
+    spec_no_clock.toml {does not state f_ck in kHz}
+    spec_two_supplies.toml {has corners at 0.7, 0.9 V, not one supply}
+    spec_no_sinad.toml {has no number for the min of row sinad}
+} {
+    refused $file [list sizing::specification [file join $cases $file]] $pattern
+}
+refused "corner not in the specification" {sizing::corner tt_27} {no corner tt_27}
+
+# Bench decks
+set bench [file join $root benches plate_switch.sp]
+set text [accepted "bench deck" [list sizing::deck $bench ss_0 {/a.spice /b.spice} 0.7]]
+set lines [split $text \n]
+check "bench deck title" [expr {[lindex $lines 0] eq [lindex [split [sizing::read_file $bench] \n] 0]}] \
+    "title [lindex $lines 0]"
+check "bench deck netlists" [expr {[lrange $lines 3 4] eq {{.include /a.spice} {.include /b.spice}}}] \
+    "lines [lrange $lines 3 4]"
+check "bench deck supply" [expr {".param vdd=0.7" in $lines && ".param vdd=0.9" ni $lines}] "supply not set"
+check "bench deck writes its includes in" [expr {[lsearch -regexp $lines {^\.include .*switch\.sp}] < 0}] \
+    "switch.sp still included"
+set twice [file join $root build sizing_test_deck]
+file delete -force $twice
+file mkdir $twice
+foreach {name text} {bench.sp "Title\n.param vdd=0.9\n.include inner.sp\n.end" inner.sp ".param vdd=0.9"} {
+    set channel [open [file join $twice $name] w]
+    puts $channel [subst -nocommands -novariables $text]
+    close $channel
+}
+refused "bench deck with two supplies" [list sizing::deck [file join $twice bench.sp] ss_0 {}] \
+    {sets .param vdd 2 times}
+refused "bench deck of no bench" [list sizing::deck [file join $root benches absent.sp] ss_0 {}] {no file}
 
 # Sizes file without a capacitor
 set scratch [file join $root build sizing_test]
@@ -129,8 +162,8 @@ set status [catch {exec [info nameofexecutable] [file join $root sizing inverter
 check "run at ss_0" [expr {!$status}] $message
 set figures [accepted "run corners.txt" [list sizing::read_figures [file join $out corners.txt]]]
 set expected {}
-foreach key {cs ca cf cs1 cs2 cf2} {
-    lappend expected block.${key}_f
+foreach key $sizing::inverter::capacitor_keys {
+    lappend expected capacitors.$key
 }
 foreach name $sizing::inverter::inverter_names {
     lappend expected copies.$name
@@ -139,17 +172,9 @@ foreach key $sizing::inverter::keys {
     lappend expected ss_0.$key
 }
 check "run keys" [expr {[lsort [dict keys $figures]] eq [lsort $expected]}] "keys [dict keys $figures]"
-if {[llength [dict keys $figures]]} {
-    set counts [sizing::inverter::capacitors [file join $root design sizes.tcl]]
-    check "run cs_f" [close_to [dict get $figures block.cs_f] \
-        [expr {[dict get $counts cs] * [dict get $counts unit_ff] * 1e-15}] 1e-6] \
-        "block.cs_f [dict get $figures block.cs_f]"
-    foreach {figure reference limit} {transfer_gm_s gm_s 1.05 gbp_hz gbp_ac_hz 1.25} {
-        set value [dict get $figures ss_0.$figure]
-        set against [dict get $figures ss_0.$reference]
-        check "run $figure against $reference" [sizing::inverter::agree $value $against $limit] \
-            "$figure $value and $reference $against differ by more than [expr {round(($limit - 1) * 100)}] %"
-    }
+if {[dict exists $figures capacitors.cs]} {
+    check "run cs" [expr {[dict get $figures capacitors.cs] == [sizing::size [file join $root design sizes.tcl] capacitors cs]}] \
+        "capacitors.cs [dict get $figures capacitors.cs]"
 }
 set transfer [file join $out ss_0 transfer.txt]
 accepted "run transfer" [list sizing::inverter::read_transfer $transfer]

@@ -121,8 +121,8 @@ set deck [sizing::budget::switch_off_deck plate_switch /netlists \
     [file join $root benches plate_switch.sp]]
 set includes [regexp -all -inline -line {^\.include .*$} $deck]
 expect_value "off-current deck includes" [list lsort $includes] [lsort [list \
-    ".include /netlists/plate_switch.spice" ".include /netlists/inverter.spice" \
-    ".include [file join $root benches switch.sp]"]]
+    ".include /netlists/plate_switch.spice" ".include /netlists/inverter.spice"]]
+check "off-current deck measures" [regexp -line {^let ioff_na = } $deck] "no ioff_na from switch.sp"
 check "off-current deck's device under test" \
     [regexp -line {^Xdut a b phi phi_bar vdd vss plate_switch$} $deck] "no plate_switch under test"
 
@@ -142,7 +142,7 @@ foreach {role charge} {summing_switch 76.5 plate_switch 122.4 parking_switch 61.
 expect_refusal "hand gate charge of a garbled size" \
     {hand_charge budget_switch_garbled.tcl plate_switch} "budget_switch_garbled.tcl gives plate_switch wn"
 expect_refusal "hand gate charge of the single switch size" \
-    {hand_charge budget_switch_sizes.tcl switch} "does not give the sizes of switch"
+    {hand_charge budget_switch_sizes.tcl switch} "gives no switch wn"
 
 # Largest over the states
 foreach line [case_lines [file join $cases budget_largest.txt]] {

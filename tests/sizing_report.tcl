@@ -26,11 +26,11 @@ proc folder {changes} {
 }
 
 proc json_figure {folder key} {
-    set text [sizing::read_file [file join $folder inverter.json]]
-    if {![regexp "\n  \"$key\": (\[^,\n\]+)" $text -> value]} {
+    set report [json::json2dict [sizing::read_file [file join $folder inverter.json]]]
+    if {![dict exists $report $key]} {
         return ""
     }
-    return $value
+    dict get $report $key
 }
 
 proc report {folder {branches report_branches.txt}} {
@@ -39,17 +39,11 @@ proc report {folder {branches report_branches.txt}} {
 
 # Total of a branch of the budget, as the report wrote it
 proc json_branch {folder branch} {
-    set lines [split [sizing::read_file [file join $folder inverter.json]] \n]
-    set start [lsearch -exact $lines "    \"$branch\": \{"]
-    if {$start < 0} {
+    set budget [json_figure $folder budget]
+    if {![dict exists $budget $branch total_na]} {
         return ""
     }
-    foreach line [lrange $lines $start+1 $start+3] {
-        if {[regexp {"total_na": ([^,]+)$} $line -> value]} {
-            return $value
-        }
-    }
-    return ""
+    dict get $budget $branch total_na
 }
 
 set scratch [file join $root build sizing_report_test]
@@ -69,9 +63,9 @@ if {[catch {report $good} message]} {
         "[json_figure $good total_idd_ff60_na] against $total by hand"
     check "canned catch margin" [close_to [json_figure $good catch_margin_na] [expr {$total - 160 + 640 - 400}] 1e-5] \
         "[json_figure $good catch_margin_na]"
-    check "canned worst corners" [expr {[json_figure $good worst_gbp_corner] eq "\"ss_0\""
-        && [json_figure $good worst_idd_corner] eq "\"ff_60\""
-        && [json_figure $good worst_sinad_corner] eq "\"ss_0\""}] "picked the wrong corner"
+    check "canned worst corners" [expr {[json_figure $good worst_gbp_corner] eq "ss_0"
+        && [json_figure $good worst_idd_corner] eq "ff_60"
+        && [json_figure $good worst_sinad_corner] eq "ss_0"}] "picked the wrong corner"
     foreach {branch expected} {
         "summing_switch off" 0.5 "plate_switch off" 26 "summing_switch gates" 1.8
         "plate_switch gates" 18 "parking_switch gates" 0.72
@@ -105,9 +99,15 @@ if {![catch {report $over}] && ![catch {report $under}]} {
 } else {
     check "budget limit cases" 0 "a report was refused"
 }
-check "catch 10 pA past" [expr {[sizing::report::catch_margin 300 100 200.01 400] > 0}] "not caught"
-check "catch 10 pA short" [expr {[sizing::report::catch_margin 300 100 199.99 400] < 0}] "caught"
-set slow [folder {settling {ss_0.gbp_hz 11999}}]
+set caught [folder [list budget [list short.idd_na [expr {(400 + 160 - $total + 0.01) / 4}]]]]
+set missed [folder [list budget [list short.idd_na [expr {(400 + 160 - $total - 0.01) / 4}]]]]
+if {![catch {report $caught}] && ![catch {report $missed}]} {
+    check "catch 10 pA past" [expr {[json_figure $caught catch_met] == 1}] "not caught"
+    check "catch 10 pA short" [expr {[json_figure $missed catch_met] == 0}] "caught"
+} else {
+    check "catch condition cases" 0 "a report was refused"
+}
+set slow [folder {settling {ss_0.gbp_i1_hz 11999}}]
 if {![catch {report $slow}]} {
     check "I1 1 Hz under gbp_min" [expr {[json_figure $slow gbp_met] == 0}] "met"
 } else {
@@ -125,7 +125,7 @@ refused "kit cell without a figure" [list sizing::report::branches \
     [sizing::read_figures [file join $cases report_corners.txt]] \
     {plate_switch.ioff_na 1 plate_switch.gate_charge_fc 1} \
     {count.switch_off.plate_switch 1 count.switch.plate_switch 1 count.kit.sky130_fd_sc_hd__inv_1 1} \
-    {i0 1 i1 1 i2 1 j1 1}] {no figure kit\.sky130_fd_sc_hd__inv_1\.each_na}
+    {i0 1 i1 1 i2 1 j1 1} [sizing::specification]] {no figure kit\.sky130_fd_sc_hd__inv_1\.each_na}
 refused "counted role without figures" [list report [folder {}] report_branches_unmeasured_role.txt] \
     {no figure comparator_switch\.gate_charge_fc}
 refused "role figures without a count" [list report [folder {budget {sample_switch.gate_charge_fc 10}}]] \
@@ -134,11 +134,11 @@ refused "off current of a role with no off count" \
     [list report [folder {budget {parking_switch.ioff_na 1}}]] {no count\.switch_off\.parking_switch}
 refused "switch counts of no role" [list sizing::report::branches \
     [sizing::read_figures [file join $cases report_corners.txt]] {switch.ioff_na 1 switch.gate_charge_fc 1} \
-    {count.switch_off 14 count.switch 29} {i0 1 i1 1 i2 1 j1 1}] {count\.switch_off names no switch role}
+    {count.switch_off 14 count.switch 29} {i0 1 i1 1 i2 1 j1 1} [sizing::specification]] {count\.switch_off names no switch role}
 refused "no copies of I1" [list report [folder {corners {copies.i1 0}}]] {copies\.i1 is 0}
 refused "settling on other copies" [list report [folder {settling {i1_copies 3}}]] {ran I1 as 3 copies}
 refused "no passing size" [list report [folder {settling {gbp_min_found 0}}]] {found no I1 size}
-refused "corner figure missing" [list report [folder {corners {sf_60.gbp_ac_hz x}}]] {not 'key number'}
+refused "garbled corner figure" [list report [folder {corners {sf_60.idd_na x}}]] {not 'key number'}
 
 file delete -force $scratch
 puts "report: $passed passed, $failed failed"

@@ -1,10 +1,12 @@
-# Draw the primitives at their block sizes and write their GDS to build/gds
-# (TILSA_SIZES and TILSA_BUILD select another sizes file and build folder)
+# Draw the primitives at their block sizes into build/gds
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
+# The cells are those of the primitives' specification. TILSA_SIZES and TILSA_BUILD select
+# another sizes file and build folder, and a switch role is drawn by the transmission gate.
 proc build {root} {
     source [file join $root tilsa tilsa.tcl]
+    source [file join $root sizing common.tcl]
     set sizes [file join $root design sizes.tcl]
     if {[info exists ::env(TILSA_SIZES)] && $::env(TILSA_SIZES) ne ""} {
         set sizes [file normalize $::env(TILSA_SIZES)]
@@ -17,7 +19,9 @@ proc build {root} {
     drc off
     snap internal
     file mkdir $out
-    foreach {cell generator} {inverter inverter summing_switch transmission_gate plate_switch transmission_gate parking_switch transmission_gate} {
+    foreach table [sizing::toml_tables $sizing::primitives_file cell] {
+        set cell [dict get $table name]
+        set generator [expr {[string match *_switch $cell] ? "transmission_gate" : $cell}]
         tilsa::$generator $cell [set tilsa::size::$cell]
         load $cell
         gds write [file join $out $cell.gds]

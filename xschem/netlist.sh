@@ -1,7 +1,5 @@
 #!/bin/sh
-# Export the primitive schematics as SPICE subcircuits to build/netlist/CELL.spice
-# (TILSA_SIZES and TILSA_BUILD select another sizes file and build folder)
-# The transmission-gate schematic is exported once for each switch role, as a subcircuit named after the role.
+# Export the primitive schematics as SPICE subcircuits
 
 set -u
 cd "$(dirname "$0")/.." || exit 1
@@ -12,13 +10,38 @@ export PDK_ROOT
 # xschem may exit without a netlist when HOME has no .xschem folder
 mkdir -p "$HOME/.xschem"
 
-switches="summing_switch plate_switch parking_switch"
-cells="inverter $switches guard_ring"
+# Cells and ports of the primitives' specification, and the guard ring, which is drawn
+# inside the other cells and has no row of its own
+table=$(tclsh <<'EOF'
+source sizing/common.tcl
+if {[catch {sizing::toml_tables $sizing::primitives_file cell} cells]} {
+    puts stderr $cells
+    exit 1
+}
+foreach cell $cells {
+    if {![dict exists $cell name] || ![dict exists $cell ports]} {
+        puts stderr "$sizing::primitives_file has a cell without a name or ports"
+        exit 1
+    }
+    puts "[dict get $cell name] [dict get $cell ports]"
+}
+EOF
+) || { echo "netlist: no cells from signoff/primitives_spec.toml" >&2; exit 1; }
+[ -n "$table" ] || { echo "netlist: signoff/primitives_spec.toml lists no cells" >&2; exit 1; }
+table="$table
+guard_ring tap"
+cells=$(echo "$table" | awk '{ print $1 }')
+switches=$(echo "$cells" | grep '_switch$' | tr '\n' ' ')
+
 sizes=${TILSA_SIZES:-design/sizes.tcl}
 [ -f "$sizes" ] || { echo "netlist: no sizes file $sizes" >&2; exit 1; }
 sizes=$(cd "$(dirname "$sizes")" && pwd)/$(basename "$sizes")
 export TILSA_SIZES="$sizes"
-out=$PWD/${TILSA_BUILD:-build}/netlist
+build=${TILSA_BUILD:-build}
+case $build in
+    /*) out=$build/netlist ;;
+    *) out=$PWD/$build/netlist ;;
+esac
 mkdir -p "$out"
 
 # A failed run leaves no netlist, neither its own nor an earlier one
@@ -73,11 +96,7 @@ EOF
 ) || fail "$sizes does not give valid sizes for the schematics"
 
 ports() {
-    case $1 in
-        inverter) echo "in out vdd vss" ;;
-        *_switch) echo "a b phi phi_bar vdd vss" ;;
-        guard_ring) echo "tap" ;;
-    esac
+    echo "$table" | awk -v cell="$1" '$1 == cell { $1 = ""; sub(/^ /, ""); print }'
 }
 
 schematic() {
@@ -107,7 +126,7 @@ for cell in $cells; do
 
     [ -s "$netlist" ] || fail "$cell: no netlist written, see $log"
 
-    # The subcircuit takes the role's name in place of the schematic's
+    # Role name in place of the schematic's
     if [ "$(schematic "$cell")" != "$cell" ]; then
         sed -i "s/^\.subckt $(schematic "$cell") /.subckt $cell /" "$netlist"
     fi

@@ -69,17 +69,20 @@ class Transfer(unittest.TestCase):
 
 
 class Study(unittest.TestCase):
-    def test_closed_loop_by_hand_against_the_model(self):
-        # The load and feedback factor that give gbp_hz against the charge model's time constants
-        gm, cin, cout = 3e-8, 0.3e-12, 0.05e-12
-        block = circuit.Block(transfer1=circuit.Transfer.linear(gm), transfer2=circuit.Transfer.linear(gm),
-                              gate1_f=cin, load1_f=cout)
-        constants = circuit.Modulator(block).time_constants()
-        half = 1 / (2 * block.clock_hz)
-        for index, (load, beta) in enumerate(settling.closed_loop(block, cin, cout)):
-            with self.subTest(phase=index + 1):
-                self.assertAlmostEqual(constants[index][0] / (half * beta * gm / load), 1, delta=1e-9)
-        self.assertEqual(settling.slow_phase(block, cin, cout), settling.closed_loop(block, cin, cout)[0])
+    def test_closed_loop_by_hand(self):
+        # C_S 1 pF, C_A 2 pF, C_F 4 pF, C_S1 0.5 pF, C_in 1 pF, C_out 0.1 pF; phase 1 slower, then phase 2 with
+        # C_S at 10 pF
+        for cs_units, phase, load, beta in ((2, 1, 2.314286e-12, 0.5714286), (20, 2, 3.009091e-12, 0.1818182)):
+            block = circuit.Block(unit_f=0.5e-12, cs_units=cs_units, ca_units=4, cf_units=8, cs1_units=1)
+            with self.subTest(cs_units=cs_units):
+                slow = block.slow_phase(1e-12, 0.1e-12)
+                self.assertEqual(slow[0], phase)
+                self.assertAlmostEqual(slow[1] / load, 1, delta=1e-6)
+                self.assertAlmostEqual(slow[2] / beta, 1, delta=1e-6)
+        (load1, beta1), (load2, beta2) = circuit.Block(unit_f=0.5e-12, cs_units=2, ca_units=4, cf_units=8,
+                                                       cs1_units=1).closed_loop(1e-12, 0.1e-12)
+        self.assertAlmostEqual(load2 / 1.276471e-12, 1, delta=1e-6)
+        self.assertAlmostEqual(beta2 / 0.4705882, 1, delta=1e-6)
 
     def test_smallest_passing_scale(self):
         floor = 71.0
@@ -99,28 +102,28 @@ class Study(unittest.TestCase):
             with self.subTest(name=name), self.assertRaises(settling.StudyError):
                 settling.read_transfer(os.path.join(CASES, name))
 
-    def test_corner_needs_the_model_capacitors(self):
-        block = circuit.Block()
-        unit = block.unit_f
-        counts = {"cs": 48, "ca": 192, "cf": 384, "cs1": 32, "cs2": 16, "cf2": 65}
+    def test_corner_takes_the_capacitors_of_its_sizes(self):
+        counts = {"unit_ff": 12.3, "cs": 40, "ca": 192, "cf": 384, "cs1": 32, "cs2": 16, "cf2": 65}
+        corner = {"process": "ss", "temp": 0.0, "vdd": 0.9}
+        specification = {"vdd": 0.9, "clock_hz": 9e3, "sinad_db": 68.0}
         with tempfile.TemporaryDirectory() as folder:
             os.mkdir(os.path.join(folder, "ss_0"))
             error = np.linspace(-0.4, 0.5, 91)
             np.savetxt(os.path.join(folder, "ss_0", "transfer.txt"), np.c_[error, 1e-7 * error])
-            for changed in (None, "cf2"):
-                lines = [f"block.{key}_f {(count - (key == changed)) * unit!r}" for key, count in counts.items()]
-                lines += ["ss_0.a0_db 45", "ss_0.cin_f 3e-13", "ss_0.cout_f 5e-14"]
+            for missing in (None, "cf2"):
+                lines = [f"capacitors.{key} {value}" for key, value in counts.items() if key != missing]
+                lines += ["ss_0.a0_db 45", "ss_0.gm_s 1e-7", "ss_0.cin_f 3e-13", "ss_0.cout_f 5e-14"]
                 with open(os.path.join(folder, "corners.txt"), "w") as handle:
                     handle.write("\n".join(lines) + "\n")
-                with self.subTest(changed=changed):
-                    if changed is None:
-                        corner = settling.Corner(folder, "ss_0")
-                        self.assertAlmostEqual(corner.gain, 10 ** 2.25, delta=1e-9)
-                        self.assertEqual(corner.temp_c, 0.0)
+                with self.subTest(missing=missing):
+                    if missing is None:
+                        block = settling.Corner(folder, "ss_0", corner, specification).block()
+                        self.assertEqual(block.cs_units, 40)
+                        self.assertEqual(block.unit_f, 12.3e-15)
+                        self.assertEqual(block.temperature_k, 273.15)
                     else:
                         with self.assertRaises(settling.StudyError):
-                            settling.Corner(folder, "ss_0")
-
+                            settling.Corner(folder, "ss_0", corner, specification)
 
 if __name__ == "__main__":
     unittest.main()
