@@ -40,11 +40,10 @@ $(VENV)/ready: model/requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r model/requirements.txt
 	touch $@
 
-# Figures of the model; the committed doc/locus.png must equal the picture just drawn
+# Figures of the model. The picture's bytes depend on matplotlib's rendering, so it is not compared
+# with the committed doc/locus.png, which make doc/locus.png refreshes.
 model: $(VENV)/ready
 	$(RECORD_CPU) model $(PYTHON) -m model.figures build/model
-	@cmp -s build/model/locus.png doc/locus.png || { \
-		echo "doc/locus.png differs from build/model/locus.png: run make doc/locus.png"; exit 1; }
 
 doc/locus.png: $(VENV)/ready
 	$(PYTHON) -m model.figures build/model

@@ -7,11 +7,13 @@ loop is stable, the kq at which it becomes unstable, and a picture of the stabil
 
 import argparse
 import functools
+import io
 
 import numpy as np
 import sympy
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
 
-from model import picture as canvas_tools
 from model.loop import FIR_TAPS
 
 PAPER_A1 = 0.1253
@@ -24,11 +26,16 @@ TOLERANCE = 1e-6
 
 KQ_RANGE = (0.0, 10.0)
 A2_RANGE = (0.0, 1.0)
-SOFTWARE = "TILSA model/locus.py"
 
-SHADE = (184, 206, 232)
-OUTLINE = (40, 80, 140)
-MARK_COLORS = ((200, 30, 30), (20, 140, 40), (150, 60, 170), (230, 120, 0))
+# Picture size in inches at DPI, and the cells of the stability grid along kq and a2
+SIZE = (6.0, 4.5)
+DPI = 100
+CELLS = (500, 250)
+SOFTWARE = "python -m model.figures"
+
+SHADE = "#b8cee8"
+OUTLINE = "#28508c"
+MARK_COLORS = ("tab:red", "tab:green", "tab:purple", "tab:orange")
 
 
 def denominator(taps=FIR_TAPS):
@@ -120,8 +127,6 @@ def instability_kq(a1, c1, a2, kq_max=KQ_RANGE[1], steps=GRID_STEPS, taps=FIR_TA
 
 def picture(path, a1=PAPER_A1, c1=PAPER_C1, marks=((PAPER_KQ, PAPER_A2),), taps=FIR_TAPS):
     """Write a PNG of the stability region, a2 against kq, with (kq, a2) points marked; return its bytes."""
-    width, height = 480, 360
-    left, right, top, bottom = 56, 464, 16, 304
     kq_low, kq_high = KQ_RANGE
     a2_low, a2_high = A2_RANGE
 
@@ -130,58 +135,38 @@ def picture(path, a1=PAPER_A1, c1=PAPER_C1, marks=((PAPER_KQ, PAPER_A2),), taps=
         if not (kq_low <= kq <= kq_high and a2_low <= a2 <= a2_high):
             raise ValueError(f"mark at kq = {kq:g}, a2 = {a2:g} lies outside the plotted range")
 
-    def column(kq):
-        return left + (kq - kq_low) / (kq_high - kq_low) * (right - left)
+    # Largest root at cell centres. At kq = 0 it is exactly 1 for every a2, so the grid keeps off that edge.
+    kq_cells, a2_cells = CELLS
+    kq = kq_low + (np.arange(kq_cells) + 0.5) / kq_cells * (kq_high - kq_low)
+    a2 = a2_low + (np.arange(a2_cells) + 0.5) / a2_cells * (a2_high - a2_low)
+    root = largest_root(a1, c1, a2[:, None], kq[None, :], taps)
 
-    def row(a2):
-        return bottom - (a2 - a2_low) / (a2_high - a2_low) * (bottom - top)
+    figure = Figure(figsize=SIZE, dpi=DPI, layout="constrained")
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
 
-    # Stability at pixel centres
-    kq_centres = kq_low + (np.arange(right - left) + 0.5) / (right - left) * (kq_high - kq_low)
-    a2_centres = a2_high - (np.arange(bottom - top) + 0.5) / (bottom - top) * (a2_high - a2_low)
-    stable = largest_root(a1, c1, a2_centres[:, None], kq_centres[None, :], taps) < 1.0
-
-    image = canvas_tools.blank(width, height)
-    area = image[top:bottom, left:right]
-    area[stable] = SHADE
-
-    # Region outline
-    border = np.zeros_like(stable)
-    border[:, 1:] |= stable[:, 1:] != stable[:, :-1]
-    border[1:, :] |= stable[1:, :] != stable[:-1, :]
-    area[border] = OUTLINE
-
-    # Frame, ticks and numbers
-    canvas_tools.line(image, (left - 1, top - 1), (right, top - 1), canvas_tools.BLACK)
-    canvas_tools.line(image, (left - 1, bottom), (right, bottom), canvas_tools.BLACK)
-    canvas_tools.line(image, (left - 1, top - 1), (left - 1, bottom), canvas_tools.BLACK)
-    canvas_tools.line(image, (right, top - 1), (right, bottom), canvas_tools.BLACK)
-
-    for kq in range(int(kq_low), int(kq_high) + 1, 2):
-        x = int(round(column(kq)))
-        canvas_tools.line(image, (x, bottom), (x, bottom + 4), canvas_tools.BLACK)
-        label = str(kq)
-        canvas_tools.text(image, x - canvas_tools.text_width(label) // 2, bottom + 8, label)
-
-    for tenth in range(0, 11, 2):
-        a2 = a2_low + tenth / 10 * (a2_high - a2_low)
-        y = int(round(row(a2)))
-        canvas_tools.line(image, (left - 5, y), (left - 1, y), canvas_tools.BLACK)
-        label = f"{a2:.1f}"
-        canvas_tools.text(image, left - 8 - canvas_tools.text_width(label), y - 5, label)
-
-    # Axis names
-    canvas_tools.text(image, (left + right - canvas_tools.text_width("kq", 3)) // 2, bottom + 26, "kq", scale=3)
-    canvas_tools.text(image, 2, (top + bottom) // 2 - 24, "a2", scale=3)
+    # Region and its edge
+    axes.contourf(kq, a2, root, levels=[0.0, 1.0], colors=[SHADE])
+    axes.contour(kq, a2, root, levels=[1.0], colors=[OUTLINE], linewidths=1.0)
 
     # Marked points
-    for index, (kq, a2) in enumerate(marks):
-        x, y = int(round(column(kq))), int(round(row(a2)))
-        color = MARK_COLORS[index % len(MARK_COLORS)]
-        canvas_tools.line(image, (x - 5, y - 5), (x + 5, y + 5), color, thickness=2)
-        canvas_tools.line(image, (x - 5, y + 5), (x + 5, y - 5), color, thickness=2)
+    for index, (kq_mark, a2_mark) in enumerate(marks):
+        axes.plot(kq_mark, a2_mark, marker="x", markersize=9, markeredgewidth=2,
+                  color=MARK_COLORS[index % len(MARK_COLORS)], linestyle="none")
 
-    return canvas_tools.write(path, image, SOFTWARE)
+    # Axes
+    axes.set_xlim(kq_low, kq_high)
+    axes.set_ylim(a2_low, a2_high)
+    axes.set_xlabel("$k_q$")
+    axes.set_ylabel("$a_2$")
+
+    # Without a Software entry matplotlib writes its own name and version into the file.
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=DPI, metadata={"Software": SOFTWARE})
+    content = buffer.getvalue()
+    with open(path, "wb") as handle:
+        handle.write(content)
+    return content
 
 
 def main(arguments=None):

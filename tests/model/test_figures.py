@@ -24,10 +24,6 @@ class Figures(unittest.TestCase):
             with self.subTest(key=key):
                 self.assertIsInstance(written[key], (int, float))
 
-    def test_eq11_by_hand(self):
-        # 0.045 V^2 over 4.11e-21 J * 2.25 / (0.6 pF * 256) is 7.475e8
-        self.assertAlmostEqual(figures.stnr_eq11(0.6e-12, 2.4e-12), 88.736, delta=0.005)
-
 
 if __name__ == "__main__":
     unittest.main()

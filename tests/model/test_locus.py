@@ -1,13 +1,12 @@
 """Root locus of the loop denominator and its stability picture."""
 
 import os
-import struct
 import tempfile
 import unittest
-import zlib
 
 import numpy as np
 import sympy
+from PIL import Image
 
 from model import locus, loop
 
@@ -85,35 +84,22 @@ class StabilityTest(unittest.TestCase):
 
 
 class PictureTest(unittest.TestCase):
-    def test_png_is_valid_and_repeatable(self):
+    def test_png_names_its_generator(self):
         with tempfile.TemporaryDirectory() as directory:
-            first = os.path.join(directory, "first.png")
-            second = os.path.join(directory, "second.png")
-            locus.picture(first, marks=[(locus.PAPER_KQ, locus.PAPER_A2), (3.0, 0.3368)])
-            locus.picture(second, marks=[(locus.PAPER_KQ, locus.PAPER_A2), (3.0, 0.3368)])
-            with open(first, "rb") as handle:
-                content = handle.read()
-            with open(second, "rb") as handle:
-                self.assertEqual(handle.read(), content)
-            with self.assertRaises(ValueError):
-                locus.picture(os.path.join(directory, "outside.png"), marks=[(12.0, 0.3)])
+            path = os.path.join(directory, "locus.png")
+            locus.picture(path, marks=[(locus.PAPER_KQ, locus.PAPER_A2), (3.0, 0.3368)])
+            with Image.open(path) as image:
+                image.load()
+                self.assertEqual(image.format, "PNG")
+                self.assertEqual(image.info["Software"], "python -m model.figures")
 
-        self.assertTrue(content.startswith(b"\x89PNG\r\n\x1a\n"))
-        chunks = {}
-        position = 8
-        while position < len(content):
-            (length,) = struct.unpack(">I", content[position:position + 4])
-            kind = content[position + 4:position + 8]
-            payload = content[position + 8:position + 8 + length]
-            self.assertEqual(struct.unpack(">I", content[position + 8 + length:position + 12 + length])[0],
-                             zlib.crc32(kind + payload))
-            chunks[kind] = chunks.get(kind, b"") + payload
-            position += 12 + length
-
-        width, height, depth, color_type = struct.unpack(">IIBB", chunks[b"IHDR"][:10])
-        self.assertEqual((width, height, depth, color_type), (480, 360, 8, 2))
-        self.assertEqual(chunks[b"tEXt"], b"Software\0" + locus.SOFTWARE.encode())
-        self.assertEqual(len(zlib.decompress(chunks[b"IDAT"])), height * (1 + 3 * width))
+    def test_mark_outside_the_range_is_refused(self):
+        with tempfile.TemporaryDirectory() as directory:
+            path = os.path.join(directory, "outside.png")
+            for mark in ((12.0, 0.3), (3.0, 1.2)):
+                with self.subTest(mark=mark), self.assertRaisesRegex(ValueError, "outside the plotted range"):
+                    locus.picture(path, marks=[(locus.PAPER_KQ, locus.PAPER_A2), mark])
+            self.assertFalse(os.path.exists(path))
 
 
 if __name__ == "__main__":
