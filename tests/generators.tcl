@@ -1,4 +1,4 @@
-# Generator tests, run in Magic batch mode from the repository root
+# Generator parameter tests
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tilsa tilsa.tcl]
@@ -18,7 +18,7 @@ foreach {generator params outcome} $cases {
     if {$outcome eq "ok"} {
         set good [expr {!$refused && $exists}]
     } else {
-        # A refusal must be ours, name the parameter, and leave no cell behind
+        # Our refusal, naming the parameter, leaving no cell
         set ours [expr {[dict exists $options -errorcode] && [dict get $options -errorcode] eq {TILSA PARAMETER}}]
         set named [regexp "\\m$outcome\\M" $message]
         set good [expr {$refused && $ours && $named && !$exists}]
@@ -38,7 +38,7 @@ puts "generators: $passed passed, $failed failed"
 return $failed
 }
 
-# Magic goes on after a script error in batch mode, so a crash must exit non-zero here
+# A crash exits non-zero, since Magic in batch mode goes on after a script error.
 if {[catch {run_cases $cases} failed]} {
     puts "generators: crashed: $::errorInfo"
     exit 1

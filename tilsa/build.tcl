@@ -1,5 +1,4 @@
-# Draw the primitives at their block sizes and write their GDS to build/gds
-# (TILSA_SIZES and TILSA_BUILD select another sizes file and build folder)
+# GDS of the primitives at their block sizes
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -24,7 +23,7 @@ proc build {root} {
     }
 }
 
-# Magic hides a script's errors in batch mode, so print them and exit non-zero
+# Errors are printed and end the run non-zero, since Magic in batch mode hides them and goes on.
 if {[catch {build $root} message]} {
     puts stderr "build: $::errorInfo"
     exit 1

@@ -1,9 +1,7 @@
 # Tap rings
 
-# Paint a ring of width w outside the box into the edit cell. A p ring is p+ tap on the
-# substrate; an n ring is n+ tap inside an n-well that also covers the whole box. The
-# rail side gets metal 1 over the contacts, the other sides keep local interconnect only
-# so that metal 1 can cross them.
+# Ring outside the box, painted into the edit cell. Only the rail side gets metal 1, so that
+# metal 1 can cross the other three. The well of an n ring covers the whole box.
 proc tilsa::ring_paint {box kind w {rail bottom}} {
     variable rule
     lassign $box x1 y1 x2 y2

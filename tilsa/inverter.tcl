@@ -1,14 +1,14 @@
 # Long-channel inverter
 
-# One n finger and pfingers p fingers of width w, each finger a chain of series devices
-# of total length l, between dummy fingers. A dummy has a contact between its series
-# devices, so that every one of them is shorted to the rail and LVS drops it. The n row
-# sits in a p+ tap ring and the p row in an n-well ring. The input runs on metal 1 and
-# the output on metal 2 in the channel between the rings, so that vertical metal 1 and
-# metal 2 can cross both.
+# A dummy finger has a contact between its series devices, so that each of them is shorted
+# to its rail and LVS drops it. The input and output buses run in the channel between the
+# two rings, so that vertical metal 1 and metal 2 can cross both.
 proc tilsa::inverter {name {params {}}} {
     variable rule
-    set defaults {w 0.42 l 20 pfingers 4 series 1 dummies 1
+
+    # The default l is the shortest gate that draws DRC-clean, since a shorter one puts the
+    # gate's metal 1 too close to the drain's.
+    set defaults {w 0.42 l 0.59 pfingers 1 series 1 dummies 0
         nfet sky130_fd_pr__nfet_01v8_lvt pfet sky130_fd_pr__pfet_01v8_lvt}
     set p [parameters inverter $defaults $params {w l}]
     dict with p {}
@@ -21,8 +21,8 @@ proc tilsa::inverter {name {params {}}} {
     check_size inverter w l $w $l $series $ndevice
     check_size inverter w l $w $l $series $pdevice
     set lseg [expr {double($l) / $series}]
-    if {$series > 1 && $lseg < 0.5} {
-        fail inverter "parameter l = $l um gives series devices under 0.5 um, too short for separate gate pads"
+    if {$series > 1 && $lseg < $rule(gate_pad)} {
+        fail inverter "parameter l = $l um gives series devices under $rule(gate_pad) um, too short for separate gate pads"
     }
 
     draw_cell inverter $name [list inverter_draw $w $lseg $series $pfingers $dummies $ndevice $pdevice]
@@ -33,6 +33,13 @@ proc tilsa::inverter_draw {w lseg series pfingers dummies ndevice pdevice} {
     set space $rule(diffusion_space)
     set margin $rule(ring_margin)
     set rw $rule(ring_width)
+    set track 0.6
+    set bus_pitch 0.8
+    set via_offset 0.25
+    set column_inset 0.1
+    set pin_length 0.5
+
+    # Horizontal plan
     set dummy [row_length $lseg 1 $series]
     set nlength [row_length $lseg $series 1]
     set plength [row_length $lseg $series $pfingers]
@@ -44,14 +51,14 @@ proc tilsa::inverter_draw {w lseg series pfingers dummies ndevice pdevice} {
     # Vertical plan
     set pad [expr {$rule(gate_contact_gap) + $rule(contact)}]
     set nlow [expr {-$pad - $margin}]
-    set ntop [expr {$w + $pad + 0.6}]
-    set out_y [expr {$ntop + $rw + 0.6}]
-    set in_y [expr {$out_y + 0.8}]
-    set pbottom [expr {$in_y + 0.6 + $rw + 2 * $rule(well_margin)}]
-    set py [expr {$pbottom + $pad + 0.6}]
+    set ntop [expr {$w + $pad + $track}]
+    set out_y [expr {$ntop + $rw + $track}]
+    set in_y [expr {$out_y + $bus_pitch}]
+    set pbottom [expr {$in_y + $track + $rw + 2 * $rule(well_margin)}]
+    set py [expr {$pbottom + $pad + $track}]
     set ptop [expr {$py + $w + $pad + $margin}]
-    set via_ny [expr {$w + $pad + 0.25}]
-    set via_py [expr {$py - $pad - 0.25}]
+    set via_ny [expr {$w + $pad + $via_offset}]
+    set via_py [expr {$py - $pad - $via_offset}]
 
     # n row, dummies and ring
     set n [row $ndevice $w $lseg $series 1 $nx 0 up]
@@ -59,7 +66,7 @@ proc tilsa::inverter_draw {w lseg series pfingers dummies ndevice pdevice} {
         foreach x [list [expr {$nx - $space - $dummy}] [expr {$nx + $nlength + $space}]] {
             set d [row $ndevice $w $lseg 1 $series $x 0 down]
             foreach cx [dict get $d columns] {
-                wire li $cx 0.1 $cx $nlow
+                wire li $cx $column_inset $cx $nlow
             }
             foreach gx [dict get $d gates] {
                 wire li $gx [dict get $d pad_y] $gx $nlow
@@ -67,8 +74,8 @@ proc tilsa::inverter_draw {w lseg series pfingers dummies ndevice pdevice} {
         }
     }
     lassign [dict get $n columns] source drain
-    wire li $source 0.1 $source $nlow
-    wire li $drain 0.1 $drain $via_ny
+    wire li $source $column_inset $source $nlow
+    wire li $drain $column_inset $drain $via_ny
     via mcon $drain $via_ny
     wire m1 $drain $via_ny $drain $out_y
     via via1 $drain $out_y
@@ -85,7 +92,7 @@ proc tilsa::inverter_draw {w lseg series pfingers dummies ndevice pdevice} {
         foreach x [list 0 [expr {$width - $dummy}]] {
             set d [row $pdevice $w $lseg 1 $series $x $py up]
             foreach cx [dict get $d columns] {
-                wire li $cx [expr {$py + $w - 0.1}] $cx $ptop
+                wire li $cx [expr {$py + $w - $column_inset}] $cx $ptop
             }
             foreach gx [dict get $d gates] {
                 wire li $gx [dict get $d pad_y] $gx $ptop
@@ -95,9 +102,9 @@ proc tilsa::inverter_draw {w lseg series pfingers dummies ndevice pdevice} {
     set i 0
     foreach cx [dict get $prow columns] {
         if {$i % 2 == 0} {
-            wire li $cx [expr {$py + $w - 0.1}] $cx $ptop
+            wire li $cx [expr {$py + $w - $column_inset}] $cx $ptop
         } else {
-            wire li $cx [expr {$py + 0.1}] $cx $via_py
+            wire li $cx [expr {$py + $column_inset}] $cx $via_py
             via mcon $cx $via_py
             via via1 $cx $via_py
             wire m2 $cx $via_py $cx $out_y
@@ -121,8 +128,8 @@ proc tilsa::inverter_draw {w lseg series pfingers dummies ndevice pdevice} {
     wire m1 $in_x1 $in_y $in_x2 $in_y
     wire m2 $out_x1 $out_y $out_x2 $out_y
     set h [expr {$rule(m1) / 2.0}]
-    pin in m1 $in_x1 [expr {$in_y - $h}] [expr {$in_x1 + 0.5}] [expr {$in_y + $h}] 1
-    pin out m2 $out_x1 [expr {$out_y - $h}] [expr {$out_x1 + 0.5}] [expr {$out_y + $h}] 2
+    pin in m1 $in_x1 [expr {$in_y - $h}] [expr {$in_x1 + $pin_length}] [expr {$in_y + $h}] 1
+    pin out m2 $out_x1 [expr {$out_y - $h}] [expr {$out_x1 + $pin_length}] [expr {$out_y + $h}] 2
     pin vdd m1 {*}$vdd 3
     pin vss m1 {*}$vss 4
 }

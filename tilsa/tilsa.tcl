@@ -1,27 +1,32 @@
-# Common drawing and parameter helpers of the TILSA generators
+# Drawing and parameter helpers of the TILSA generators
 
 namespace eval tilsa {
     variable here [file dirname [file normalize [info script]]]
 
-    # Devices that the generators draw, with their Magic layer and model limits in um
+    # Drawn devices, with model limits in um
     variable devices {
         sky130_fd_pr__nfet_01v8_lvt {kind n layer nfetlvt diffusion ndiff contact ndc wmin 0.42 lmin 0.15 lmax 20}
         sky130_fd_pr__pfet_01v8_lvt {kind p layer pfetlvt diffusion pdiff contact pdc wmin 0.42 lmin 0.35 lmax 20}
     }
 
-    # Widest finger and most series devices the generators accept
+    # Parameter limits
     variable wmax 100
     variable series_max 8
 
-    # Drawing rules used by the generators, in um
+    # Drawing rules in um
     variable rule
     array set rule {
         contact 0.17
         column 0.30
         series_gap 0.26
         endcap 0.13
-        gate_pad 0.50
+        gate_pad 0.5
         gate_contact_gap 0.35
+        contact_inset 0.06
+        column_overhang 0.02
+        pad_enclosure 0.05
+        pad_end_enclosure 0.08
+        metal_enclosure 0.03
         li 0.17
         m1 0.23
         m2 0.23
@@ -37,7 +42,7 @@ proc tilsa::fail {generator message} {
     error "tilsa::$generator: $message" {} [list TILSA PARAMETER]
 }
 
-# Merge given parameters over defaults, refusing unknown keys and garbled numbers
+# Given parameters over defaults
 proc tilsa::parameters {generator defaults given numeric} {
     if {[catch {dict size $given}]} {
         fail $generator "parameters '$given' are not a list of names and values"
@@ -79,7 +84,7 @@ proc tilsa::whole {generator key value low high} {
     }
 }
 
-# Width and total length of a device of series devices, drawn as parallel fingers of equal width
+# Finger width and series length
 proc tilsa::check_size {generator wkey lkey w l series device {fingers 1}} {
     variable wmax
     set wmin [dict get $device wmin]
@@ -114,7 +119,7 @@ proc tilsa::grid {value} {
     expr {round($value * 200.0) / 200.0}
 }
 
-# Refuse a cell name that is taken, so no earlier cell is overwritten
+# A taken name is refused, because Magic would load the existing cell and paint over it.
 proc tilsa::new_cell {generator name} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         fail $generator "cell name '$name' is not a plain identifier"
@@ -127,7 +132,7 @@ proc tilsa::new_cell {generator name} {
     magic::select clear
 }
 
-# Draw a new cell with a drawing command, removing the cell again if the command fails
+# Cell drawn whole or removed
 proc tilsa::draw_cell {generator name command} {
     new_cell $generator $name
     if {[catch {{*}$command} message options]} {
@@ -148,27 +153,27 @@ proc tilsa::pin {name layer x1 y1 x2 y2 index} {
     magic::port make $index
 }
 
-# Contact of size c centred at x, y with its landing layer around it
+# Contact with its metal pads
 proc tilsa::via {kind x y} {
     variable rule
     set h [expr {$rule(contact) / 2.0}]
     switch -- $kind {
         mcon {
             rect mcon [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-            set m [expr {$rule(m1) / 2.0 + 0.03}]
+            set m [expr {$rule(m1) / 2.0 + $rule(metal_enclosure)}]
             rect m1 [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
         }
         via1 {
             set v [expr {$rule(via) / 2.0}]
             rect via1 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
-            set m [expr {$v + 0.03}]
+            set m [expr {$v + $rule(metal_enclosure)}]
             rect m1 [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
             rect m2 [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
         }
     }
 }
 
-# Horizontal or vertical wire of a layer's width between two points
+# Straight wire, of the layer's width by default
 proc tilsa::wire {layer x1 y1 x2 y2 {width ""}} {
     variable rule
     if {$width eq ""} {

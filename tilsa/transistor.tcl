@@ -1,13 +1,15 @@
-# One row of transistor fingers sharing a diffusion strip
+# Transistor rows
 
-# Draw fingers of series devices from x0 with the diffusion's lower edge at y0. Contact
-# columns sit between fingers and at both ends. Gate contacts are on the pad side, up or
-# down, at the middle of each gate. Returns the column and gate contact centres.
+# Fingers on one diffusion strip, gate pads up or down
 proc tilsa::row {device w lseg series fingers x0 y0 side} {
     variable rule
     set column $rule(column)
     set gap $rule(series_gap)
     set c $rule(contact)
+    set inset $rule(contact_inset)
+    set overhang $rule(column_overhang)
+    set enclosure $rule(pad_enclosure)
+    set end $rule(pad_end_enclosure)
     set finger [expr {$series * $lseg + ($series - 1) * $gap}]
     set length [expr {$fingers * $finger + ($fingers + 1) * $column}]
     set y1 [expr {$y0 + $w}]
@@ -19,9 +21,9 @@ proc tilsa::row {device w lseg series fingers x0 y0 side} {
     for {set i 0} {$i <= $fingers} {incr i} {
         set cx [expr {$x0 + $i * ($finger + $column) + $column / 2.0}]
         lappend columns $cx
-        rect li [expr {$cx - $c / 2.0}] [expr {$y0 - 0.02}] [expr {$cx + $c / 2.0}] [expr {$y1 + 0.02}]
-        rect [dict get $device contact] [expr {$cx - $c / 2.0}] [expr {$y0 + 0.06}] \
-            [expr {$cx + $c / 2.0}] [expr {$y1 - 0.06}]
+        rect li [expr {$cx - $c / 2.0}] [expr {$y0 - $overhang}] [expr {$cx + $c / 2.0}] [expr {$y1 + $overhang}]
+        rect [dict get $device contact] [expr {$cx - $c / 2.0}] [expr {$y0 + $inset}] \
+            [expr {$cx + $c / 2.0}] [expr {$y1 - $inset}]
     }
 
     # Gates with poly pads
@@ -44,11 +46,11 @@ proc tilsa::row {device w lseg series fingers x0 y0 side} {
                 rect poly $gx $y1 $gx2 [expr {$y1 + $rule(endcap)}]
                 rect poly $gx [expr {$pad_y + $c / 2.0}] $gx2 $y0
             }
-            set half [expr {max($lseg, $c + 0.1) / 2.0}]
-            rect poly [expr {$mx - $half}] [expr {$pad_y - $c / 2.0 - 0.08}] \
-                [expr {$mx + $half}] [expr {$pad_y + $c / 2.0 + 0.08}]
-            rect li [expr {$mx - $c / 2.0}] [expr {$pad_y - $c / 2.0 - 0.08}] \
-                [expr {$mx + $c / 2.0}] [expr {$pad_y + $c / 2.0 + 0.08}]
+            set half [expr {max($lseg, $c + 2 * $enclosure) / 2.0}]
+            rect poly [expr {$mx - $half}] [expr {$pad_y - $c / 2.0 - $end}] \
+                [expr {$mx + $half}] [expr {$pad_y + $c / 2.0 + $end}]
+            rect li [expr {$mx - $c / 2.0}] [expr {$pad_y - $c / 2.0 - $end}] \
+                [expr {$mx + $c / 2.0}] [expr {$pad_y + $c / 2.0 + $end}]
             rect pc [expr {$mx - $c / 2.0}] [expr {$pad_y - $c / 2.0}] \
                 [expr {$mx + $c / 2.0}] [expr {$pad_y + $c / 2.0}]
             lappend gates $mx
@@ -58,7 +60,7 @@ proc tilsa::row {device w lseg series fingers x0 y0 side} {
         y0 $y0 y1 $y1 length $length
 }
 
-# Length of a row, for placing rows before they are drawn
+# Row length before drawing
 proc tilsa::row_length {lseg series fingers} {
     variable rule
     set finger [expr {$series * $lseg + ($series - 1) * $rule(series_gap)}]

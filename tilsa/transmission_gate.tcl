@@ -1,10 +1,7 @@
 # Transmission gate
 
-# The n device sits in a p+ tap ring and the p device above it in an n-well ring, both
-# folded into fingers, each row on its own channel's pitch. Each contact column climbs from
-# the n row to the p row on metal 1. Sides a and b join on metal 2 between the rings. With
-# dummies, half-size n and p devices with every column on b and their gates on the opposite
-# phase cancel the charge that the main devices inject into b.
+# The optional dummies are half-size n and p devices with every column on side b and their
+# gates on the opposite phase. They cancel the charge that the main devices inject into b.
 proc tilsa::transmission_gate {name {params {}}} {
     set defaults {wn 0.42 ln 0.15 wp 0.42 lp 0.35 fingers 1 dummies 0
         nfet sky130_fd_pr__nfet_01v8_lvt pfet sky130_fd_pr__pfet_01v8_lvt}
@@ -34,8 +31,7 @@ proc tilsa::transmission_gate {name {params {}}} {
     draw_cell transmission_gate $name [list transmission_gate_draw $wn $ln $wp $lp $fingers $dummies $ndevice $pdevice]
 }
 
-# A contact column climbs on metal 1 from the n row at nx to the p row at px, jogging across
-# at jog_y where the two rows' pitches differ, and meets its side's metal 2 bus at bus_y
+# Contact column from the n row to the p row
 proc tilsa::rising_column {nx px n_edge n_via p_edge p_via jog_y bus_y} {
     wire li $nx $n_edge $nx $n_via
     via mcon $nx $n_via
@@ -47,7 +43,7 @@ proc tilsa::rising_column {nx px n_edge n_via p_edge p_via jog_y bus_y} {
     via via1 $px $bus_y
 }
 
-# A dummy's contact column at x reaches the b bus at bus_y on metal 1 from its row's edge
+# Dummy column to the b bus
 proc tilsa::dummy_column {x edge via_y bus_y} {
     wire li $x $edge $x $via_y
     via mcon $x $via_y
@@ -55,9 +51,8 @@ proc tilsa::dummy_column {x edge via_y bus_y} {
     via via1 $x $bus_y
 }
 
-# Gate contacts of a row joined on metal 1, reaching out to x where a route arrives. The
-# bus spans the row from its first to its last column, so that it lies alike beside the b
-# columns of a device and of its dummy.
+# Gate bus of a row. It spans the row from its first to its last column, so that it lies
+# alike beside the b columns of a device and of its dummy.
 proc tilsa::gate_bus {row {x {}}} {
     set y [dict get $row pad_y]
     foreach gx [dict get $row gates] {
@@ -67,10 +62,9 @@ proc tilsa::gate_bus {row {x {}}} {
     wire m1 [tcl::mathfunc::min {*}$ends] $y [tcl::mathfunc::max {*}$ends] $y
 }
 
-# Wiring that couples b to one phase must couple it to the other alike. The fringe of the
-# gates to b balances between devices and dummies by construction. The two phase routes
-# pass the dummy's outer columns at the same distance, and both buses run on past both
-# routes, so that the a bus screens the p dummy from the b bus as it screens the p device.
+# The two phase routes pass the dummy's outer columns at the same distance, so that b couples
+# to both phases alike. Both buses run on past both routes, so that the a bus screens the p
+# dummy from the b bus as it screens the p device.
 proc tilsa::transmission_gate_draw {wn ln wp lp fingers dummies ndevice pdevice} {
     variable rule
     set margin $rule(ring_margin)
@@ -89,18 +83,19 @@ proc tilsa::transmission_gate_draw {wn ln wp lp fingers dummies ndevice pdevice}
     set ndummy [expr {$wn / 2.0 / $dummy_fingers}]
     set pdummy [expr {$wp / 2.0 / $dummy_fingers}]
 
-    # The dummy rows keep their own pitches too, the narrower centred under the wider
+    # Dummy rows, the narrower centred
     set ndummy_span [expr {[row_length $ln 1 $dummy_fingers] - $column}]
     set pdummy_span [expr {[row_length $lp 1 $dummy_fingers] - $column}]
     set dummy_span [expr {max($ndummy_span, $pdummy_span)}]
 
     # Horizontal plan
-    # The dummies stand beside an a column, right of the device, or left of it when an odd
-    # number of fingers ends the device in b on the right.
     set span [expr {$main - $column}]
     set left [expr {-$margin}]
     set main_x 0
     set right [expr {$main + $margin}]
+
+    # The dummies stand beside an a column, right of the device, or left of it when a single
+    # finger ends the device in b on the right.
     if {$dummies && $fingers % 2 == 0} {
         set phi_x [expr {$span + $column / 2.0 + $route_space}]
         set dummy_x [expr {$phi_x + $route_space - $column / 2.0}]
@@ -121,9 +116,9 @@ proc tilsa::transmission_gate_draw {wn ln wp lp fingers dummies ndevice pdevice}
     set via_ny [expr {$nwidth + $landing}]
     set ntop [expr {$via_ny + $landing}]
 
-    # Each row keeps its own pitch, since diffusion stretched to the other row's pitch leaks
-    # into the summing nodes at 60 C. The columns then fan out or in between the rows, on
-    # one jog each, ordered so that no jog crosses another column.
+    # Each row keeps its own pitch, because diffusion stretched to the other row's pitch leaks
+    # into the summing nodes at 60 C. Each column jogs once between the rows, in an order in
+    # which no jog crosses another column.
     set jogs [expr {$ln == $lp ? 0 : $fingers + 1}]
     set jog_base [expr {$ntop + $rw + $track}]
     set bus(b) [expr {$jog_base + $jogs * $jog_pitch}]

@@ -1,5 +1,6 @@
-# Generator parameter cases: generator, parameters, expected outcome
-# An outcome of "ok" must draw; any other word must be refused with a message naming it.
+# Generator parameter cases
+
+# An outcome of ok must draw, and any other word must be refused by a message that names it.
 
 set cases {
     inverter           {}                                           ok
@@ -24,6 +25,8 @@ set cases {
     inverter           {pfingers 16 l 1}                            ok
     inverter           {pfingers 17}                                pfingers
     inverter           {dummies 0}                                  ok
+    inverter           {dummies 1}                                  ok
+    inverter           {l 1 series 2 pfingers 2 dummies 1}          ok
     inverter           {dummies 2}                                  dummies
     inverter           {nfet nokit__nfet_01v8_lvt}                  nfet
     inverter           {pfet nokit__pfet_01v8_lvt}                  pfet
