@@ -1,4 +1,4 @@
-"""Post script of the sinad bench: SINAD, SNR and THD of dout at OSR 256."""
+"""SINAD, SNR and THD of dout at OSR 256."""
 
 import os
 import sys

@@ -1,13 +1,13 @@
-TILSA first integrator: input-referred offset from the charge of its switches
+TILSA first-integrator offset
 
 .param vdd=0.9
 .include build/netlist/capacitors.spice
 
-* Clock of the modulator, with the summing-node switches opening early
+* Clock with early phases
 .param clock=9k period={1/clock} half={period/2}
 .param gap=100n early=50n edge=10n
 
-* Cycles of start-up, then cycles over which V_s1 drifts
+* Start-up and measured cycles
 .param settle=8 cycles=16
 .csparam period={period} half={half} early={early} settle={settle} cycles={cycles} a1={cs/cf}
 
@@ -15,8 +15,8 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vin vin 0 {vdd/2}
 
-* Phases, each with its complement. The run starts in phase 1, so that the operating point
-* sets the charge of every capacitor.
+* Phases. The run starts in phase 1, so that the operating point sets the charge of every
+* capacitor.
 Vphi1 phi1 0 PULSE({vdd} 0 {half} {edge} {edge} {half+gap-edge} {period})
 Vphi1_bar phi1_bar 0 PULSE(0 {vdd} {half} {edge} {edge} {half+gap-edge} {period})
 Vphi1e phi1e 0 PULSE({vdd} 0 {half-early} {edge} {edge} {half+early+gap-edge} {period})
@@ -26,11 +26,11 @@ Vphi2_bar phi2_bar 0 PULSE({vdd} 0 {half+gap} {edge} {edge} {half-gap-edge} {per
 Vphi2e phi2e 0 PULSE(0 {vdd} {half+gap} {edge} {edge} {half-gap-early-edge} {period})
 Vphi2e_bar phi2e_bar 0 PULSE({vdd} 0 {half+gap} {edge} {edge} {half-gap-early-edge} {period})
 
-* FIR taps of an alternating bitstream, moving in the middle of phase 1
+* FIR taps of an alternating bitstream
 Vtap_even tap_even 0 PULSE(0 {vdd} {period/4} {edge} {edge} {period-edge} {2*period})
 Vtap_odd tap_odd 0 PULSE({vdd} 0 {period/4} {edge} {edge} {period-edge} {2*period})
 
-* I0 gives V_R, with a MIM stand-in for the MOS bypass capacitor
+* I0 gives V_R. The bypass is a MIM stand-in until the MOS bypass capacitor is designed.
 XI0 vr vr vdd vss inverter
 XCbypass vr vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=11 m=11
 
@@ -40,7 +40,7 @@ XI1_2 vn vs1 vdd vss inverter
 XI1_3 vn vs1 vdd vss inverter
 XI1_4 vn vs1 vdd vss inverter
 
-* C_A, C_F and the four C_S pieces, top plates on the summing side
+* C_A, C_F and C_S pieces
 XCA vn node_a sky130_fd_pr__cap_mim_m3_1 W=2.33 L=2.33 mult={ca} m={ca}
 XCF feedback vs1 sky130_fd_pr__cap_mim_m3_1 W=2.33 L=2.33 mult={cf} m={cf}
 XCS0 node_a plate0 sky130_fd_pr__cap_mim_m3_1 W=2.33 L=2.33 mult={cs/4} m={cs/4}
@@ -63,7 +63,7 @@ XStap1 tap_odd plate1 phi2 phi2_bar vdd vss plate_switch
 XStap2 tap_even plate2 phi2 phi2_bar vdd vss plate_switch
 XStap3 tap_odd plate3 phi2 phi2_bar vdd vss plate_switch
 
-* C_S1 as I1's load, its summing plate parked on V_R and then on a self-biased I2 stand-in
+* C_S1 as I1's load
 XCS1_high park high sky130_fd_pr__cap_mim_m3_1 W=2.33 L=2.33 mult={cs1/2} m={cs1/2}
 XCS1_low park low sky130_fd_pr__cap_mim_m3_1 W=2.33 L=2.33 mult={cs1/2} m={cs1/2}
 XSvs1_high high vs1 phi1 phi1_bar vdd vss summing_switch
@@ -74,7 +74,7 @@ XSpark_vr vr park phi1e phi1e_bar vdd vss parking_switch
 XSpark_i2 i2 park phi2e phi2e_bar vdd vss parking_switch
 XI2 i2 i2 vdd vss inverter
 
-* Start with V_s1 at mid-scale and I1's input on V_R, released within the first phase 1
+* Reset to mid-scale
 Sreset_input vn vr reset 0 reset_switch
 Sreset_output vs1 vin reset 0 reset_switch
 Vreset reset 0 PULSE(1 0 20u 1n 1n 1 2)
@@ -89,7 +89,7 @@ set num_threads=1
 let stop = (settle + cycles + 1) * period
 tran 500n $&stop
 
-* V_s1 at the end of phase 1, just before the early phase opens
+* V_s1 before the early phase opens
 let before = half - early - 1u
 let t_start = settle * period + before
 let t_end = (settle + cycles) * period + before

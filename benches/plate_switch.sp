@@ -1,4 +1,4 @@
-TILSA driven-plate switch: on-resistance, injected charge and off current
+TILSA driven-plate switch
 
 Xdut a b phi phi_bar vdd vss plate_switch
 Xcharge charge_a charge_b charge_phi charge_phi_bar vdd vss plate_switch

@@ -1,4 +1,4 @@
-TILSA second integrator: drift of V_s2 at mid-scale and the centre of V_s1 that cancels it
+TILSA second-integrator drift
 
 .param vdd=0.9
 .param vs1_shift=0
@@ -14,12 +14,10 @@ TILSA second integrator: drift of V_s2 at mid-scale and the centre of V_s1 that 
 
 .include build/netlist/capacitors.spice
 
-* Measurement windows
-* V_s2 is read late in phase 1, a whole phase after the parking switches to the I2 input
-* have opened, so their charge is in and I2 has settled. The comparator samples there too.
-* The window opens after 20 cycles, because every cycle loads the bypass of V_R with the
-* switches' charge and C_S2's reference charge, and I0 takes about 16 cycles at ss_0 and
-* sf_0 to bring V_R to its steady state.
+* Measurement window
+* V_s2 is read late in phase 1, where the comparator samples, once the charge of the parking
+* switches is in and I2 has settled. The window opens after 20 cycles, since I0 takes about
+* 16 cycles at ss_0 and sf_0 to bring the loaded V_R to its steady state.
 .param settle=20
 .param read_first={settle*period + half - gap}
 .param read_last={read_first + 2*period}
@@ -60,10 +58,8 @@ XCS2_HIGH s2_top s2_high sky130_fd_pr__cap_mim_m3_1 W=2.33 L=2.33 mult={cs2/2} m
 XCS2_LOW s2_top s2_low sky130_fd_pr__cap_mim_m3_1 W=2.33 L=2.33 mult={cs2/2} m={cs2/2}
 
 * Parking switches
-* Side b is on the capacitor plate for all four switches, because only charge left on the
-* plate reaches C_F2 or is taken from it. What a switch to the I2 input leaves on that node
-* when it opens is what it drew from it when it closed, and the two switches of a plate leave
-* equal and opposite charge on it.
+* Side b is on the plate for all four switches, because only charge left on the plate reaches
+* C_F2. The two switches of a plate leave equal and opposite charge on it.
 XPARK_S1 vr s1_top phi1e phi1e_bar vdd vss parking_switch
 XPARK_S2 vr s2_top phi1e phi1e_bar vdd vss parking_switch
 XTRANSFER_S1 summing s1_top phi2e phi2e_bar vdd vss parking_switch
@@ -80,24 +76,24 @@ XBIT_S2_HIGH s2_high bit phi2 phi2_bar vdd vss plate_switch
 XBIT_S2_LOW s2_low bit phi2 phi2_bar vdd vss plate_switch
 
 * Start-up
-* I2 is held closed on itself through an ideal switch, which injects no charge, until 20 us
-* into the window's first cycle, so that V_s2 does not wander while V_R settles. V_s2 starts
-* half a bit step above the trip point and then swings about it as in the loop. Starting at
-* the trip point would add about 0.4 mV of I2's finite-gain error to the centre.
+* An ideal switch, which injects no charge, holds I2 closed on itself until 20 us into the
+* window's first cycle, so that V_s2 does not wander while V_R settles. V_s2 starts half a
+* bit step above the trip point, since starting at it would add about 0.4 mV of I2's
+* finite-gain error to the centre.
 Vstart start 0 PWL(0 {vdd} {settle*period + startup} {vdd} {settle*period + startup + edge} 0)
 Vstart_step start_level summing {vdd/4 * cs2/cf2}
 Sstart start_level vs2 start 0 start_switch
 .model start_switch sw vt={vdd/2} vh=0 ron=1k roff=1e15
 
-* The figures are tenths of a millivolt against 110 mV steps of V_s2, and the default
-* reltol moves them by 0.2 mV at sf_0.
+* reltol is tightened, since the default moves these tenth-of-a-millivolt figures by 0.2 mV
+* at sf_0.
 .option method=gear reltol=1e-5
 
 .control
 set num_threads=1
 tran 500n $&stop
 
-* Drift over two cycles, one with the bit high and one with it low
+* Drift over a high and a low bit
 meas tran vs2_first find v(vs2) at=$&read_first
 meas tran vs2_last find v(vs2) at=$&read_last
 let drift_mv = (vs2_last - vs2_first) / 2 * 1e3

@@ -1,4 +1,4 @@
-TILSA first integrator's summing-node switch: on-resistance, injected charge and off current
+TILSA summing-node switch
 
 Xdut a b phi phi_bar vdd vss summing_switch
 Xcharge charge_a charge_b charge_phi charge_phi_bar vdd vss summing_switch

@@ -1,4 +1,4 @@
-* Measures of a transmission-gate cell, included by the deck of each switch role
+* Switch measures shared by the role benches
 
 .param vdd=0.9
 .param delta=1m
@@ -12,10 +12,10 @@ Vcommon common 0 {vdd/2}
 Va a common {delta/2}
 Vb b common {-delta/2}
 
-* V_R from a self-biased copy of the inverter cell
+* V_R from a self-biased inverter
 Xreference reference reference vdd vss inverter
 
-* Second copy opening onto a held 1 pF node from V_R, as a summing-node switch does
+* Second copy opening onto a held 1 pF node from V_R
 Echarge_a charge_a 0 reference 0 1
 Vcharge_phi charge_phi 0 PULSE({vdd} 0 1u {edge} {edge} 1 2)
 Vcharge_phi_bar charge_phi_bar 0 PULSE(0 {vdd} 1u {edge} {edge} 1 2)
@@ -24,8 +24,9 @@ Cheld charge_b vss 1p
 .control
 set num_threads=1
 
+* Figures that must outlive an analysis are kept as variables, since ngspice keeps vectors per plot.
+
 * Mid-rail
-* ngspice keeps vectors per plot, so figures that must outlive an analysis are kept as variables.
 op
 let supply = v(vdd)
 set supply = "$&supply"
@@ -40,7 +41,7 @@ op
 let ron_vr_kohm = (v(a) - v(b)) / -i(Va) / 1e3
 print ron_vr_kohm
 
-* Input range of the modulator, VDD/6 to 5 VDD/6 (V_p = VDD/3 about mid-scale)
+* Input range, VDD/6 to 5 VDD/6
 let low = $supply / 6
 let high = $supply * 5 / 6
 dc Vcommon $&low $&high 2m
@@ -48,15 +49,14 @@ let ron_sweep = (v(a) - v(b)) / -i(Va) / 1e3
 meas dc ron_max_kohm max ron_sweep
 meas dc ron_max_v max_at ron_sweep
 
-* Charge on the held node, from the change of its voltage across the opening
+* Charge on the held node
 tran 2n 3u
 meas tran held_before find v(charge_b) at=0.9u
 meas tran held_after find v(charge_b) at=2.9u
 let charge_fc = (held_after - held_before) * 1p / 1f
 print charge_fc
 
-* Off current with the full supply across, side a high then side b high
-* The current is read where it leaves the switch on the low side.
+* Off current in both directions, read on the low side
 alter @Vphi[dc] = 0
 alter @Vphi_bar[dc] = $supply
 alter @Vcommon[dc] = 0

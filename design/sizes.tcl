@@ -1,8 +1,8 @@
-# Block sizes of the TILSA primitives, read by the layout generators, the xschem schematics and the sizing study
+# Block sizes of the TILSA primitives
 
 namespace eval tilsa::size {
-    # The cell of every inverter. Three p fingers centre the trip point between sf_0 and
-    # fs_60, and L stays at the models' 20 um, so the block sets current by copies of it.
+    # Cell of every inverter. Three p fingers centre the trip point between sf_0 and fs_60.
+    # L stays at the models' longest, 20 um, so the block sets its current by copies of the cell.
     variable inverter {
         w 0.6
         l 20
@@ -13,14 +13,13 @@ namespace eval tilsa::size {
         pfet sky130_fd_pr__pfet_01v8_lvt
     }
 
-    # Switches by role, each a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt folded into
-    # fingers. Half-size dummies on side b, gated by the opposite phase, cancel the charge that
-    # the main devices put on b when they open.
+    # Switches by role
 
     # First-integrator summing node (node A to V_R, C_F to v_n, C_F to node A) and the V_s1
-    # switches of C_S1, whose kick on I1's output reaches the input where I1 settles slowly.
-    # The n device adds under 5 % to I1's 17 us phase-1 time constant at ss_0 into 2.4 pF, and
-    # the narrow p device keeps its charge small where it conducts, at fs.
+    # switches of C_S1. These take the summing-node cell because their kick on I1's output
+    # reaches the input while I1 settles slowly. The n device adds under 5 % to I1's 17 us
+    # phase-1 time constant at ss_0 into 2.4 pF, and the narrow p device keeps its charge
+    # small at fs, where it conducts.
     variable summing_switch {
         wn 8
         ln 0.5
@@ -32,10 +31,11 @@ namespace eval tilsa::size {
         pfet sky130_fd_pr__pfet_01v8_lvt
     }
 
-    # Driven plates (vin and the taps to the C_S pieces, the rail switches of C_S1 and C_S2).
-    # On-resistance over the input range into a C_S1 half (0.197 pF) at ss_0, and off current
-    # with the supply across at fs_60. The p device leaks most there, and more per um in
-    # narrow fingers, so it takes two fingers of 3 um by 3 um.
+    # Driven plates (vin and the taps to the C_S pieces, the rail switches of C_S1 and C_S2,
+    # the bit switches of C_S2, and the comparator's six until it is designed). Sized by the
+    # on-resistance over the input range into a C_S1 half (0.197 pF) at ss_0, and by the off
+    # current with the supply across at fs_60. The p device leaks most there, and more per um
+    # in narrow fingers, so it takes two fingers of 3 um by 3 um.
     variable plate_switch {
         wn 16
         ln 0.5
@@ -61,8 +61,8 @@ namespace eval tilsa::size {
         pfet sky130_fd_pr__pfet_01v8_lvt
     }
 
-    # Copies of the inverter cell, wired in parallel, in each of the block's inverters. I1 settles
-    # the first integrator in phase 1 at ss_0 and needs four (the sizing study).
+    # Copies of the inverter cell in parallel. I1 needs four to settle the first integrator in
+    # phase 1 at ss_0.
     variable inverters {
         i0 1
         i1 4
@@ -70,7 +70,7 @@ namespace eval tilsa::size {
         j1 1
     }
 
-    # Units of cap_mim_m3_1 in each capacitor, and the unit's capacitance with the model's dw
+    # Units of cap_mim_m3_1, and the unit's capacitance with the model's dw
     variable capacitors {
         unit_ff 12.3
         cs 48

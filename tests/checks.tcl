@@ -1,4 +1,4 @@
-# Checks shared by the sizing tests, which count into the globals passed and failed
+# Checks shared by the sizing tests
 
 set passed 0
 set failed 0
@@ -12,7 +12,7 @@ proc check {name good detail} {
     }
 }
 
-# The script must raise our error, with a message that matches pattern
+# Refusal with our error code
 proc refused {name script pattern} {
     set refused [catch {uplevel #0 $script} message options]
     set ours [expr {$refused && [dict get $options -errorcode] eq "SIZING"}]
@@ -23,7 +23,7 @@ proc refused {name script pattern} {
         "expected a refusal matching '$pattern', got: $message"
 }
 
-# Runs the script and returns its result, or the empty string after a failed check
+# Result of an accepted script
 proc accepted {name script} {
     if {[catch {uplevel #0 $script} result]} {
         check $name 0 "refused: $result"

@@ -1,6 +1,5 @@
 #!/bin/sh
-# Second source for the integrator bench's offset: the variant summing switch, which has no
-# dummies, puts q on a held node, and the first integrator should then show -1.25 q / C_S
+# First-integrator offset against -1.25 q / C_S
 
 cd "$(dirname "$0")/.." || exit 1
 scratch=$(mktemp -d)
@@ -13,7 +12,7 @@ puts [expr {[tilsa::size::get capacitors cs] * [tilsa::size::get capacitors unit
 TCL
 ) || { echo "integrator charge: cannot read C_S"; exit 1; }
 
-# Both benches on the variant's schematic netlists at tt_0
+# Both benches at tt_0 on the variant, whose summing switch has no dummies
 figure() {
     signoff sim signoff/variants.toml "$1" --corner tt_0 --schematic > "$scratch/$1.log" 2>&1
     sed -n "s/^$1 tt_0: .*$2=\([-0-9.e+]*\).*\$/\1/p" "$scratch/$1.log"

@@ -1,5 +1,5 @@
 #!/bin/sh
-# Netlist export tests: each case edits a copy of the sizes and must pass or fail as listed
+# Netlist export on edited copies of the sizes
 
 cd "$(dirname "$0")/.." || exit 1
 root=$PWD

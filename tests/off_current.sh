@@ -1,5 +1,5 @@
 #!/bin/sh
-# Second source for the switch bench's off current: the plate switch's two devices in an op deck at ff_60
+# Plate switch off current, op deck against switch bench
 
 cd "$(dirname "$0")/.." || exit 1
 : "${PDK_ROOT:=/opt/pdk}"
@@ -18,8 +18,8 @@ TCL
 set -- $devices
 [ $# -eq 7 ] || { echo "off current: the plate switch size has no $*"; exit 1; }
 
-# Side a at 0.9 V and side b at 0 V, with both gates off; each device's current is read on side b.
-# Each device is its fingers, since a narrow p finger leaks more per um.
+# Both devices off with 0.9 V across, read on side b
+# Each device is split into its fingers, since a narrow p finger leaks more per um.
 cat > "$scratch/op.sp" <<DECK
 Switch devices off at ff_60
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
@@ -44,7 +44,7 @@ DECK
 hand=$(awk '$1 == "off_na" && $2 == "=" { print $3 }' "$scratch/op.log")
 [ -n "$hand" ] || { echo "off current: the op deck gave no figure"; cat "$scratch/op.log"; exit 1; }
 
-# The bench's figure on the schematic netlist
+# Bench on the schematic netlist
 signoff sim signoff/tilsa.toml plate_switch --corner ff_60 --schematic > "$scratch/bench.log" 2>&1
 bench=$(sed -n 's/^plate_switch ff_60: .*ioff_na=\([-0-9.e+]*\).*$/\1/p' "$scratch/bench.log")
 [ -n "$bench" ] || { echo "off current: the switch bench gave no figure"; cat "$scratch/bench.log"; exit 1; }

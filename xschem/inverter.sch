@@ -4,9 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {Each device is a chain of series devices of length l / series, with inner nets nchain and pchain.
-Without series devices MP stands for the p fingers through mult. With them each p finger is a chain
-of its own, as in the layout. The layout's shorted dummies are not drawn here.} -240 -260 0 0 0.25 0.25 {}
+T {With series devices each p finger is a chain of its own, as in the layout.
+The layout's shorted dummies are left out, since LVS drops them.} -240 -260 0 0 0.25 0.25 {}
 N 120 -140 120 -110 {}
 N 120 -50 120 -20 {}
 N 120 20 120 50 {}

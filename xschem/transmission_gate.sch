@@ -4,10 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {One schematic serves every switch role, with the sizes of the role that tilsa_role names.
-MN and MP are their fingers through mult, which LVS merges with the layout's parallel fingers.
-The half-size dummies on side b take up the channel charge that MN and MP release on turn-off.
-They are netlisted only when the role has dummies 1.} -240 -260 0 0 0.25 0.25 {}
+T {Sizes are those of the switch role that tilsa_role names.
+The half-size dummies on side b are netlisted only for a role with dummies 1.} -240 -260 0 0 0.25 0.25 {}
 N 120 -140 120 -110 {lab=b}
 N 120 -50 120 -20 {lab=a}
 N 120 20 120 50 {lab=a}

@@ -1,4 +1,4 @@
-# TILSA xschem setup, loaded with xschem --rcfile xschem/xschemrc
+# TILSA xschem setup
 
 set tilsa_xschem_dir [file dirname [file normalize [info script]]]
 set tilsa_root [file dirname $tilsa_xschem_dir]
@@ -12,14 +12,14 @@ if {![info exists env(PDK)] || $env(PDK) eq {}} {
 }
 source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
 
-# Our folder goes first, so that our symbols shadow any of the same name in the kit's libraries
+# TILSA symbols before the kit's
 set XSCHEM_LIBRARY_PATH $tilsa_xschem_dir:$XSCHEM_LIBRARY_PATH
 
-# The kit's rc opens a TCP listener for a waveform viewer. We clear it because
-# batch runs need no socket, and each run would otherwise hold a port.
+# The kit's waveform-viewer port is cleared, since each batch run would otherwise hold a TCP
+# listener.
 set bespice_listen_port {}
 
-# Block sizes, or the sizes file that TILSA_SIZES names for a variant build
+# Block or variant sizes
 if {[info exists env(TILSA_SIZES)] && $env(TILSA_SIZES) ne {}} {
     source $env(TILSA_SIZES)
 } else {
@@ -27,13 +27,10 @@ if {[info exists env(TILSA_SIZES)] && $env(TILSA_SIZES) ne {}} {
 }
 
 # Series chains
-#
-# CHAINS parallel chains of COUNT series devices are one instance named
-# BASE[N..1], N = CHAINS * COUNT, whose pins take the bundles below. Device k of
-# a chain runs from its inner net k to its inner net k - 1, where net COUNT is
-# HEAD and net 0 is TAIL. Each chain has inner nets of its own, as in the
-# layout, where the series gates of a finger share a diffusion strip that no
-# other finger touches. One device alone gets plain names.
+# CHAINS chains of COUNT series devices are one instance BASE[N..1], N = CHAINS * COUNT.
+# Device k of a chain runs from inner net k to inner net k - 1, where net COUNT is HEAD and
+# net 0 is TAIL. Each chain has inner nets of its own, as each finger of the layout has its
+# own diffusion strip.
 namespace eval tilsa::schematic {}
 
 proc tilsa::schematic::chain_name {base count {chains 1}} {
@@ -78,8 +75,8 @@ proc tilsa::schematic::series {} {
     tilsa::size::get inverter series
 }
 
-# With series devices the p fingers are separate chains, because mult on one
-# chain would join their inner nets. Without them mult stands for the fingers.
+# With series devices the p fingers are separate chains, because mult on one chain would
+# join their inner nets.
 proc tilsa::schematic::pfet_chains {} {
     if {[series] == 1} {
         return 1
@@ -95,8 +92,7 @@ proc tilsa::schematic::series_length {} {
     expr {double([tilsa::size::get inverter l]) / [series]}
 }
 
-# One schematic serves the three switch roles. netlist.sh names the role that it exports
-# in tilsa_role through xschem's --tcl option, and the attributes read that role's sizes.
+# Switch role, set through xschem's --tcl option
 proc tilsa::schematic::role {} {
     if {![info exists ::tilsa_role]} {
         error "tilsa_role names no switch role: export transmission_gate.sch with --tcl {set tilsa_role CELL}"
@@ -104,9 +100,9 @@ proc tilsa::schematic::role {} {
     return $::tilsa_role
 }
 
-# Each device is its fingers through mult, so that a simulation of the schematic sees the
-# finger width, which sets a narrow device's threshold. A dummy is half its device, in half as
-# many fingers of the same width, or one finger of half the width.
+# Each device is its fingers through mult, so that a simulation sees the finger width, which
+# sets a narrow device's threshold. A dummy is half its device, in half as many fingers of the
+# same width, or in one finger of half the width.
 proc tilsa::schematic::fingers {} {
     tilsa::size::get [role] fingers
 }

@@ -1,6 +1,4 @@
-# Sizes of the variant build, which signs off the options that the block sizes leave out.
-# These are series devices in the inverter, the summing-node switch without dummies, and a switch
-# in one finger with dummies.
+# Variant sizes, for the options that the block sizes leave out
 
 source [file join [file dirname [file normalize [info script]]] .. .. design sizes.tcl]
 
