@@ -1,14 +1,14 @@
 Primitives
 ==========
 
-The first three TILSA primitives are the inverter, the transmission gate and the tap ring. Each is a Tcl procedure in namespace ``tilsa`` that Magic runs in batch mode. It checks its parameters, draws a new cell with every port labelled on metal, and returns the cell's name. The block sizes live once in design/sizes.tcl, which the generators and the xschem schematics both read, and LVS compares the two views.
+The first three TILSA primitives are the inverter, the transmission gate and the tap ring. Each is a Tcl procedure in namespace ``tilsa`` that Magic runs in batch mode. It checks its parameters, draws a new cell with every port labelled on metal, and returns the cell's name. The block sizes live once in design/sizes.tcl, which the generators and the xschem schematics both read, and LVS compares the two views. The block that they serve, ``dsm``, is described in the note "Modulator" (doc/dsm.rst).
 
 Inverter
 --------
 
 The n finger and the p fingers are long-channel devices on single diffusion strips. The p fingers alternate source and drain, so the sources sit at both ends. A shorted dummy finger of the same size stands at each end of both rows on its own diffusion, with its gate and both contacts on the rail, and LVS drops it. The n row is inside a p+ tap ring and the p row inside an n-well ring with n+ taps. Sources reach their ring on local interconnect. The input runs on metal 1 and the output on metal 2 in the channel between the two rings, so that the vertical gate and drain wires can cross the rings, which carry metal 1 only on their rail side.
 
-A channel longer than the models allow (20 um) is drawn as a chain of series devices on one diffusion strip, each with its own gate contact. Every p finger is then its own chain, and the schematic draws separate chains as well, because one chain with ``mult`` would join the inner nets of all fingers.
+A channel longer than the models allow (20 um) is drawn as a chain of series devices on one diffusion strip, each with its own gate contact. A dummy finger then has a contact between its series devices, so that each of them is shorted to its rail. Every p finger is then its own chain, and the schematic draws separate chains as well, because one chain with ``mult`` would join the inner nets of all fingers.
 
 .. list-table:: Ports of ``inverter``
    :header-rows: 1
@@ -54,7 +54,7 @@ A channel longer than the models allow (20 um) is drawn as a chain of series dev
      - the 1.8 V low-threshold devices
      - sky130_fd_pr__nfet_01v8_lvt and sky130_fd_pr__pfet_01v8_lvt only
 
-The block size is one n finger and three p fingers of 0.6 um by 20 um. The plan's first size had four p fingers of 0.42 um and put the trip point at 0.559 V at fs_60, above its row. Between sf_0 and fs_60 the trip point spreads by 0.188 V to 0.200 V for every candidate below, nearly the row's whole width, so the n:p ratio must centre that spread on mid-rail. Three p fingers do that. At 0.42 um they would leave the gain-bandwidth at ss_0 and 0.7 V at 0.40 kHz, under its stretch floor, and 0.6 um fingers raise it to 0.81 kHz. The wider fingers also move both ends of the spread a few millivolts further inside the row. The inverter sizing study (the note "Inverter sizing") keeps this cell and builds each of the block's inverters from copies of it, four in I1 and one in each of I0, I2 and J1.
+Between sf_0 and fs_60 the trip point spreads by 0.188 V to 0.200 V for every candidate below, nearly the whole width of the trip_point row, so the n:p ratio must centre that spread on mid-rail. The first size, four p fingers of 0.42 um, leaves the row at fs_60 (finding C1 in the note "Design review findings", doc/design_review.rst). Three p fingers centre the spread. At 0.42 um they lower the gain-bandwidth at ss_0 and 0.7 V, and fingers of 0.6 um double it. The wider fingers also move both ends of the spread a few millivolts further inside the row. The note "Inverter sizing" (doc/sizing.rst) keeps this cell and sets how many copies of it each of the block's inverters gets.
 
 .. list-table:: Inverter candidates, from ``sh sizing/candidates.sh`` on commit 0331e5f (schematic netlists)
    :header-rows: 1
@@ -91,11 +91,11 @@ Transmission gate
 
 The n device sits in a p+ tap ring and the p device above it in an n-well ring. Each is folded into ``fingers`` parallel fingers of equal width, and each row keeps its own channel's pitch. The contact columns climb on metal 1 from the n row to the p row, with one jog each where the two pitches differ, ordered so that no jog crosses another column. The columns alternate between sides a and b, starting with a on the left, and the columns of each side join on a metal 2 bus in the channel between the rings. The gate contacts of each row are joined on metal 1. The n gates reach phi on a wire below the p+ tap ring and the p gates reach phi_bar on a wire above the n-well ring, so that each phase lies along an edge of the cell.
 
-With ``dummies = 1`` an n and a p dummy with every column on b and their gates on the opposite phase cancel the channel charge that the main devices release into b. Each dummy is half its device. It has half as many fingers of the same width, or one finger of half the width when the device has one finger, so odd numbers of fingers above one take no dummies. With one finger, ``wn`` and ``wp`` must be at least 0.84 um, since no model covers a device narrower than 0.42 um. The dummies stand beside an a column of the device, on its right, or on its left when one finger ends the device in b on the right. Each dummy row keeps its own pitch too, the narrower centred under the wider. A dummy finger of the inverter has a contact between its series devices, so that each of them is shorted to its rail.
+With ``dummies = 1`` an n and a p dummy with every column on b and their gates on the opposite phase cancel the channel charge that the main devices release into b. Each dummy is half its device. It has half as many fingers of the same width, or one finger of half the width when the device has one finger, so odd numbers of fingers above one take no dummies. With one finger, ``wn`` and ``wp`` must be at least 0.84 um, since no model covers a device narrower than 0.42 um. The dummies stand beside an a column of the device, on its right, or on its left when one finger ends the device in b on the right. Each dummy row keeps its own pitch too, the narrower centred under the wider.
 
-When the switch opens, phi falls and phi_bar rises. Any difference between the capacitances from b to the two phases therefore puts charge on b, which is the summing node in the block. The fringe of the gates to b balances by construction, since a device gate has b on one side over the full width and a dummy gate has b on both sides over half the width. The wiring is drawn to add no difference. The route that brings phi to the p dummy and the route that brings phi_bar to the n dummy pass the dummy's outer columns at the same distance. Both routes cross both buses, which run on past them to the ring, so that the a bus screens the p dummy from the b bus just as it screens the p device. In the extracted ``summing_switch`` b couples 0.562 fF to phi and 0.564 fF to phi_bar (``signoff extract signoff/tilsa.toml summing_switch`` on commit 3e050e6), against 1.52 fF and 2.17 fF in the first drawing with dummies.
+When the switch opens, phi falls and phi_bar rises. Any difference between the capacitances from b to the two phases therefore puts charge on b, which is the summing node in the block. The fringe of the gates to b balances by construction, since a device gate has b on one side over the full width and a dummy gate has b on both sides over half the width. The wiring is drawn to add no difference. The route that brings phi to the p dummy and the route that brings phi_bar to the n dummy pass the dummy's outer columns at the same distance. Both routes cross both buses, which run on past them to the ring, so that the a bus screens the p dummy from the b bus just as it screens the p device. In the extracted ``summing_switch`` b couples 0.562 fF to phi and 0.564 fF to phi_bar (``signoff extract signoff/tilsa.toml summing_switch`` on commit 3e050e6).
 
-The rows keep their own pitches because diffusion matters on the summing nodes. Its junctions leak into them, most at 60 C. With both rows on the p device's pitch, the n diffusion on the summing switches' nodes was about three times larger, and the first integrator's offset reached 1.75 mV at tt_60 (``signoff run signoff/tilsa.toml`` on commit 46f45f0). The same run with the summing switches' junction areas set to zero in its extracted netlist gave 0.12 mV.
+The n and p rows keep their own pitches because the diffusion on the summing nodes leaks into them through its junctions, most at 60 C. With both rows on the p device's pitch, the n diffusion on the summing switches' nodes would be about three times larger, and the first integrator's offset at tt_60 would rise to the figure of the row "Junction leakage" in the note "Design review findings".
 
 .. list-table:: Ports of the switch cells
    :header-rows: 1
@@ -178,20 +178,20 @@ The block's switches have different jobs, so each role has a size of its own.
      - Switches
      - Sized for
    * - summing_switch
-     - node A to V_R, C_F to v_n, C_F to node A, and C_S1's two V_s1 switches
-     - the first integrator's offset, within an on-resistance at V_R that adds at most 5 % to I1's phase-1 time constant of 17 us at ss_0
+     - node A to V_R (S_AR), C_F to v_n (S_Fn), C_F to node A (S_FA), and C_S1's two V_s1 switches
+     - the first integrator's offset, within the summing_on_resistance row
    * - plate_switch
      - vin and the taps to the four C_S pieces, the rail switches of C_S1, the rail and bit switches of C_S2
      - on-resistance over the input range into a C_S1 half, and off current with the supply across
    * - parking_switch
      - the summing plates of C_S1 and C_S2 to V_R and to the I2 input
-     - on-resistance at V_R that adds at most 5 % to I2's phase-2 time constant at ss_0
+     - the parking_on_resistance row
 
-The summing-node switch sets the offset. Without dummies its charge reaches the input as about 1.25 q/C_S, and the charge of a switch grows with its channel area. Its n device carries it at ss_0, where I1 is slowest, and 8 um gives 277 kohm at V_R against the 354 kohm that 5 % of 17 us into 2.4 pF allows. Its p device carries it at fs, where V_R is high and I1 is four to seventeen times faster, and 1 um keeps the p channel's charge small. Half-size dummies on the summing-node side cancel the rest. The dummies of S_AR and S_FA sit on node A and that of S_Fn on v_n. With the dummy of S_Fn on C_F's side instead, the offset is that of no dummies at all.
+The summing-node switch sets the offset. Without dummies its charge reaches the input as about 1.25 q/C_S, and the charge of a switch grows with its channel area, so the switch is as small as its on-resistance allows. The n device sets the on-resistance at ss_0, where I1 is slowest, and 8 um is the narrowest candidate that meets the summing_on_resistance row there (the switch candidates below). The p device sets it at fs, where V_R is high and I1 is faster, and 1 um keeps the p channel's charge small. Half-size dummies on the summing-node side cancel the rest. The dummies of S_AR and S_FA sit on node A and that of S_Fn on v_n. With the dummy of S_Fn on C_F's side instead, the offset is that of no dummies at all.
 
-C_S1's V_s1 switches take the summing-node cell too, with their dummies on V_s1. The plan counts them as driven-plate switches, whose charge goes into a low-impedance source. At the start of phase 1, though, they close onto I1's output while I1 settles, and at ss_0 and sf_0 the part of their kick that is left at the end of phase 1 stays on C_A and reaches the input unshaped. In schematic-level runs of the first integrator's bench made while sizing, and not kept, a plate switch there moved the offset by about 1 mV at sf_0 and fs_60.
+C_S1's V_s1 switches drive a plate, but they take the summing-node cell too, with their dummies on V_s1. A driven-plate switch puts its charge into a low-impedance source, whereas these close onto I1's output at the start of phase 1 while I1 settles. At ss_0 and sf_0 the part of their kick that is left at the end of phase 1 stays on C_A and reaches the input unshaped. The row "V_s1 switches" in the note "Design review findings" gives the offset that a plate switch there caused.
 
-The plate switch's p device leaks most at fs_60, and more per um in narrow fingers. Folded into four fingers of 1 um, the first plate size leaked 4.26 nA at fs_60 against the 2.8 nA row. Two fingers of 3 um by 3 um leak 2.30 nA, and 16 um of n keeps the largest on-resistance at ss_0 at 2569 kohm, under the 2909 kohm that a C_S1 half allows. The two parking switches of a plate leave equal and opposite charge on it each cycle, so they need no dummies, and 4 um is the smallest n device of the three.
+The plate switch's p device leaks most at fs_60, and more per um in narrow fingers. Folded into four fingers of 1 um, the first plate size leaks past the plate_off_current row at fs_60 (the switch candidates below). Two fingers of 3 um by 3 um meet that row, and 16 um of n keeps the largest on-resistance at ss_0 within the plate_on_resistance_range row. The two parking switches of a plate leave equal and opposite charge on it each cycle, so they need no dummies, and the parking switch has the smallest n device of the three.
 
 .. list-table:: Switch candidates, from ``sh sizing/candidates.sh`` on commit ea51d82 (schematic netlists, fingers through ``mult``)
    :header-rows: 1
@@ -295,7 +295,7 @@ The plate switch's p device leaks most at fs_60, and more per um in narrow finge
      - 1300
      -
 
-The study runs each candidate's exported schematic through the project's benches with the kit's combined models. It picks nothing and gates nothing, and it has no tests of its own. sizing/candidates.txt lists the inverter candidates of the first sizing and the switch candidates above, and the script also prints the sf_0 and fs_0 figures and those at 0.7 V.
+sizing/candidates.sh runs each candidate's exported schematic through the project's benches. sizing/candidates.txt lists the inverter and switch candidates of both tables, and the script also prints the figures at sf_0, fs_0 and 0.7 V that the tables leave out.
 
 Charge and offset
 ~~~~~~~~~~~~~~~~~
@@ -363,7 +363,22 @@ The first integrator's bench, benches/integrator.sp, is the transistor-level fir
      - -0.0030
      - -1.326
 
-The dummies take the systematic offset from 1.85 mV to 9.56 mV down to -0.51 mV to 0.78 mV. The 60 C corners sit about 0.6 mV above the 0 C ones. That part is the leakage of the junctions on the summing nodes, and it does not shrink with the switches' charge. The tt_60 run with the summing switches' junction areas set to zero in its extracted netlist gives 0.12 mV instead of 0.68 mV. Over 40 fixed-seed mismatch samples the offset has a mean of -0.087 mV and a sigma of 0.143 mV at tt_0, and 0.633 mV and 0.179 mV at tt_60, so the mean and three sigma lie between -0.52 mV and 1.17 mV, inside the 3 mV share. The 48 um switch of the first resize gave about 40 mV in a schematic-level integrator without dummies (finding S1 of "Design review of the plan").
+The dummies bring the offset inside the offset_systematic row at every corner. The 60 C corners sit about 0.6 mV above the 0 C ones. That part is the leakage of the junctions on the summing nodes, and it does not shrink with the switches' charge. The tt_60 run with the summing switches' junction areas set to zero in its extracted netlist gives 0.12 mV instead of the figure in the table.
+
+.. list-table:: First integrator's offset over 40 fixed-seed mismatch samples, from the same ``signoff run signoff/tilsa.toml``
+   :header-rows: 1
+
+   * - Corner
+     - Mean (mV)
+     - Sigma (mV)
+   * - tt_0
+     - -0.087
+     - 0.143
+   * - tt_60
+     - 0.633
+     - 0.179
+
+The mean and three sigma lie between -0.52 mV and 1.17 mV, inside the offset_mismatch row.
 
 Tap ring
 --------
@@ -373,7 +388,7 @@ Tap ring
 Rows
 ----
 
-The rows are the project's own, in the configuration of the primitives. They hold at the six corners of the specification and at the skewed corners sf and fs at 0 C and 60 C, which the plan adds as crossings. The stretch rows of the low-voltage mode (VDD 0.7 V, f_ck 2 kHz) are printed in every run at ss_0 and ff_60 and gate nothing. The inverter's current and gain-bandwidth bars come from the sizing study. The other inverter rows were set for the plan's first size and catch a broken cell.
+The rows are the project's own, in the configuration of the primitives. They apply at the six corners of the specification and at the skewed corners sf and fs at 0 C and 60 C. The stretch rows of the low-voltage mode (VDD 0.7 V, f_ck 2 kHz) apply at ss_0 and ff_60 and do not bind. The inverter's current and gain-bandwidth bars come from the sizing study. The other inverter rows were set for the first size and catch a broken cell.
 
 Every simulation of the project, the sizing study's included, uses the models that signoff's decks include, which are the kit's combined set.
 
@@ -391,11 +406,11 @@ Every simulation of the project, the sizing study's included, uses the models th
    * - gain
      - inverter.a0_db
      - at least 40 dB
-     - Floor of the first-look figures (45 dB to 47 dB).
+     - A floor under the first look at the cell, which gave 45 dB to 47 dB.
    * - current
      - inverter.idd_na
      - at most 45 nA
-     - At ff_60 the block's 400 nA less the off switches at their row, the switch gates, the kit cells and the reference charge left 320.9 nA for seven copies of the cell, 45.8 nA each. With the switches sized by role the same sum leaves 48.4 nA each.
+     - A seventh of what the block's 400 nA at ff_60 leaves for the inverters after the off switches at their row, the switch gates, the kit cells and the reference charge. Before the switches were sized by role that was 320.9 nA for seven copies, 45.8 nA each. The budget by role in the note "Inverter sizing" leaves each copy more.
    * - gain_bandwidth
      - inverter.gbp_khz
      - at least 6.6 kHz
@@ -423,7 +438,7 @@ Every simulation of the project, the sizing study's included, uses the models th
    * - offset_systematic
      - integrator.offset_mv
      - -2 mV to 2 mV
-     - The systematic share of the specification's 5 mV offset row (|mean| + 3 sigma).
+     - The systematic share of the specification's 5 mV offset row (\|mean\| + 3 sigma).
    * - offset_mismatch
      - integrator.offset_mv, mean and three sigma of 40 samples at tt_0 and tt_60
      - -3 mV to 3 mV
@@ -441,12 +456,26 @@ Every simulation of the project, the sizing study's included, uses the models th
      - at least 1.47 kHz
      - The 6.6 kHz floor times 2/9, rounded up.
 
-The inverter bench finds the trip point by a coarse and a fine DC sweep and sets the input source from that vector. It then reads the current from the operating point, the gain at 1 mHz and the unity-gain frequency from an AC sweep with 1 pF on the output. Each switch cell's bench (benches/summing_switch.sp, plate_switch.sp and parking_switch.sp, with the measures in benches/switch.sp) holds 1 mV across the closed gate at mid-rail, at V_R and swept over the input range, and takes the largest on-resistance of the sweep. It then opens a second copy onto the held node for the charge. Last it opens the gate, puts the supply on side a and ground on side b and the other way round, reads the current where it leaves the switch on the low side, and prints the larger of the two. The rows of the dummies' charge and of the first integrator's offset are in signoff/tilsa.toml alone, since the variant build draws the summing-node switch without dummies.
+The inverter bench finds the trip point by a coarse and a fine DC sweep and sets the input source from that vector. It then reads the current from the operating point, the gain at 1 mHz and the unity-gain frequency from an AC sweep with 1 pF on the output. Each switch cell's bench (benches/summing_switch.sp, plate_switch.sp and parking_switch.sp, with the measures in benches/switch.sp) holds 1 mV across the closed gate at mid-rail, at V_R and swept over the input range, and takes the largest on-resistance of the sweep. It then opens a second copy onto the held node for the charge. Last it opens the gate, puts the supply on side a and ground on side b and the other way round, reads the current where it leaves the switch on the low side, and prints the larger of the two.
 
 Results
 -------
 
-Figures of run 3, ``signoff run signoff/tilsa.toml`` on commit 3e050e6, on the extracted netlists (capacitance only), at VDD = 0.9 V. The run ended in SIGNOFF PASS with DRC and LVS clean. The inverter measures 1029 um2 and gives the same figures as in run 1 on commit 2e090ef. The summing switch measures 190 um2, the plate switch 194 um2 and the parking switch 91 um2.
+The figures below are those of run 3, ``signoff run signoff/tilsa.toml`` on commit 3e050e6, on the extracted netlists (capacitance only), at VDD = 0.9 V. The run ends in SIGNOFF PASS with DRC and LVS clean.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+   * - inverter
+     - 1029
+   * - summing_switch
+     - 190
+   * - plate_switch
+     - 194
+   * - parking_switch
+     - 91
 
 .. list-table::
    :header-rows: 1
@@ -491,54 +520,68 @@ Figures of run 3, ``signoff run signoff/tilsa.toml`` on commit 3e050e6, on the e
    :header-rows: 1
 
    * - Corner
+     - Summing R_on at V_R (kohm)
+     - Parking R_on at V_R (kohm)
      - Plate R_on mid-rail (kohm)
      - Plate R_on largest (kohm)
      - Summing off current (nA)
      - Plate off current (nA)
      - Parking off current (nA)
    * - tt_0
+     -
+     -
      - 190.7
      - 677.4
      - 0.004998
      - 0.004442
      - 0.002745
    * - tt_60
+     -
+     -
      - 45.82
      - 131.7
      - 0.08596
      - 0.1561
      - 0.06498
    * - ss_0
+     - 277
+     - 651
      - 418.7
      - 2569
      - 0.004027
      - 0.002688
      - 0.002015
    * - ss_60
+     -
+     -
      - 86.11
      - 320.5
      - 0.02612
      - 0.0514
      - 0.01409
    * - ff_0
+     -
+     -
      - 86.93
      - 215.9
      - 0.01684
      - 0.01663
      - 0.01408
    * - ff_60
+     -
+     -
      - 25.04
      - 69.23
      - 0.5923
      - 0.7347
      - 0.5547
 
-The summing switch has 277 kohm at V_R at ss_0 and 11.7 kohm at sf_0, the parking switch 651 kohm and 25.1 kohm. The current spreads 34 times between ss_0 and ff_60. The sizing study sets how many copies of the cell each inverter needs from these two ends, the gain-bandwidth at ss_0 and the current at ff_60.
+The summing and parking rows of on-resistance at V_R apply at ss_0 and sf_0 only. The inverter's current spreads 34 times between ss_0 and ff_60. The sizing study sets how many copies of the cell each inverter needs from these two ends, the gain-bandwidth at ss_0 and the current at ff_60.
 
 Crossings
 ---------
 
-The plan runs each block's shortest bench once at the crossings that the ranges allow. For the cells they are the skewed corners, which the configuration holds as corners, and ss_0 and ff_60 at 0.7 V, which its stretch rows print. The inverter's 0.7 V figures come from run 2, ``signoff sim signoff/tilsa.toml inverter --corner ss_0 --at vdd=0.7`` and the same for ff_60, on the extracted netlists of commit 2e090ef. The trip-point row is for 0.9 V, so its figures at 0.7 V are shown but not judged.
+Each cell's bench also runs at the crossings that the ranges allow. For the cells these are the skewed corners, which the configuration holds as corners, and ss_0 and ff_60 at 0.7 V, where the stretch rows apply. The inverter's skewed corners come from run 1, ``signoff run signoff/tilsa.toml`` on commit 2e090ef, and its 0.7 V figures from run 2, ``signoff sim signoff/tilsa.toml inverter --corner ss_0 --at vdd=0.7`` and the same for ff_60, on the extracted netlists of the same commit. The trip_point row is for 0.9 V, so the trip points at 0.7 V are shown but not judged.
 
 .. list-table:: Inverter
    :header-rows: 1
@@ -639,48 +682,54 @@ The plan runs each block's shortest bench once at the crossings that the ranges 
      -
      -
 
-Every binding row holds at the skewed corners. The trip point comes within 4.8 mV of its upper limit at fs_60 and 7.4 mV of its lower limit at sf_0. At 0.7 V the inverter's gain-bandwidth is 0.80 kHz at ss_0, under the 1.47 kHz that the sizing study's bar gives, and each switch's on-resistance at ss_0 is above its stretch limit, the 0.9 V limit times 9/2. The switches are sized for the binding rows, which a stretch row never moves, and signoff/pending lists these misses.
+Every binding row holds at the skewed corners. The trip point comes within 4.8 mV of its upper limit at fs_60 and 7.4 mV of its lower limit at sf_0. At ss_0 and 0.7 V the inverter's gain-bandwidth is under its stretch row, and each switch's on-resistance is above its stretch row. The switches are sized for the binding rows, which a stretch row never moves, and signoff/pending lists these misses.
 
-The first integrator has capacitors, so its bench also ran at the MIM corners against the transistor corners, outside the configuration, on the extracted netlists of run 3 with the kit's high and low capacitor parameters in place of the nominal ones. Its offset scales with the MIM corner and stays within the 2 mV row.
+The first integrator has capacitors, so its offset also depends on the MIM corner. The figures below come from its bench on the extracted netlists of run 3, outside the configuration, with the kit's high and low capacitor parameters in place of the nominal ones. The nominal figures are those of the first integrator's offset table above. The offset scales with the MIM corner and stays within the offset_systematic row.
 
 .. list-table:: First integrator's offset at the MIM corners (mV)
    :header-rows: 1
 
    * - Corner
-     - MIM nominal
      - MIM high
      - MIM low
    * - tt_0
-     - -0.059
      - -0.047
      - -0.073
    * - tt_60
-     - 0.678
      - 0.567
      - 0.822
    * - ss_0
-     - -0.226
      - -0.187
      - -0.266
    * - ff_60
-     - 0.783
      - 0.656
      - 0.950
    * - sf_0
-     - -0.513
      - -0.454
      - -0.588
    * - fs_60
-     - 0.697
      - 0.566
      - 0.863
 
-In the low-voltage mode, at 0.7 V and 2 kHz, the offset is -0.35 mV at ss_0 and 3.94 mV at ff_60 (run 3's stretch row). The junctions of the summing nodes leak for 9/2 times longer a cycle, and the ff_60 run with the summing switches' junction areas set to zero in its extracted netlist gives 1.40 mV. signoff/pending lists the miss.
+.. list-table:: First integrator's offset in the low-voltage mode, 0.7 V and 2 kHz (mV), run 3's stretch row and the same run with the summing switches' junction areas set to zero in its extracted netlist
+   :header-rows: 1
+
+   * - Corner
+     - Offset
+     - Without the summing switches' junctions
+   * - ss_0
+     - -0.35
+     -
+   * - ff_60
+     - 3.94
+     - 1.40
+
+The junctions of the summing nodes leak for 9/2 times longer a cycle, so the offset at ff_60 misses its stretch row. signoff/pending lists the miss.
 
 Second source
 -------------
 
-The gain-bandwidth was compared with gm/(2 pi 1 pF), with gm the sum of both devices' gm at the trip point from the operating point of the schematic netlist. The gain was compared with the slope of the fine DC sweep at the trip point. Both were run with ngspice on the exported schematic netlist of the plan's first size (four p fingers of 0.42 um), on commit dcecead, without wiring capacitance.
+The gain-bandwidth was compared with gm/(2 pi 1 pF), with gm the sum of both devices' gm at the trip point from the operating point of the schematic netlist. The gain was compared with the slope of the fine DC sweep at the trip point. Both were run with ngspice on the exported schematic netlist of the first size (four p fingers of 0.42 um), on commit dcecead, without wiring capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -710,15 +759,38 @@ The gain-bandwidth was compared with gm/(2 pi 1 pF), with gm the sum of both dev
      - 46.62
      - 46.62
 
-For the block size, tests/gain_bandwidth.sh repeats the gain-bandwidth comparison at ss_0 on every ``make unit``. It holds the output at the bench's trip point, steps the input 1 mV either side, and takes gm from the change of the output current. On commit f23114b, gm/(2 pi 1 pF) is 8.434 kHz and the bench gives 8.422 kHz. The test fails when the two differ by more than 25 %.
+For the block size, four tests compare a bench with a second source and fail when the two differ by more than the tolerance in the table below. tests/gain_bandwidth.sh holds the output at the bench's trip point at ss_0, steps the input 1 mV either side, and takes gm from the change of the output current. tests/off_current.sh builds an op deck of the plate switch's two devices, finger by finger, at ff_60, both off with 0.9 V across, sums their currents, and compares them with the plate switch's bench on the schematic netlist at ff_60 under ``signoff sim``. tests/integrator_charge.sh compares the first integrator's offset with the charge of one summing-node switch times 1.25/C_S, both on the variant build's schematic netlists at tt_0, where the summing-node switch has no dummies. The cases of tests/cases/integrator_bench.txt move vin by 2 mV and by -2 mV with ideal switches, conductances that follow phi and carry no charge, and the bench must print the shift.
 
-The off current is compared on every ``make unit`` by tests/off_current.sh. It builds an op deck of the plate switch's two devices, finger by finger, at ff_60, both off with 0.9 V across, and sums their currents. It then runs the plate switch's bench on the schematic netlist at ff_60 with ``signoff sim`` and fails when the two differ by more than 25 %. The op deck gives 0.7390 nA and the bench 0.7347 nA.
+.. list-table::
+   :header-rows: 1
 
-The first integrator's offset is compared on every ``make unit`` by tests/integrator_charge.sh with the charge of one summing-node switch times 1.25/C_S. Both run on the variant build's schematic netlists at tt_0, where the summing-node switch has no dummies. The switch bench gives -2.855 fC and the hand figure is 6.045 mV, against 6.036 mV from the integrator bench. The test fails when the two differ by more than 25 %. On the extracted variant cells of run 3 the same comparison gives -2.968 fC, 6.28 mV by hand and 6.14 mV from the bench.
+   * - Test
+     - Bench
+     - Second source
+     - Tolerance
+     - Commit
+   * - tests/gain_bandwidth.sh
+     - 8.422 kHz
+     - 8.434 kHz, gm/(2 pi 1 pF)
+     - 25 %
+     - f23114b
+   * - tests/off_current.sh
+     - 0.7347 nA
+     - 0.7390 nA, op deck
+     - 25 %
+     - e4f8b34
+   * - tests/integrator_charge.sh
+     - 6.036 mV
+     - 6.045 mV, from -2.855 fC of the switch bench
+     - 25 %
+     - e4f8b34
+   * - tests/cases/integrator_bench.txt, vin moved by 2 mV and by -2 mV
+     - 1.977 mV and -1.970 mV
+     - the applied shift
+     - 5 %
+     - e4f8b34
 
-The cases of tests/cases/integrator_bench.txt move vin by 2 mV and by -2 mV with ideal switches, conductances that follow phi and carry no charge, and the bench must print the shift within 5 %. It prints 1.977 mV and -1.970 mV, 1.3 % short because of I1's finite gain.
-
-The figures of these three tests come from their runs on commit e4f8b34.
+The integrator bench prints the shift 1.3 % short because of I1's finite gain. On the extracted variant cells the hand figure is 6.28 mV, against the bench's offset at tt_0 without dummies in the first integrator's offset table.
 
 Tests
 -----
@@ -730,9 +802,9 @@ tests/bench_cases.sh runs a bench deck with the stand-in cells of a case list. T
 Variant build
 -------------
 
-The block sizes leave out three options, series devices, the summing-node switch without dummies and a switch of one finger with dummies. signoff/variants.toml signs them off with the same corners, benches and rows, on cells drawn from the sizes in tests/cases/variant_sizes.tcl: an inverter of two 20 um devices in series per finger (l = 40 um, the block size's three p fingers of 0.6 um), the summing switch without dummies, and the parking switch in one finger with dummies. ``make`` builds this variant into build/variants beside the block-size cells. The rows of the dummies' charge and of the first integrator's offset stay in signoff/tilsa.toml, and the variant's summing switch gives the offset without dummies in the table above.
+The block sizes leave out series devices, the summing-node switch without dummies and a switch of one finger with dummies. signoff/variants.toml signs these options off with the same corners, benches and rows, on cells drawn from the sizes in tests/cases/variant_sizes.tcl. They are an inverter of two 20 um devices in series per finger (l = 40 um, with the block size's three p fingers of 0.6 um), the summing switch without dummies, and the parking switch in one finger with dummies. ``make`` builds this variant into build/variants beside the block-size cells. The rows of the dummies' charge and of the first integrator's offset stay in signoff/tilsa.toml, and the variant's summing switch gives the offset without dummies in the table above.
 
-``signoff run signoff/variants.toml`` on commit 3e050e6 ends in SIGNOFF OPEN with DRC and LVS clean. The inverter measures 2021 um2, the summing switch 105 um2 and the parking switch 155 um2. The inverter's figures are those of ``signoff run signoff/variants.toml`` on commit 2e090ef.
+``signoff run signoff/variants.toml`` on commit 3e050e6 ends in SIGNOFF OPEN with DRC and LVS clean. There the inverter measures 2021 um2, the summing switch 105 um2 and the parking switch 155 um2. The inverter figures below come from ``signoff run signoff/variants.toml`` on commit 2e090ef.
 
 .. list-table::
    :header-rows: 1
@@ -773,7 +845,7 @@ The block sizes leave out three options, series devices, the summing-node switch
      - 18.47
      - 69.93
 
-Doubling the channel halves the current and the gain-bandwidth and adds 3.7 dB to 4.9 dB of gain. It also takes the gain-bandwidth at ss_0 and 0.7 V to 0.443 kHz. The variant's 4.56 kHz at ss_0 misses the 6.6 kHz gain-bandwidth row that the sizing study set. The block does not use this variant, and signoff/pending lists the miss.
+Doubling the channel halves the current and the gain-bandwidth and adds 3.7 dB to 4.9 dB of gain. It also takes the gain-bandwidth at ss_0 and 0.7 V to 0.443 kHz. At ss_0 the variant misses the gain_bandwidth row. The block does not use this variant, and signoff/pending lists the miss.
 
 Open items
 ----------
