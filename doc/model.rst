@@ -1,7 +1,7 @@
 Behavioural model
 =================
 
-The behavioural model holds the loops of ``dsm`` and ``dsm_nofir`` in two forms. The difference equations (model/loop.py) are the loop of the plan in volts, with the single-bit quantizer. The charge model (model/circuit.py) tracks every capacitor of both integrators through both phases, so that finite inverter gain, trip points, parasitic capacitance, settling and kT/C noise act where they act in the circuit. With ideal inverters the two forms give the same bits and the same V_s1[n] and V_s2[n]. The spectrum and step measures (model/spectrum.py, model/steps.py) serve the model here and the sinad and steps benches later. Everything is Python on numpy, scipy and sympy, in a virtual environment that the Makefile makes from model/requirements.txt.
+The behavioural model holds the loops of ``dsm`` and ``dsm_nofir`` in two forms. The difference equations (model/loop.py) are the loop of ``dsm`` in volts, with the single-bit quantizer. The charge model (model/circuit.py) tracks every capacitor of both integrators through both phases, so that finite inverter gain, trip points, parasitic capacitance, settling and kT/C noise act where they act in the circuit. With ideal inverters the two forms give the same bits and the same V_s1[n] and V_s2[n]. The spectrum and step measures (model/spectrum.py, model/steps.py) serve the model here and the sinad and steps benches later. Everything is Python on numpy, scipy and sympy, in a virtual environment that the Makefile makes from model/requirements.txt.
 
 ``make model`` writes build/model/figures.json and build/model/locus.png, and fails if doc/locus.png is not equal to the picture just drawn. ``make doc/locus.png`` refreshes the committed picture. The figures in this note come from ``make model`` on commit f51ca6f.
 
@@ -32,9 +32,11 @@ With V_FS = VDD and the taps at the rails, this gives
    V_s1[n+1] = V_s1[n] + b1 (vin[n] - VDD/2) - a1 (VDD (v[n] + v[n-1] + v[n-2] + v[n-3]) / 4 - VDD/2)
    V_s2[n+1] = V_s2[n] + c1 (V_s1[n] - VDD/2) - a2 (VDD v[n] - VDD/2)
 
-whose denominator is the fifth-order D(z) of the reference paper's Eq. 1 and 2. In ``dsm_nofir`` the four taps carry v[n]. dout is D1's output, so it carries v[n] during cycle n+1.
+whose denominator is the fifth-order D(z) of Eq. 1 and 2 of "Ultralow-Power Inverter-Based Delta-Sigma Modulator for Wearable Applications", the reference paper. In ``dsm_nofir`` the four taps carry v[n]. dout is D1's output, so it carries v[n] during cycle n+1.
 
-The charge model adds these parameters to the counts of the plan (C_S 48 units, C_A 192, C_F 384, C_S1 32, C_S2 16, C_F2 65, 12.3 fF each).
+A flip-flop in front of tap 0 (``late=True``, finding O3 in the note "Design review findings", doc/design_review.rst) moves V_s1 to 0.168 V to 0.737 V with the block's capacitor ratios on the stimulus of the figures below, outside the window, where the block's timing keeps it within 0.260 V to 0.643 V.
+
+The charge model's default capacitors are the block's unit counts and unit capacitance, the same as in design/sizes.tcl (the note "Modulator", doc/dsm.rst). It adds these parameters.
 
 .. list-table::
    :header-rows: 1
@@ -67,7 +69,7 @@ The charge model adds these parameters to the counts of the plan (C_S 48 units, 
 Figures
 -------
 
-The paper's coefficients are those of Section II-B: a1 = b1 = 0.1621 and c1 = 0.5195, with a2 = 0.1684 for the FIR-less loop and 0.3368 for the FIR loop. The stimulus is that of Section II-C, V_p = V_FS/3 = 0.3 V at f_ck/3840, over four input periods after 256 cycles of start-up.
+The paper's coefficients are those of its Section II-B, a1 = b1 = 0.1621 and c1 = 0.5195, with a2 = 0.1684 for the FIR-less loop and 0.3368 for the FIR loop. The stimulus is that of Section II-C, V_p = V_FS/3 = 0.3 V at f_ck/3840, over four input periods after 256 cycles of start-up.
 
 .. list-table::
    :header-rows: 1
@@ -97,10 +99,10 @@ The paper's coefficients are those of Section II-B: a1 = b1 = 0.1621 and c1 = 0.
      - 3.391
      - 3.47
      - kq_at_a2_0p3368
-   * - k_q at which the loop becomes unstable, a2 = 0.3368
-     - 5.938
+   * - k_q at a2 = 0.3368 with the coefficients of the paper's Fig. 2
+     - 3.348
      -
-     - kq_unstable_at_a2_0p3368
+     - kq_at_a2_0p3368_figure2_set
    * - Final a1 = b1, c1, a2 by scaling the states
      - 0.125, 0.494, 0.2470
      - 0.125, 0.494, 0.246
@@ -109,10 +111,6 @@ The paper's coefficients are those of Section II-B: a1 = b1 = 0.1621 and c1 = 0.
      - 128
      - 128
      - min_osr_12enob
-   * - SQNR at OSR 256
-     - 100.1 dB
-     -
-     - sqnr_db_osr256
    * - Standard deviation of SINAD over 40 records of 8192 cycles
      - 1.78 dB
      -
@@ -122,24 +120,24 @@ The paper's coefficients are those of Section II-B: a1 = b1 = 0.1621 and c1 = 0.
      - 89.15 dB
      - eq11_stnr_db
 
-The FIR-less largest step is set by a1 alone. It is reached when the input is at a peak and the bit is at the opposite rail, a1 (VDD/2 + V_p)/VDD = 13.51 %, which the model meets exactly.
+The FIR-less largest step is set by a1 alone. It is reached when the input is at a peak and the bit is at the opposite rail, a1 (VDD/2 + V_p)/VDD, which is exactly the model's figure in the table.
 
-The final set comes from scaling V_s1 by k1 = 0.125/0.1621 = 0.7711 and V_s2 by k2 = 0.7333, which brings c1 to 0.494. A single-bit quantizer ignores the scale of V_s2, so the scaled loop gives the same bits (0 of 15616 changed in the model), and its range occupation falls by k1 to 42.7 %, inside the 50 % that the window of 0.225 V to 0.675 V allows.
+The final set comes from scaling V_s1 by k1 = 0.7711, the final a1 over the paper's, and V_s2 by k2 = 0.7333, which brings c1 to its final value. A single-bit quantizer ignores the scale of V_s2, so the scaled loop gives the same bits (0 of 15616 changed in the model), and its range occupation falls by k1 to 42.7 %, inside the 50 % that the specification's swing rows allow.
 
 Against the paper
 -----------------
 
 The figures below differ from the paper's. All but the last are explained.
 
-- The range occupation (55.3 % against near 67 %) and the FIR-less step (13.51 % against 14.4 %) both match the paper at V_p = 0.35 V rather than 0.3 V. There the model gives 65.3 % with the FIR, 14.41 % without it and 4.84 % with it (keys ``*_350mv_pct``), all three as the paper states. The FIR-less step cannot reach 14.4 % at 0.3 V with a1 = 0.1621 by the formula above, so we take the paper's Fig. 3 to have been made with a larger input than its caption gives. Our own scaling to the final set therefore has more room than the paper's, whose 67 % times k1 is 51.7 %.
-- k_q is 3.391 against 3.47, 2.3 % low. The paper does not give the stimulus or record length of its k_q. With the set of Fig. 2 (a1 = 0.1253, c1 = 0.4938) the model gives 3.348 (kq_at_a2_0p3368_figure2_set). Both sit well inside the stable region.
-- The scaled a2 is 0.2470 against the paper's 0.246, 0.4 % apart. The paper's three-digit values do not all follow from one pair of scale factors. The block uses 16/65 = 0.24615, within the specification's 1.5 %.
-- Eq. 11 gives 88.74 dB against the paper's 89.15 dB, with the paper's own kT of 4.11e-21 J. The paper's figure would follow from a kT 9 % lower than the one it states, and we found no other cause in the text. The 0.41 dB stays unexplained. At the block's C_S = 0.59 pF and C_A = 2.36 pF and 60 C the same formula gives 88.18 dB.
+- The range occupation with the FIR and the FIR-less step both match the paper at V_p = 0.35 V rather than 0.3 V. There the model gives 65.3 % range occupation with the FIR, and largest steps of 14.41 % without it and 4.84 % with it (keys ``*_350mv_pct``), all three as the paper states. The FIR-less step cannot reach the paper's figure at 0.3 V by the formula above, so we take the paper's Fig. 3 to have been made with a larger input than its caption gives. Our own scaling to the final set therefore has more room than the paper's, whose range occupation times k1 is 51.7 %.
+- k_q is 2.3 % below the paper's. The paper does not give the stimulus or record length of its k_q. With the coefficients of its Fig. 2 the model's k_q is lower still. Both sit well inside the stable region.
+- The scaled a2 is 0.4 % above the paper's. The paper's three-digit values do not all follow from one pair of scale factors. The block uses 16/65 = 0.24615, within the specification's a2 row.
+- Eq. 11 gives 0.41 dB less than the paper, with the paper's own kT of 4.11e-21 J. The paper's figure would follow from a kT 9 % lower than the one it states, and we found no other cause in the text. The difference stays unexplained. At the block's C_S = 0.59 pF and C_A = 2.36 pF and 60 C the same formula gives 88.18 dB.
 
 Root locus
 ----------
 
-sympy multiplies D(z) out to a polynomial in z and checks that it is of fifth order with the FIR and second order without it. Its roots are then found with numpy on a grid of k_q and refined by bisection to 1e-6. For a1 = b1 = 0.1253 and c1 = 0.4938 the loop with the FIR becomes unstable at k_q = 2/a2 for every a2 from 0.2 to 0.6, because F(-1) = 0 and a root leaves the unit circle through z = -1. Below a2 = 2.5 a1 c1 = 0.155 the double root at z = 1 moves outward for small k_q, so there the stable region no longer starts at k_q = 0.
+sympy multiplies D(z) out to a polynomial in z and checks that it is of fifth order with the FIR and second order without it. Its roots are then found with numpy on a grid of k_q and refined by bisection to 1e-6. For a1 = b1 = 0.1253 and c1 = 0.4938 the loop with the FIR becomes unstable at k_q = 2/a2 for every a2 from 0.2 to 0.6, because F(-1) = 0 and a root leaves the unit circle through z = -1. Below a2 = 2.5 a1 c1 = 0.155 the double root at z = 1 moves outward for small k_q, so there the stable region no longer starts at k_q = 0. The edge at a2 = 0.3368 is written as ``kq_unstable_at_a2_0p3368``.
 
 .. list-table::
    :header-rows: 1
@@ -186,17 +184,17 @@ The ideal loop with the block's capacitor ratios ran 65536 cycles with a 0.3 V t
      - 100.1
      - 111.8
 
-12 ENOB needs 74.0 dB, so OSR 128 is the smallest power of two that reaches it, as in the paper. The rise averages 14.4 dB an octave from 32 to 512, close to the 15 dB of a second-order loop.
+12 ENOB needs 74.0 dB, which sets the smallest power-of-two OSR in the table of figures, as in the paper. The figure at OSR 256 is written as ``sqnr_db_osr256``. The rise averages 14.4 dB an octave from 32 to 512, close to the 15 dB of a second-order loop.
 
 SINAD scatter
 -------------
 
-The charge model ran 40 records of 8192 cycles after 256 cycles of start-up, with the seeds 1 to 40 for the kT/C noise at 300 K, a gain of 196 for both inverters (45.9 dB, the first size at tt_0) and a tone at bin 3. SINAD had a mean of 89.3 dB, a standard deviation of 1.78 dB, and a range of 84.9 dB to 92.3 dB. A record of 2048 cycles cannot be measured at all, because its band holds bins 0 to 4 and the tone's three bins leave no noise bin, so the spectrum measure refuses it. This is why the sinad bench uses 8192 cycles in both forms (finding O1 of "Design review of the plan").
+The charge model ran 40 records of 8192 cycles after 256 cycles of start-up, with the seeds 1 to 40 for the kT/C noise at 300 K, a gain of 196 for both inverters (45.9 dB, the first size at tt_0) and a tone at bin 3. SINAD had a mean of 89.3 dB and a range of 84.9 dB to 92.3 dB, and its standard deviation is in the table of figures. A record of 2048 cycles cannot be measured at all, because its band holds bins 0 to 4 and the tone's three bins leave no noise bin, so the spectrum measure refuses it. This is why the sinad bench uses 8192 cycles in both forms (finding O1).
 
 Settling of the first size
 --------------------------
 
-The charge model gives the phase length over the time constant for each inverter and phase. For the first size at ss_0 (5.124 kHz into 1 pF, from the signed-off inverter bench) and without the inverters' input capacitance, I1 gets 0.60 time constants in phase 1 and 2.97 in phase 2, and I2 2.94 in phase 2. Phase 1 is the slow one for I1. There it drives C_S1 and C_F in series with C_A, about 1.98 pF, with a feedback factor of C_F/(C_F + C_A) = 0.67. At the start of phase 1 the charge that C_S1's halves bring from vdd and vss lands on the I1 output, so phase 1 has a step to settle as well. The note "Inverter sizing" gives SINAD against these time constants with the inverter's large-signal transfer.
+The charge model gives the phase length over the time constant for each inverter and phase. For the first size at ss_0 (5.124 kHz into 1 pF, from the inverter bench of that size) and without the inverters' input capacitance, I1 gets 0.60 time constants in phase 1 and 2.97 in phase 2, and I2 2.94 in phase 2. Phase 1 is the slow one for I1. There it drives C_S1 and C_F in series with C_A, about 1.98 pF, with a feedback factor of C_F/(C_F + C_A) = 0.67. At the start of phase 1 the charge that C_S1's halves bring from vdd and vss lands on the I1 output, so phase 1 has a step to settle as well. The note "Inverter sizing" gives SINAD against the time constants of the block's cell with the inverter's large-signal transfer.
 
 Settling along the transfer
 ---------------------------
@@ -204,8 +202,6 @@ Settling along the transfer
 With a transfer F, an inverter in a phase delivers charge q to its output at the rate -F(e) - g_o (v_out - V_trip). The input error e and the output both move linearly with q, by the capacitors of that phase, so the rate is a function of e alone and e falls towards the root of that function. The model takes the fall in geometric steps of 5 % of the remaining error, with the duration of each step from the rate at both of its ends, and ends with an exponential once the error is under 0.2 mV, where F is its tangent. Past the ends of the sweep, where a kick through C_F takes the input beyond a rail, the current follows the end slope. I1 and I2 share no capacitor within a phase, so each settles on its own.
 
 tests/model/test_settling.py holds the method to two closed forms. A linear transfer gives the single-pole model's V_s1 within 10 nV over 1024 cycles, and a sinh law 2 I_0 sinh(e/a) ends each phase within 0.1 % of a tanh(e/2a) that falls as exp(-2 I_0 s t / a).
-
-A flip-flop in front of tap 0 (``late=True``, finding O3 of "Design review of the plan") moves V_s1 to 0.168 V to 0.737 V on the same stimulus, outside the window, where the plan's timing keeps it within 0.260 V to 0.643 V.
 
 Spectrum and step measures
 --------------------------
@@ -219,7 +215,7 @@ benches/fft.py is the sinad bench's post script. It reads ``dout.txt`` from the 
 Tests
 -----
 
-tests/model holds 51 unit tests, run by ``make unit``. One of them makes the figures and checks that every key that later work reads is written as a number.
+tests/model holds 51 unit tests. One of them makes the figures and checks that every key that later work reads is written as a number.
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +230,7 @@ tests/model holds 51 unit tests, run by ``make unit``. One of them makes the fig
    * - Charge model
      - The difference equations give the same bits and the same V_s1[n] and V_s2[n], with the FIR and without it.
    * - Offsets and centring
-     - A trip-point difference of I0 and I1 of 20 mV either way leaves the bit density within 0.5 mV of the input (CDS). A difference of I2 and I0 of 10 mV either way moves V_s1 by (1 + a2/c1) times it, as the plan says, within 1 mV.
+     - A trip-point difference of I0 and I1 of 20 mV either way leaves the bit density within 0.5 mV of the input (CDS). A difference of I2 and I0 of 10 mV either way moves V_s1 by (1 + a2/c1) times it, as the note "Modulator" says, within 1 mV.
    * - Settling
      - The time constants of both phases against C/(beta gm) by hand.
    * - Largest step, range occupation
