@@ -45,7 +45,7 @@ Clocking
 
 A cycle is phase 1 while clk is high and phase 2 while clk is low. A non-overlap generator of kit nor2, inverter and buf_1 cells makes both phases and their complements, with a gap between them, and early copies for the switches on the summing nodes (v_n, node A and I2's input). Those switches open first, so the switches on the driven plates set the sampling instant, and the charge of a driven-plate switch then goes into a low-impedance source instead of an integrator. The gap has no kit delay cells, because at 0.7 V and ss_0 two of them would take most of a phase of the 2 kHz clock (finding L3).
 
-The flip-flops are clocked by the rising edge of phase 1, one gap after clk rises, so that a tap never moves while the switches of phase 2 conduct (finding S5).
+D1 to D3 take the rising edge of phase 1 as their clock. That edge comes a gap later than the rising edge of clk, by which time every switch of phase 2 is open, so no tap moves while charge is still being integrated (finding S5).
 
 .. list-table:: Ports of ``dsm``
    :header-rows: 1
@@ -58,10 +58,10 @@ The flip-flops are clocked by the rising edge of phase 1, one gap after clk rise
      - Analog input between the rails, mid-scale at VDD/2
    * - clk
      - input
-     - Master clock, 50 % duty, rail to rail. Phase 1 is clk high and phase 2 clk low
+     - Clock with equal halves, swinging between the rails. While it is high the block is in phase 1
    * - dout
      - output
-     - Bitstream from D1. It changes one non-overlap gap after clk rises and is read on the falling edge
+     - D1's output. Each new bit appears a non-overlap gap after the rising edge of clk, so a reader samples it on the falling edge
    * - vdd
      - supply
      - Supply of every branch, the DAC reference included

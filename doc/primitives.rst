@@ -456,7 +456,7 @@ Every simulation of the project, the sizing study's included, uses the models th
      - at least 1.47 kHz
      - The 6.6 kHz floor times 2/9, rounded up.
 
-The inverter bench finds the trip point by a coarse and a fine DC sweep and sets the input source from that vector. It then reads the current from the operating point, the gain at 1 mHz and the unity-gain frequency from an AC sweep with 1 pF on the output. Each switch cell's bench (benches/summing_switch.sp, plate_switch.sp and parking_switch.sp, with the measures in benches/switch.sp) holds 1 mV across the closed gate at mid-rail, at V_R and swept over the input range, and takes the largest on-resistance of the sweep. It then opens a second copy onto the held node for the charge. Last it opens the gate, puts the supply on side a and ground on side b and the other way round, reads the current where it leaves the switch on the low side, and prints the larger of the two.
+The inverter bench finds the trip point by a coarse and a fine DC sweep, the search of benches/trip_point.sp that the sizing study shares, and sets the input source from that vector. It then reads the current from the operating point, the gain at 1 mHz and the unity-gain frequency from an AC sweep with 1 pF on the output. Each switch cell's bench (benches/summing_switch.sp, plate_switch.sp and parking_switch.sp, with the measures in benches/switch.sp) holds 1 mV across the closed gate at mid-rail, at V_R and swept over the input range, and takes the largest on-resistance of the sweep. It then opens a second copy onto the held node for the charge. Last it opens the gate, puts the supply on side a and ground on side b and the other way round, reads the current where it leaves the switch on the low side, and prints the larger of the two.
 
 Results
 -------
@@ -670,7 +670,7 @@ Each cell's bench also runs at the crossings that the ranges allow. For the cell
    * - ss_0, 0.7 V
      - 6150
      - 14126
-     - 24289
+     - 24288
      -
      -
      -
@@ -759,7 +759,7 @@ The gain-bandwidth was compared with gm/(2 pi 1 pF), with gm the sum of both dev
      - 46.62
      - 46.62
 
-For the block size, four tests compare a bench with a second source and fail when the two differ by more than the tolerance in the table below. tests/gain_bandwidth.sh holds the output at the bench's trip point at ss_0, steps the input 1 mV either side, and takes gm from the change of the output current. tests/off_current.sh builds an op deck of the plate switch's two devices, finger by finger, at ff_60, both off with 0.9 V across, sums their currents, and compares them with the plate switch's bench on the schematic netlist at ff_60 under ``signoff sim``. tests/integrator_charge.sh compares the first integrator's offset with the charge of one summing-node switch times 1.25/C_S, both on the variant build's schematic netlists at tt_0, where the summing-node switch has no dummies. The cases of tests/cases/integrator_bench.txt move vin by 2 mV and by -2 mV with ideal switches, conductances that follow phi and carry no charge, and the bench must print the shift.
+For the block size, three tests compare a bench with a second source and fail when the two differ by more than the tolerance in the table below. The inverter cell's AC gm at its trip point is compared with the slope of its DC transfer at every sizing corner by the sizing study (the note "Inverter sizing"). tests/off_current.sh builds an op deck of the plate switch's two devices, finger by finger, at ff_60, both off with 0.9 V across, sums their currents, and compares them with the plate switch's bench on the schematic netlist at ff_60 under ``signoff sim``. tests/integrator_charge.sh compares the first integrator's offset with the charge of one summing-node switch times 1.25/C_S, both on the variant build's schematic netlists at tt_0, where the summing-node switch has no dummies. The cases of tests/cases/integrator_bench.txt move vin by 2 mV and by -2 mV with ideal switches, conductances that follow phi and carry no charge, and the bench must print the shift.
 
 .. list-table::
    :header-rows: 1
@@ -769,11 +769,6 @@ For the block size, four tests compare a bench with a second source and fail whe
      - Second source
      - Tolerance
      - Commit
-   * - tests/gain_bandwidth.sh
-     - 8.422 kHz
-     - 8.434 kHz, gm/(2 pi 1 pF)
-     - 25 %
-     - f23114b
    * - tests/off_current.sh
      - 0.7347 nA
      - 0.7390 nA, op deck
@@ -785,12 +780,12 @@ For the block size, four tests compare a bench with a second source and fail whe
      - 25 %
      - e4f8b34
    * - tests/cases/integrator_bench.txt, vin moved by 2 mV and by -2 mV
-     - 1.977 mV and -1.970 mV
+     - 1.967 mV and -1.965 mV at tt_0
      - the applied shift
      - 5 %
-     - e4f8b34
+     - c5ebe7b
 
-The integrator bench prints the shift 1.3 % short because of I1's finite gain. On the extracted variant cells the hand figure is 6.28 mV, against the bench's offset at tt_0 without dummies in the first integrator's offset table.
+The integrator bench prints the shift 1.6 % short because of I1's finite gain. On the extracted variant cells the hand figure is 6.28 mV, against the bench's offset at tt_0 without dummies in the first integrator's offset table.
 
 Tests
 -----

@@ -1,30 +1,27 @@
 Inverter sizing
 ===============
 
-Every inverter of the block is built from copies of one drawn cell, the ``inverter`` primitive at its block size: one n finger and three p fingers of 0.6 um by 20 um, nfet_01v8_lvt and pfet_01v8_lvt. The copies of an inverter are wired in parallel as separate instances. The study decides how many copies each inverter gets. Settling of the first integrator at ss_0 asks for current, and the specification's 400 nA supply row at ff_60 limits it.
+Every inverter of the block is built from copies of one drawn cell, the ``inverter`` primitive at its block size in design/sizes.tcl: one n finger and three p fingers of 0.6 um by 20 um, nfet_01v8_lvt and pfet_01v8_lvt. The copies of an inverter are wired in parallel as separate instances. The study decides how many copies each inverter gets. Settling of the first integrator at ss_0 asks for current, and the specification's supply_current row at ff_60 limits it.
 
 .. list-table:: Decision, in design/sizes.tcl (``inverters``)
    :header-rows: 1
 
    * - Inverter
      - Copies
-     - Current at ff_60
      - Reason
    * - I1
      - 4
-     - 151.2 nA
-     - SINAD with the FIR keeps 3 dB of margin over the specification's 68 dB at ss_0 from 3.14 copies on
+     - SINAD with the FIR keeps 3 dB of margin over the specification's sinad row at ss_0 from 3.14 copies on
    * - I0, I2, J1
      - 1 each
-     - 37.8 nA each
      - Same drawn cell as I1, so the trip points match to first order. One copy of I2 costs under 0.3 dB of SINAD at ss_0
 
-I1's four copies amount to 2.4 um of n channel and 7.2 um of p channel at L = 20 um, a W/L of 0.12 on the n side and 0.36 on the p side, and every other inverter to a quarter of that. With these copies the model gives 76.0 dB with the FIR and 75.4 dB without it at ss_0, the slowest corner. The block draws an estimated 296.6 nA at ff_60, 103.4 nA under the limit, and the short-channel fault lifts it 353.9 nA past the limit. Every figure in this note comes from ``make sizing`` on commit dcf5322 unless a table names another run. The budget and the short-channel fault come from ``make sizing`` on commit 3e050e6, after the switches were sized by role.
+I1's four copies amount to 2.4 um of n channel and 7.2 um of p channel at L = 20 um, a W/L of 0.12 on the n side and 0.36 on the p side, and every other inverter to a quarter of that. The SINAD that the model gives with these copies at every corner, the block's supply current at ff_60 and the short-channel fault's catch condition are in the sections below. Every figure in this note comes from ``make sizing`` on commit dcf5322 unless a table names another run.
 
 Running the study
 -----------------
 
-``make sizing`` runs four steps into build/sizing and writes build/sizing/inverter.json. It needs the extracted inverter of ``signoff run signoff/tilsa.toml``, so ``make test`` runs it after signoff. The four steps take about 7.5 CPU-minutes, and every ngspice run uses one thread, the kit's combined models and a folder of its own.
+``make sizing`` runs four steps into build/sizing and writes build/sizing/inverter.json. It needs the extracted inverter of ``signoff run signoff/tilsa.toml``, so ``make test`` runs it after signoff. Every ngspice run uses one thread, the kit's combined models and a folder of its own. The corners, with their process, temperature and supply, are those of signoff/primitives_spec.toml. The supply, the clock, the SINAD floor and the supply-current limit are read from signoff/dsm.limits.toml, and the capacitor counts and copies from design/sizes.tcl.
 
 .. list-table::
    :header-rows: 1
@@ -32,20 +29,20 @@ Running the study
    * - Step
      - Does
    * - ``tclsh sizing/inverter.tcl``
-     - At the six corners and at sf and fs at 0 C and 60 C, finds the cell's trip point and takes the current, gm, g_ds and the input and output capacitance there. It writes the large-signal transfer, the current the cell draws from its held output against the input error, from a DC sweep in 0.5 mV steps. It also runs an AC sweep into the first integrator's load.
+     - At every corner, finds the cell's trip point with the search of benches/trip_point.sp, which the inverter bench includes too, and takes the current, gm, g_ds and the input and output capacitance there. It writes the large-signal transfer, the current the cell draws from its held output against the input error, from a DC sweep in 0.5 mV steps.
    * - ``tclsh sizing/budget.tcl``
-     - At ff_60, takes the leakage of every kit cell at each static state, the switch's off current and gate charge, and the cell's current with L cut to 5 um
+     - At ff_60, takes the leakage of every kit cell at each static state, each switch role's off current and gate charge, and the cell's current with L cut to 5 um
    * - ``python -m model.settling``
-     - Runs the charge model with the transfer, finds the smallest I1 that keeps the SINAD margin, and runs the chosen copies at every corner
+     - Computes the first integrator's load and feedback factor, runs the charge model with the transfer, finds the smallest I1 that keeps the SINAD margin, and runs the chosen copies at every corner
    * - ``tclsh sizing/report.tcl``
      - Picks the worst corners, sums the budget and states the catch condition
 
-The first integrator's load follows from the capacitors and the cell's own capacitance. In phase 1 I1 drives C_S1 and C_F in series with C_A and its own input, with a feedback factor of C_F/(C_F + C_A + C_in). In phase 2 it drives C_F in series with C_S and C_A. Phase 1 is the slower phase at every corner, with 2.04 pF and a feedback factor of 0.653 for one copy at ss_0, so the gain-bandwidth below is gm over 2 pi times that load.
+The first integrator's load follows from the capacitors and the cell's own capacitance, and the charge model's ``Block.closed_loop`` computes it. In phase 1 I1 drives C_S1 and C_F in series with C_A and its own input, with a feedback factor of C_F/(C_F + C_A + C_in). In phase 2 it drives C_F in series with C_S and C_A. Phase 1 is the slower phase at every corner, with 2.04 pF and a feedback factor of 0.653 for one copy at ss_0, so the gain-bandwidth below is gm over 2 pi times that load.
 
 The cell across the corners
 ---------------------------
 
-One copy of the extracted cell, in the form of the reference paper's Table 1. The gain-bandwidth is into the first integrator's phase 1 load (about 2.04 pF to 2.07 pF), and the last column gives I1's four copies, whose load grows with their input capacitance.
+One copy of the extracted cell, in the form of Table 1 of "Ultralow-Power Inverter-Based Delta-Sigma Modulator for Wearable Applications". The gain-bandwidth is into the first integrator's phase 1 load, which grows to 2.07 pF at fs_60, and the last column gives I1's four copies, whose load grows with their input capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -56,14 +53,12 @@ One copy of the extracted cell, in the form of the reference paper's Table 1. Th
      - gm/I_D (1/V)
      - I_DD (nA)
      - GBP (kHz)
-     - GBP, AC (kHz)
      - I1 GBP (kHz)
    * - tt_0
      - 0.4379
      - 45.3
      - 42.8
      - 4.162
-     - 13.87
      - 13.87
      - 50.3
    * - tt_60
@@ -72,14 +67,12 @@ One copy of the extracted cell, in the form of the reference paper's Table 1. Th
      - 30.3
      - 17.26
      - 40.45
-     - 40.46
      - 144.5
    * - ss_0
      - 0.4137
      - 44.6
      - 47.0
      - 1.126
-     - 4.138
      - 4.138
      - 15.10
    * - ss_60
@@ -88,7 +81,6 @@ One copy of the extracted cell, in the form of the reference paper's Table 1. Th
      - 35.8
      - 6.613
      - 18.40
-     - 18.40
      - 66.4
    * - ff_0
      - 0.4614
@@ -96,7 +88,6 @@ One copy of the extracted cell, in the form of the reference paper's Table 1. Th
      - 36.3
      - 13.07
      - 36.81
-     - 36.82
      - 132.2
    * - ff_60
      - 0.4884
@@ -104,14 +95,12 @@ One copy of the extracted cell, in the form of the reference paper's Table 1. Th
      - 24.7
      - 37.80
      - 71.90
-     - 71.93
      - 254.0
    * - sf_0
      - 0.3574
      - 44.3
      - 47.4
      - 1.146
-     - 4.240
      - 4.240
      - 15.48
    * - sf_60
@@ -120,7 +109,6 @@ One copy of the extracted cell, in the form of the reference paper's Table 1. Th
      - 36.3
      - 6.829
      - 19.29
-     - 19.29
      - 69.7
    * - fs_0
      - 0.5190
@@ -128,7 +116,6 @@ One copy of the extracted cell, in the form of the reference paper's Table 1. Th
      - 35.3
      - 13.06
      - 35.68
-     - 35.69
      - 127.8
    * - fs_60
      - 0.5452
@@ -136,10 +123,9 @@ One copy of the extracted cell, in the form of the reference paper's Table 1. Th
      - 24.0
      - 36.24
      - 66.82
-     - 66.85
      - 235.4
 
-The paper's inverters give 37 kHz into 0.6 pF at their slow corner. Ours give 4.14 kHz into 2.04 pF at ss_0, because the block's current at ff_60 is capped and its current spreads 34 times between ss_0 and ff_60. gm/I_D is above 1/(n U_T) of one device because the n and p devices carry the same current and their gm add.
+The paper's inverters give 37 kHz into 0.6 pF at their slow corner. Ours give about a ninth of that at ss_0 into more than three times the load, because the block's current at ff_60 is capped and the cell's current spreads 34 times between ss_0 and ff_60. gm/I_D is above 1/(n U_T) of one device because the n and p devices carry the same current and their gm add.
 
 Settling
 --------
@@ -215,7 +201,7 @@ The charge model (the note "Behavioural model") settles I1 and I2 along the cell
 
 I2 gets 8.77 time constants in phase 1 and 2.84 in phase 2 throughout. With I2 scaled like I1, SINAD changes by under 0.3 dB up to four copies.
 
-The smallest gain-bandwidth at which SINAD with the FIR keeps 3 dB of margin (71 dB) is 12.14 kHz, at 3.14 copies, found by bisection between 3 and 4 copies. There the transfer gives 71.1 dB with the FIR and 70.2 dB without it, and the single pole 87.7 dB. The single pole thus leaves SINAD near its ideal value at any speed, while the transfer loses 37 dB at one copy. This is finding M1 of "Design review of the plan", now measured on the cell. We take four copies, the next whole number, which gives 5 dB of margin over 71 dB at ss_0.
+The smallest gain-bandwidth at which SINAD with the FIR keeps 3 dB of margin (71 dB) is 12.14 kHz, at 3.14 copies, found by bisection between 3 and 4 copies. There the transfer gives 71.1 dB with the FIR and 70.2 dB without it, and the single pole 87.7 dB. The single pole thus leaves SINAD near its ideal value at any speed, while the transfer loses 37 dB at one copy. This is finding M1 of the note "Design review findings", now measured on the cell. We take four copies, the next whole number, which gives 5 dB of margin over 71 dB at ss_0.
 
 Phase 1 is the slower phase, with a quarter to a half of phase 2's time constants. At its start the two halves of C_S1 leave vdd and vss for the I1 output, and their charge kicks the output by an amount that follows V_s1. I1's input error at the end of phase 1 stays on C_A and is subtracted in the next phase 2, so an error left then reaches the input unshaped, and its nonlinear part folds the shaped quantization noise into the band. The FIR shrinks the steps of phase 2 but not that kick. This is why the FIR gains only 0.6 dB to 4.4 dB in the table, against the 8 dB that the paper reports at its slow corner.
 
@@ -256,7 +242,7 @@ Phase 1 is the slower phase, with a quarter to a half of phase 2's time constant
      - 89.1
      - 88.1
 
-A single record's SINAD scatters by about 1.8 dB (the note "Behavioural model"). That scatter covers the differences between the FIR and FIR-less loops at the corners where both are near 88 dB.
+The scatter of a single record's SINAD, given in the note "Behavioural model", covers the differences between the FIR and FIR-less loops at the corners where both are near 88 dB.
 
 Current budget at ff_60
 -----------------------
@@ -309,14 +295,12 @@ Each branch that draws from vdd is counted at ff_60. The counts are in sizing/br
 
 A switch off for one phase only counts as half a switch, so C_S1's two V_s1 switches make one summing-node switch off and its two rail switches one plate switch off. The parking switches never sit off with a rail across. J1 is counted at its trip-point current over the whole cycle, although it conducts only in phase 1. The gate charge of each role is the largest of three transients with both sides of the switch held at ground, mid-rail and vdd. It is 36.4 fC a cycle for the summing-node switch and 13.5 fC for the parking switch, both at ground, where the n channel is fully inverted, and 92.6 fC for the plate switch at vdd, where its p channel of 18 um2 is. The schematic gives each device its fingers, so these figures see the finger widths of the layout, and the off currents agree with the extracted cells' benches within 1 %. The reference charge is VDD/4 times (C_S + C_S1 + 2 C_S2) a cycle at mid-scale: a C_S piece whose tap is high recharges by about VDD/2, a C_S1 vdd half by VDD/2, and each C_S2 half by VDD when the bit takes it to the other rail, each half the time.
 
-The switches were one transmission gate of n 48 um by 0.5 um before they were sized by role, and their gates took 36.95 nA at 141.6 fC each. With each role sized for its own job the gates take 18.79 nA and the off switches 10.20 nA instead of 14.09 nA, so the block draws 22.05 nA less.
-
-The margin of 103.4 nA must also hold the clock generator's switching, the comparator's latch, and whatever extraction adds, none of which is counted yet. The switch rows (2.8 nA off current) and the inverter's current row (45 nA) in the primitives' configuration carry this budget into sign-off: with every off switch at its row, 48.4 nA is left for each copy.
+The margin under the supply_current row must also hold the clock generator's switching, the comparator's latch, and whatever extraction adds, none of which is counted yet. The switches' off-current rows and the inverter's current row in signoff/primitives_spec.toml carry this budget into sign-off.
 
 Short-channel fault
 -------------------
 
-The fault inverter_short_channel cuts I1's L from 20 um to 5 um at the same W. One copy then draws 152.13 nA at ff_60 instead of 37.80 nA, 4.02 times as much, close to the plan's 4.1. With four copies:
+The fault inverter_short_channel cuts I1's L from 20 um to 5 um at the same W. One copy then draws 152.13 nA at ff_60, 4.02 times the cell's current in the budget table, close to the ratio of 4.1 that the catch condition of finding O5 takes. With four copies:
 
 .. code-block:: text
 
@@ -329,7 +313,7 @@ Both conditions hold with wide margin, so the fault can be caught by the supply 
 Trip-point matching
 -------------------
 
-All inverters are copies of one drawn cell, so their trip points match to first order, and only mismatch separates them. The alternative for I0, I2 and J1 would be the variant of two 20 um devices in series (L = 40 um), which draws half the current and gains 3.7 dB to 5 dB. Its trip point sits 0.32 mV to 1.67 mV above the block cell's at the ten corners (``tclsh sizing/inverter.tcl`` with ``-sizes tests/cases/variant_sizes.tcl`` against the schematic cell, commit dcf5322). Used for I0 and I2, that offset would move the centre of V_s1 by up to 1.5 x 1.67 = 2.5 mV, and the two copies would save 37.8 nA at ff_60. It would also halve I2's gm and double its input capacitance, which the settling table does not cover, so we keep one cell for all. The saving remains a lever if the budget tightens.
+All inverters are copies of one drawn cell, so their trip points match to first order, and only mismatch separates them. The alternative for I0, I2 and J1 would be the variant of two 20 um devices in series (L = 40 um), which draws half the current and gains 3.7 dB to 5 dB. Its trip point sits 0.32 mV to 1.67 mV above the block cell's at the ten corners (``tclsh sizing/inverter.tcl`` with ``-sizes tests/cases/variant_sizes.tcl`` against the schematic cell, commit dcf5322). Used for I0 and I2, that offset would move the centre of V_s1 by up to 1.5 x 1.67 = 2.5 mV, and the two copies would save one cell's current at ff_60 between them. It would also halve I2's gm and double its input capacitance, which the settling table does not cover, so we keep one cell for all. The saving remains a lever if the budget tightens.
 
 Second sources
 --------------
@@ -340,15 +324,9 @@ Second sources
    * - Figure
      - Second source
      - Agreement
-   * - Gain-bandwidth into the load
-     - AC sweep of the cell with the load on its output
-     - within 0.05 % at every corner. The script fails past 25 %
-   * - Transfer's slope at zero error
-     - gm from the AC analysis at the trip point
-     - within 0.13 % at every corner. tests/sizing.tcl fails past 5 % at ss_0
-   * - Load and feedback factor of each phase
-     - the charge model's time constants
-     - within 1e-9 (tests/model/test_settling.py)
+   * - gm at the trip point
+     - slope of the DC transfer at zero error
+     - within 0.13 % at every corner. ``tclsh sizing/inverter.tcl`` fails at a corner past 5 %
    * - Switch gate charge
      - Cox W_n L_n VDD with Cox = 8.5 fF/um2, for the n gate of each role with both sides at ground
      - 22.8, 42.9 and 10.5 fC against 30.6, 61.2 and 15.3 fC for the summing-node, plate and parking switches (``make sizing`` on commit 3e050e6). The script fails outside a factor of 2
@@ -362,7 +340,7 @@ Second sources
 Tests
 -----
 
-tests/sizing.tcl, tests/sizing_budget.tcl and tests/sizing_report.tcl run on every ``make unit``, and tests/model/test_settling.py with the model's tests. They refuse ngspice logs with a missing, repeated or garbled figure, transfer files that are garbled, short, of one column or not rising, figure files with a garbled line or a repeated key, and a sizes file without a capacitor or with no copy of I1. The budget refuses a switch count without a role, a role counted but not measured, a role measured but not counted, and a missing off current, and its sum is checked with unequal figures for the roles. Worst corners are picked right with unequal values in both orders. The budget 10 pA past and under 400 nA, the catch condition 10 pA either side, the gate-charge comparison at 2.01 and 1/2.01, the gain-bandwidth comparison at 1.24 and 1.26 and a SINAD of 70.99 dB against 71 dB each give their verdict. One real run at ss_0 checks the transfer's slope against gm.
+tests/sizing.tcl, tests/sizing_budget.tcl and tests/sizing_report.tcl run on every ``make unit``, and tests/model/test_settling.py and tests/model/test_design.py with the model's tests. They refuse ngspice logs with a missing, repeated or garbled figure, transfer files that are garbled, short, of one column or not rising, figure files with a garbled line or a repeated key, a sizes file without a capacitor or with no copy of I1, and specification files with a garbled or repeated corner, a corner without its supply, a missing clock or SINAD row, or corners at two supplies. A bench deck must set its supply once. The budget refuses a switch count without a role, a role counted but not measured, a role measured but not counted, and a missing off current, and its sum is checked with unequal figures for the roles. Worst corners and the slower phase are picked right with unequal values in both orders. The budget 10 pA past and under 400 nA, the catch condition 10 pA either side, the gate-charge comparison at 2.01 and 1/2.01, the gm comparison at 1.049 and 1.051 and a SINAD of 70.99 dB against 71 dB each give their verdict.
 
 Open items
 ----------
