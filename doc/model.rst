@@ -1,7 +1,7 @@
 Behavioural model
 =================
 
-The behavioural model holds the loops of ``dsm`` and ``dsm_nofir`` in two forms. The difference equations (model/loop.py) are the loop of ``dsm`` in volts, with the single-bit quantizer. The charge model (model/circuit.py) tracks every capacitor of both integrators through both phases, so that finite inverter gain, trip points, parasitic capacitance, settling and kT/C noise act where they act in the circuit. With ideal inverters the two forms give the same bits and the same V_s1[n] and V_s2[n]. The spectrum and step measures (model/spectrum.py, model/steps.py) serve the model here and the sinad and steps benches later. Everything is Python on numpy, scipy and sympy, in a virtual environment that the Makefile makes from model/requirements.txt.
+The behavioural model holds the loops of ``dsm`` and ``dsm_nofir`` in two forms. The difference equations (model/loop.py) are the loop of ``dsm`` in volts, with the single-bit quantizer. The charge model (model/circuit.py) tracks every capacitor of both integrators through both phases, so that finite inverter gain, trip points, parasitic capacitance, settling and kT/C noise act where they act in the circuit. With ideal inverters the two forms give the same bits and the same V_s1[n] and V_s2[n]. The spectrum and step measures (model/spectrum.py, model/steps.py) serve the model here and the sinad and steps benches later. Everything is Python on numpy, scipy and sympy, with matplotlib for the picture, in a virtual environment that the Makefile makes from model/requirements.txt.
 
 ``make model`` runs ``python -m model.figures``, which writes build/model/figures.json and generates the picture build/model/locus.png. The picture is not compared with the committed doc/locus.png, and ``make doc/locus.png`` copies it there. The figures in this note come from ``make model`` on commit f51ca6f.
 
@@ -36,7 +36,7 @@ whose denominator is the fifth-order D(z) of Eq. 1 and 2 of "Ultralow-Power Inve
 
 A flip-flop in front of tap 0 (``late=True``, finding O3 in the note "Design review findings", doc/design_review.rst) moves V_s1 to 0.168 V to 0.737 V with the block's capacitor ratios on the stimulus of the figures below, outside the window, where the block's timing keeps it within 0.260 V to 0.643 V.
 
-The charge model's default capacitors are the block's unit counts and unit capacitance, the same as in design/sizes.tcl (the note "Modulator", doc/dsm.rst). It adds these parameters.
+The charge model's default capacitors are the block's unit counts and unit capacitance, which model/design.py reads from design/sizes.tcl (the note "Modulator", doc/dsm.rst). It adds these parameters.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +215,7 @@ benches/fft.py is the sinad bench's post script. It reads ``dout.txt`` from the 
 Tests
 -----
 
-tests/model holds 51 unit tests. One of them makes the figures and checks that every key that later work reads is written as a number.
+The unit tests in tests/model include one that makes the figures and checks that every key that later work reads is written as a number. tests/model/test_design.py reads the capacitor counts, corners and specification that the model takes from design/sizes.tcl and the signoff files, and refuses garbled ones.
 
 .. list-table::
    :header-rows: 1

@@ -23,6 +23,20 @@ proc sizing::read_file {path} {
     return $text
 }
 
+# Line numbers and lines of a file, without blank lines and # comments
+proc sizing::content_lines {path} {
+    set lines {}
+    set index 0
+    foreach line [split [read_file $path] \n] {
+        incr index
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend lines $index $line
+        }
+    }
+    return $lines
+}
+
 proc sizing::number {value} {
     expr {[string is double -strict $value] && $value == $value && abs($value) != Inf}
 }
@@ -34,13 +48,7 @@ proc sizing::toml_tables {path name} {
     set tables {}
     set table ""
     set inside 0
-    set index 0
-    foreach line [split [read_file $path] \n] {
-        incr index
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {index line} [content_lines $path] {
         if {[regexp {^\[\[?([A-Za-z0-9_.]+)\]\]?$} $line -> header]} {
             if {$inside} {
                 lappend tables $table
@@ -300,13 +308,7 @@ proc sizing::printed {log names} {
 # Anything else, a repeated key or a value that is not a finite number is refused.
 proc sizing::read_figures {path} {
     set figures {}
-    set index 0
-    foreach line [split [read_file $path] \n] {
-        incr index
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {index line} [content_lines $path] {
         if {![regexp {^([a-z0-9_.]+)\s+(\S+)$} $line -> key value] || ![number $value]} {
             fail "$path line $index is not 'key number': $line"
         }

@@ -137,14 +137,8 @@ proc sizing::inverter::operating_point {corner log} {
 # Transfer rows as a list of error_v sink_a pairs
 proc sizing::inverter::read_transfer {path} {
     set rows {}
-    set index 0
     set last {}
-    foreach line [split [sizing::read_file $path] \n] {
-        incr index
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {index line} [sizing::content_lines $path] {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != 2} {
             sizing::fail "$path line $index is not 'error_v sink_a': $line"

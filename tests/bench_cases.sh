@@ -1,6 +1,5 @@
 #!/bin/sh
-# Bench tests: each case runs a bench deck with stand-in cells, and perhaps an edit of the deck,
-# and must print the figure within its tolerance, or print no figure when "fail" is expected
+# Bench decks on stand-in cells, against the figure or the failure that each case expects
 
 cd "$(dirname "$0")/.." || exit 1
 root=$PWD

@@ -1,5 +1,4 @@
-# Budget tests: log and branch-file parsing, the picks and checks, the switch decks, and one real
-# run of inv_1
+# Budget tests, run by tclsh from the repository root
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizing budget.tcl]
