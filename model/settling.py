@@ -108,7 +108,7 @@ class Corner:
 
     def slow_phase(self, scale):
         """Phase, load and feedback factor of I1's slower phase, as scale copies of the cell."""
-        return self.block().slow_phase(scale * self.cin_f, scale * self.cout_f)
+        return circuit.Block(**self.capacitors).slow_phase(scale * self.cin_f, scale * self.cout_f)
 
     def gbp_hz(self, scale):
         """Gain-bandwidth of scale copies into the first integrator's load in its slower phase, with the

@@ -335,7 +335,7 @@ proc sizing::budget::main {arguments} {
     set counts [read_branches [file join $sizing::root sizing branches.txt]]
     set started [clock milliseconds]
 
-    file delete -force $work $result $result.tmp
+    file delete -force $work $result
     file mkdir $work
 
     # Netlists of the block size and of the short-channel fault
@@ -449,10 +449,8 @@ proc sizing::budget::main {arguments} {
             [dict get $figures $role.gate_charge_hand_fc]
     }
 
-    set temporary $result.tmp
-    sizing::write_figures $temporary $figures \
+    sizing::write_figures $result $figures \
         "Per-branch figures of the ff_60 supply-current budget for $sizes"
-    file rename -force $temporary $result
     puts "budget: $result in [format %.0f [expr {([clock milliseconds] - $started) / 1e3}]] s"
 }
 

@@ -76,9 +76,14 @@ proc sizing::toml_tables {path name} {
 }
 
 # Corners of the primitives' specification, by name, each with its process, temperature and supply
+# A file is read once, since every deck asks for its corner.
 proc sizing::corners {{path ""}} {
+    variable read_corners
     if {$path eq ""} {
         set path $sizing::primitives_file
+    }
+    if {[info exists read_corners] && [dict exists $read_corners $path]} {
+        return [dict get $read_corners $path]
     }
     set corners {}
     foreach table [toml_tables $path corner] {
@@ -107,6 +112,7 @@ proc sizing::corners {{path ""}} {
     if {![dict size $corners]} {
         fail "$path has no corners"
     }
+    dict set read_corners $path $corners
     return $corners
 }
 
