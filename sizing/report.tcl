@@ -32,6 +32,18 @@ proc sizing::report::worst {figures corners key sense} {
     return [list $best $value_best]
 }
 
+# Corners that the corners step ran, in its order
+proc sizing::report::corner_names {corners} {
+    set names {}
+    foreach key [dict keys $corners *.trip_v] {
+        lappend names [string range $key 0 end-[string length .trip_v]]
+    }
+    if {![llength $names]} {
+        sizing::fail "the corners step ran at no corner"
+    }
+    return $names
+}
+
 # Copies of the inverter cell in I0, I1, I2 and J1
 proc sizing::report::copies {corners} {
     set copies {}
@@ -146,7 +158,7 @@ proc sizing::report::run {folder counts_file} {
     set settling [sizing::read_figures [file join $folder settling.txt]]
     set counts [sizing::read_figures $counts_file]
     set copies [copies $corners]
-    set names [dict keys [sizing::corners]]
+    set names [corner_names $corners]
 
     # Corners
     set table {}

@@ -135,6 +135,10 @@ refused "off current of a role with no off count" \
 refused "switch counts of no role" [list sizing::report::branches \
     [sizing::read_figures [file join $cases report_corners.txt]] {switch.ioff_na 1 switch.gate_charge_fc 1} \
     {count.switch_off 14 count.switch 29} {i0 1 i1 1 i2 1 j1 1} [sizing::specification]] {count\.switch_off names no switch role}
+refused "corners of no corner" {sizing::report::corner_names {copies.i1 4}} {ran at no corner}
+refused "corner that the settling study did not run" \
+    [list report [folder {corners {xx_9.trip_v 0.45 xx_9.a0_db 45 xx_9.gm_over_id 30 xx_9.idd_na 10}}]] \
+    {no figure xx_9\.gbp_hz}
 refused "no copies of I1" [list report [folder {corners {copies.i1 0}}]] {copies\.i1 is 0}
 refused "settling on other copies" [list report [folder {settling {i1_copies 3}}]] {ran I1 as 3 copies}
 refused "no passing size" [list report [folder {settling {gbp_min_found 0}}]] {found no I1 size}
