@@ -11,7 +11,7 @@ Every inverter of the block is built from copies of one drawn cell, the ``invert
      - Reason
    * - I1
      - 4
-     - SINAD with the FIR keeps 3 dB of margin over the specification's sinad row at ss_0 from 3.14 copies on
+     - SINAD with the FIR keeps 3 dB of margin over the specification's sinad row at ss_0, from the smallest size of the section "Settling" rounded up
    * - I0, I2, J1
      - 1 each
      - Same drawn cell as I1, so the trip points match to first order. One copy of I2 costs under 0.3 dB of SINAD at ss_0
@@ -313,7 +313,7 @@ Both conditions hold with wide margin, so the fault can be caught by the supply 
 Trip-point matching
 -------------------
 
-All inverters are copies of one drawn cell, so their trip points match to first order, and only mismatch separates them. The alternative for I0, I2 and J1 would be the variant of two 20 um devices in series (L = 40 um), which draws half the current and gains 3.7 dB to 5 dB. Its trip point sits 0.32 mV to 1.67 mV above the block cell's at the ten corners (``tclsh sizing/inverter.tcl`` with ``-sizes tests/cases/variant_sizes.tcl`` against the schematic cell, commit dcf5322). Used for I0 and I2, that offset would move the centre of V_s1 by up to 1.5 x 1.67 = 2.5 mV, and the two copies would save one cell's current at ff_60 between them. It would also halve I2's gm and double its input capacitance, which the settling table does not cover, so we keep one cell for all. The saving remains a lever if the budget tightens.
+All inverters are copies of one drawn cell, so their trip points match to first order, and only mismatch separates them. The alternative for I0, I2 and J1 would be the variant of two 20 um devices in series (L = 40 um), which draws half the current for more gain (the note "Primitives"). Its trip point sits 0.32 mV to 1.67 mV above the block cell's at the ten corners (``tclsh sizing/inverter.tcl`` with ``-sizes tests/cases/variant_sizes.tcl`` against the schematic cell, commit dcf5322). Used for I0 and I2, that offset would move the centre of V_s1 by up to 1.5 x 1.67 = 2.5 mV, and the two copies would save one cell's current at ff_60 between them. It would also halve I2's gm and double its input capacitance, which the settling table does not cover, so we keep one cell for all. The saving remains a lever if the budget tightens.
 
 Second sources
 --------------
