@@ -75,6 +75,12 @@ proc sizing::toml_tables {path name} {
     return $tables
 }
 
+# Generator that draws a cell of the primitives' specification
+# The switch roles are cells of the transmission gate, and every other cell is named after its generator.
+proc sizing::generator {cell} {
+    expr {[string match *_switch $cell] ? "transmission_gate" : $cell}
+}
+
 # Corners of the primitives' specification, by name, each with its process, temperature and supply
 # A file is read once, since every deck asks for its corner.
 proc sizing::corners {{path ""}} {

@@ -3,7 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 # The cells are those of the primitives' specification. TILSA_SIZES and TILSA_BUILD select
-# another sizes file and build folder, and a switch role is drawn by the transmission gate.
+# another sizes file and build folder.
 proc build {root} {
     source [file join $root tilsa tilsa.tcl]
     source [file join $root sizing common.tcl]
@@ -21,8 +21,7 @@ proc build {root} {
     file mkdir $out
     foreach table [sizing::toml_tables $sizing::primitives_file cell] {
         set cell [dict get $table name]
-        set generator [expr {[string match *_switch $cell] ? "transmission_gate" : $cell}]
-        tilsa::$generator $cell [set tilsa::size::$cell]
+        tilsa::[sizing::generator $cell] $cell [set tilsa::size::$cell]
         load $cell
         gds write [file join $out $cell.gds]
     }

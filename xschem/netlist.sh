@@ -10,8 +10,8 @@ export PDK_ROOT
 # xschem may exit without a netlist when HOME has no .xschem folder
 mkdir -p "$HOME/.xschem"
 
-# Cells and ports of the primitives' specification, and the guard ring, which is drawn
-# inside the other cells and has no row of its own
+# Cells, generators and ports of the primitives' specification, and the guard ring, which is
+# drawn inside the other cells and has no row of its own
 table=$(tclsh <<'EOF'
 source sizing/common.tcl
 if {[catch {sizing::toml_tables $sizing::primitives_file cell} cells]} {
@@ -23,15 +23,15 @@ foreach cell $cells {
         puts stderr "$sizing::primitives_file has a cell without a name or ports"
         exit 1
     }
-    puts "[dict get $cell name] [dict get $cell ports]"
+    puts "[dict get $cell name] [sizing::generator [dict get $cell name]] [dict get $cell ports]"
 }
 EOF
 ) || { echo "netlist: no cells from signoff/primitives_spec.toml" >&2; exit 1; }
 [ -n "$table" ] || { echo "netlist: signoff/primitives_spec.toml lists no cells" >&2; exit 1; }
 table="$table
-guard_ring tap"
+guard_ring guard_ring tap"
 cells=$(echo "$table" | awk '{ print $1 }')
-switches=$(echo "$cells" | grep '_switch$' | tr '\n' ' ')
+switches=$(echo "$table" | awk '$2 == "transmission_gate" { printf "%s ", $1 }')
 
 sizes=${TILSA_SIZES:-design/sizes.tcl}
 [ -f "$sizes" ] || { echo "netlist: no sizes file $sizes" >&2; exit 1; }
@@ -95,15 +95,13 @@ foreach cell [list inverter {*}$env(SWITCHES)] {
 EOF
 ) || fail "$sizes does not give valid sizes for the schematics"
 
+# Ports and schematic of a cell, the schematic named after the generator
 ports() {
-    echo "$table" | awk -v cell="$1" '$1 == cell { $1 = ""; sub(/^ /, ""); print }'
+    echo "$table" | awk -v cell="$1" '$1 == cell { $1 = ""; $2 = ""; sub(/^  /, ""); print }'
 }
 
 schematic() {
-    case $1 in
-        *_switch) echo transmission_gate ;;
-        *) echo "$1" ;;
-    esac
+    echo "$table" | awk -v cell="$1" '$1 == cell { print $2 }'
 }
 
 # Export and check each cell
@@ -115,9 +113,9 @@ for cell in $cells; do
     # can fail with undo on disk. top_is_subckt is set here and not in the rc,
     # so that testbenches opened with the rc still netlist as decks.
     tcl='set undo_type memory; set top_is_subckt 1'
-    case $cell in
-        *_switch) tcl="$tcl; set tilsa_role $cell" ;;
-    esac
+    if [ "$(schematic "$cell")" != "$cell" ]; then
+        tcl="$tcl; set tilsa_role $cell"
+    fi
     if ! xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl "$tcl" \
             -N "$cell.spice" -o "$out" "xschem/$(schematic "$cell").sch" < /dev/null > "$log" 2>&1; then
         cat "$log" >&2

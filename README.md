@@ -58,7 +58,7 @@ The kit is read from `$PDK_ROOT` (sky130A), with the default set in the Makefile
 
 ## Adding a primitive
 
-A primitive is a generator in tilsa/, named in the list of parts that tilsa/tilsa.tcl sources, with parameter cases in tests/cases/generator_parameters.tcl. Its cell gets its block size in design/sizes.tcl, its schematic and symbol in xschem/, and its bench in benches/. The cell and its ports are declared once, as a `[[cell]]` table of signoff/primitives_spec.toml, with its `[[bench]]` and its rows. tilsa/build.tcl and xschem/netlist.sh read the cells from there, so a cell named after its generator needs nothing more in them, and a cell named `*_switch` is drawn by the transmission gate. signoff takes the cells of a configuration only from its own `[library]` list, so signoff/tilsa.toml and signoff/variants.toml name the cell again. The note "Primitives" (doc/primitives.rst) and the table above describe it.
+A primitive is a generator in tilsa/, named in the list of parts that tilsa/tilsa.tcl sources, with parameter cases in tests/cases/generator_parameters.tcl. Its cell gets its block size in design/sizes.tcl, its schematic and symbol in xschem/, and its bench in benches/. The cell and its ports are declared once, as a `[[cell]]` table of signoff/primitives_spec.toml, with its `[[bench]]` and its rows. tilsa/build.tcl and xschem/netlist.sh read the cells from there, so a cell named after its generator needs nothing more in them, and a cell named `*_switch` is drawn by the transmission gate, a rule that `sizing::generator` holds for both. signoff takes the cells of a configuration only from its own `[library]` list, so signoff/tilsa.toml and signoff/variants.toml name the cell again. The note "Primitives" (doc/primitives.rst) and the table above describe it.
 
 ## Repository
 
