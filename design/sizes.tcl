@@ -80,6 +80,10 @@ namespace eval tilsa::size {
         cs2 16
         cf2 65
     }
+
+    # Cap array drawn from the counts above, with the unit's drawn side in um and the rows of
+    # active units. Rows are odd because C_F2 has an odd count and its odd unit sits at the centre.
+    variable caparray [dict merge {unit 2.33 rows 25} [dict remove $capacitors unit_ff]]
 }
 
 proc tilsa::size::get {cell key} {
