@@ -191,6 +191,6 @@ proc tilsa::finish {name} {
     return $name
 }
 
-foreach part {guard_ring transistor inverter transmission_gate} {
+foreach part {guard_ring transistor inverter transmission_gate caparray} {
     source [file join $tilsa::here $part.tcl]
 }
