@@ -69,6 +69,7 @@ unit: $(VENV)/ready netlists
 	$(RECORD_CPU) "unit integrator bench" sh tests/bench_cases.sh tests/cases/integrator_bench.txt || status=1; \
 	$(RECORD_CPU) "unit integrator charge" sh tests/integrator_charge.sh || status=1; \
 	$(RECORD_CPU) "unit off current" sh tests/off_current.sh || status=1; \
+	$(RECORD_CPU) "unit caparray ratios" sh tests/caparray_ratios.sh || status=1; \
 	$(RECORD_CPU) "unit sizing" tclsh tests/sizing.tcl || status=1; \
 	$(RECORD_CPU) "unit budget" tclsh tests/sizing_budget.tcl || status=1; \
 	$(RECORD_CPU) "unit sizing report" tclsh tests/sizing_report.tcl || status=1; \

@@ -92,6 +92,16 @@ foreach cell [list inverter {*}$env(SWITCHES)] {
     }
     puts "$cell [tilsa::size::get $cell nfet] [tilsa::size::get $cell pfet]"
 }
+if {![info exists tilsa::size::caparray]} {
+    puts stderr "$env(SIZES) has no sizes of caparray"
+    exit 1
+}
+dict for {key value} $tilsa::size::caparray {
+    if {![string is double -strict $value] || $value <= 0} {
+        puts stderr "caparray $key = '$value' in $env(SIZES): not a positive number"
+        exit 1
+    }
+}
 EOF
 ) || fail "$sizes does not give valid sizes for the schematics"
 

@@ -125,3 +125,15 @@ proc tilsa::schematic::ignore_unless {cell key} {
     }
     return true
 }
+
+# Cap array units
+# A capacitor drawn in equal pieces, the C_S pieces and the halves of C_S1 and C_S2, gets
+# count / pieces units a piece. A count that does not divide is refused, since rounding would
+# netlist a ratio that the layout does not draw.
+proc tilsa::schematic::units {capacitor {pieces 1}} {
+    set count [tilsa::size::get caparray $capacitor]
+    if {![string is integer -strict $count] || $count < $pieces || $count % $pieces} {
+        error "caparray $capacitor = '$count' is not a whole number of units in $pieces equal pieces"
+    }
+    expr {$count / $pieces}
+}
