@@ -759,7 +759,7 @@ The gain-bandwidth was compared with gm/(2 pi 1 pF), with gm the sum of both dev
      - 46.62
      - 46.62
 
-For the block size, three tests compare a bench with a second source and fail when the two differ by more than the tolerance in the table below. The inverter cell's AC gm at its trip point is compared with the slope of its DC transfer at every sizing corner by the sizing study (the note "Inverter sizing"). tests/off_current.sh builds an op deck of the plate switch's two devices, finger by finger, at ff_60, both off with 0.9 V across, sums their currents, and compares them with the plate switch's bench on the schematic netlist at ff_60 under ``signoff sim``. tests/integrator_charge.sh compares the first integrator's offset with the charge of one summing-node switch times 1.25/C_S, both on the variant build's schematic netlists at tt_0, where the summing-node switch has no dummies. The cases of tests/cases/integrator_bench.txt move vin by 2 mV and by -2 mV with ideal switches, conductances that follow phi and carry no charge, and the bench must print the shift.
+For the block size, four tests compare a bench with a second source and fail when the two differ by more than the tolerance in the table below. The inverter cell's AC gm at its trip point is compared with the slope of its DC transfer at every sizing corner by the sizing study (the note "Inverter sizing"). tests/off_current.sh builds an op deck of the plate switch's two devices, finger by finger, at ff_60, both off with 0.9 V across, sums their currents, and compares them with the plate switch's bench on the schematic netlist at ff_60 under ``signoff sim``. tests/integrator_charge.sh compares the first integrator's offset with the charge of one summing-node switch times 1.25/C_S, both on the variant build's schematic netlists at tt_0, where the summing-node switch has no dummies. The cases of tests/cases/integrator_bench.txt move vin by 2 mV and by -2 mV with ideal switches, conductances that follow phi and carry no charge, and the bench must print the shift. tests/caparray_ratios.sh runs the cap array's bench on the schematic netlist at tt_0. Each capacitance must be its units times 2 fF/um2 over a square of the drawn side plus 0.15 um, each ratio the ratio of the counts, and the wiring across C_F2 zero within 0.01 fF.
 
 .. list-table::
    :header-rows: 1
@@ -784,13 +784,18 @@ For the block size, three tests compare a bench with a second source and fail wh
      - the applied shift
      - 5 %
      - c5ebe7b
+   * - tests/caparray_ratios.sh, C_F2
+     - 799.552 fF
+     - 65 units of 2 x 2.48 x 2.48 fF, 799.552 fF
+     - 0.1 %
+     - 86819dc
 
 The integrator bench prints the shift 1.6 % short because of I1's finite gain. On the extracted variant cells the hand figure is 6.28 mV, against the bench's offset at tt_0 without dummies in the first integrator's offset table.
 
 Tests
 -----
 
-tests/generators.tcl runs each case of tests/cases/generator_parameters.tcl in Magic. Every limit of the tables above has a case just inside and one just past it, and the cases also cover unknown and wrong-kind device names (the made-up kit name nokit), garbled values, unknown keys and a parameter list of odd length. A refused case must be refused by the generator's own check, name the parameter, and leave no cell behind. tests/netlist.sh edits a copy of the sizes and checks that the schematic export follows a changed size and a change of series devices, and refuses a missing key, a device name that does not match the kit symbol, a garbled number and an illegal series count.
+tests/generators.tcl runs each case of tests/cases/generator_parameters.tcl in Magic. Every limit of the tables above has a case just inside and one just past it, and the cases also cover unknown and wrong-kind device names (the made-up kit name nokit), garbled values, unknown keys and a parameter list of odd length. A refused case must be refused by the generator's own check, name the parameter, and leave no cell behind. tests/netlist.sh edits a copy of the sizes and checks that the schematic export follows a changed size and a change of series devices, and refuses a missing key, a device name that does not match the kit symbol, a garbled number and an illegal series count. For the cap array it checks that every instance follows the changed counts and unit of tests/cases/caparray_sizes.tcl, and it refuses a count that does not split into equal pieces, a garbled or missing count and a unit of zero.
 
 tests/bench_cases.sh runs a bench deck with the stand-in cells of a case list. The cases of tests/cases/switch_bench.txt run the plate switch's bench with cells of known off current and coupling. One leaks 12 nA with side a high and 9 nA with side b high, the other the reverse, and the bench must print 12 nA for both. One couples 1 fF from phi to side b and must print -0.8991 fC, and one couples 1 fF from phi_bar and must print 0.8991 fC. A cell without its phi_bar port and a missing cell must make the run fail without a figure, and the first integrator's bench has the same two cases.
 
