@@ -23,7 +23,7 @@ export OMP_NUM_THREADS = 1
 # Parallel ngspice and model runs of the sizing study, one thread each
 JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 
-.PHONY: all layouts netlists model doc/locus.png sizing signoff unit test clean
+.PHONY: all layouts netlists model doc/locus.png sizing signoff rules unit test clean
 
 all: layouts netlists model signoff sizing
 
@@ -61,7 +61,7 @@ sizing: $(VENV)/ready
 	$(RECORD_CPU) "sizing report" tclsh sizing/report.tcl -out build/sizing
 
 # The second-source tests simulate the benches on the schematic netlists
-unit: $(VENV)/ready netlists
+unit: $(VENV)/ready netlists layouts
 	status=0; \
 	$(RECORD_CPU) "unit generators" $(MAGIC) tests/generators.tcl < /dev/null || status=1; \
 	$(RECORD_CPU) "unit netlist" sh tests/netlist.sh || status=1; \
@@ -73,6 +73,7 @@ unit: $(VENV)/ready netlists
 	$(RECORD_CPU) "unit budget" tclsh tests/sizing_budget.tcl || status=1; \
 	$(RECORD_CPU) "unit sizing report" tclsh tests/sizing_report.tcl || status=1; \
 	$(RECORD_CPU) "unit model" $(PYTHON) -m unittest discover --quiet -s tests/model -t . || status=1; \
+	$(RECORD_CPU) "unit rules" $(PYTHON_EXE) tests/rules.py || status=1; \
 	exit $$status
 
 # Every configuration runs, and make fails after the last if any of them failed
@@ -81,7 +82,12 @@ signoff: layouts netlists
 		$(RECORD_CPU) "signoff $$(basename $$config .toml)" signoff run $$config || status=1; \
 	done; exit $$status
 
-test: unit model signoff sizing
+# Guard rings and dummy rings, which signoff does not check, run in KLayout's Python
+rules: layouts
+	@test -n "$(PYTHON_EXE)" || { echo "rules: PYTHON_EXE is not set, the layout rule script needs KLayout's Python"; exit 1; }
+	$(RECORD_CPU) rules $(PYTHON_EXE) rules/layout_rules.py $(foreach cell,inverter summing_switch plate_switch parking_switch caparray,build/gds/$(cell).gds)
+
+test: unit model signoff sizing rules
 
 clean:
 	rm -rf build
