@@ -794,6 +794,52 @@ tests/generators.tcl runs each case of tests/cases/generator_parameters.tcl in M
 
 tests/bench_cases.sh runs a bench deck with the stand-in cells of a case list. The cases of tests/cases/switch_bench.txt run the plate switch's bench with cells of known off current and coupling. One leaks 12 nA with side a high and 9 nA with side b high, the other the reverse, and the bench must print 12 nA for both. One couples 1 fF from phi to side b and must print -0.8991 fC, and one couples 1 fF from phi_bar and must print 0.8991 fC. A cell without its phi_bar port and a missing cell must make the run fail without a figure, and the first integrator's bench has the same two cases.
 
+Layout rules
+------------
+
+Signoff's DRC and LVS do not see two features that the primitives rely on, the tap rings around the devices and the ring of dummy units around a MIM array. rules/layout_rules.py checks both in KLayout's Python, which the machine names in ``$PYTHON_EXE``. It takes one or more GDS files and checks the top cell of each flat. ``make rules`` runs it on the four cells above and on the cap array after ``make layouts``, and ``make test`` includes it. ::
+
+    $PYTHON_EXE rules/layout_rules.py build/gds/inverter.gds build/gds/caparray.gds
+
+.. list-table:: Checks of the layout rule script
+   :header-rows: 1
+
+   * - Check
+     - Passes when
+   * - guard rings
+     - Every gate outside the n-well lies in the hole of a closed p+ tap ring, and every gate inside the n-well lies in the hole of a closed n+ tap ring
+   * - dummy ring
+     - The capm rectangles of each array have one size and sit on a lattice of uniform x and y pitch, every site of the lattice's outer rows and columns holds a unit, and the top plate of every such unit is shorted to its own bottom plate
+
+A gate is poly over diffusion, and a tap is p+ or n+ by the implant over it. A ring with a gap has no hole, however narrow the gap, so its gates fail, and so does a gate that straddles the well edge. Capm shapes up to 20 um apart belong to one array, and the lattice is taken from the distinct x and y centres of its units. A dummy's short is found by net extraction, in which via3 on capm joins the top plate to met4 and via3 on bare met3 joins met4 to met3. Names and labels are not used.
+
+The script prints one line for each file and check and gives every failure with its place in um. It exits with 1 unless every file passed. A file that is missing, is not GDS, has other than one top cell, or holds neither a gate nor a capm shape fails, since there is nothing to pass.
+
+.. list-table:: ``make rules`` on commit b600bf4
+   :header-rows: 1
+
+   * - Cell
+     - n gates
+     - p gates
+   * - inverter
+     - 3
+     - 5
+   * - summing_switch
+     - 3
+     - 3
+   * - plate_switch
+     - 2
+     - 2
+   * - parking_switch
+     - 2
+     - 2
+
+Dummy fingers count as gates. The cap array is not drawn yet, so the same run fails on its missing file.
+
+The script does not check that a ring is contacted or tied to a rail, that an n+ ring stands in its n-well, or which net the dummies are on. It leaves the sites inside the outer ring alone, so a missing or shorted inner unit passes here unless its whole row or column is gone. LVS has to catch those.
+
+tests/rules.py draws small layouts at test time with tests/cases/rules_layouts.py and runs the script on them and on the four built cells. The ring cases are an n gate in a closed p+ ring, the same ring with a gap of 0.005 um, a p gate in a closed n+ ring, the wrong kind of ring for each kind of gate, and a gate across the well edge. The array cases are a 5 by 4 lattice with a complete ring of dummies, then one ring unit, a corner unit or the whole outer column removed, and a ring unit with its short cut. A unit 0.01 um larger, one 0.01 um smaller and one moved by 0.005 um take the lattice apart, and two arrays 20 um apart are taken as one and fail, while 20.005 um apart they pass as two. Unreadable files, two top cells, no cell and an empty cell must fail.
+
 Variant build
 -------------
 
