@@ -64,6 +64,7 @@ sizing: $(VENV)/ready
 unit: $(VENV)/ready netlists layouts
 	status=0; \
 	$(RECORD_CPU) "unit generators" $(MAGIC) tests/generators.tcl < /dev/null || status=1; \
+	$(RECORD_CPU) "unit caparray plan" tclsh tests/caparray_plan.tcl || status=1; \
 	$(RECORD_CPU) "unit netlist" sh tests/netlist.sh || status=1; \
 	$(RECORD_CPU) "unit switch bench" sh tests/bench_cases.sh tests/cases/switch_bench.txt || status=1; \
 	$(RECORD_CPU) "unit integrator bench" sh tests/bench_cases.sh tests/cases/integrator_bench.txt || status=1; \

@@ -15,7 +15,7 @@ XCS 0 cs_top 0 0 cs_drive cs_drive cs_drive cs_drive 0 0 0 0 0 0 0 0 0 caparray
 Vcs_drive cs_drive 0 dc 0 ac 1
 Vcs_top cs_top 0 dc 0
 
-XCA ca_top ca_drive 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 caparray
+XCA ca_drive ca_top 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 caparray
 Vca_drive ca_drive 0 dc 0 ac 1
 Vca_top ca_top 0 dc 0
 

@@ -7,10 +7,10 @@
 # count keeps its odd unit on the centre site.
 #
 # Top plates leave to the north on metal 4 lanes over the columns and bottom plates to the
-# south on metal 2 lanes between the columns, so a capacitor's two nets never run side by side.
-# Units of a column that belong to one capacitor share a metal 3 bottom plate. The dummies and
-# the spare sites at the ends of the outer columns sit on one metal 3 frame on vss, with their
-# top plates shorted to it.
+# south on metal 2 lanes between the columns, so the two nets of a capacitor leave on different
+# layers and sides. Every unit has its own metal 3 plate and its own lane over it. The dummies
+# and the spare sites at the ends of the outer columns sit on one metal 3 frame on vss, with
+# their top plates shorted to it, inside a substrate tap ring.
 
 namespace eval tilsa {
     # Pieces in the order they are filled from the centre: count key, share of the count,
@@ -25,16 +25,13 @@ namespace eval tilsa {
         plate1   cs  4 node_a   plate1
         plate2   cs  4 node_a   plate2
         plate3   cs  4 node_a   plate3
-        ca       ca  1 vn       node_a
+        ca       ca  1 node_a   vn
         cf       cf  1 feedback vs1
     }
 
     # Port order of the cell
     variable caparray_ports {vn node_a feedback vs1 plate0 plate1 plate2 plate3
         s1_top s1_high s1_low s2_top s2_high s2_low summing vs2 vss}
-
-    # Bottom plates that leave to the north, because the net is also a top plate there
-    variable caparray_north {node_a}
 
     # Array rules in um. Separate bottom plates need 1.34 um from a capm to any other metal 3
     # (capm.11 in Magic's rules), which sets the row pitch and the gap beside the lanes.
@@ -45,7 +42,9 @@ namespace eval tilsa {
         outer_rim 0.55
         contact 0.32
         contact_inset 0.08
+        lane 0.34
         lane_pitch 0.64
+        lane_space 0.3
         bottom_lane 0.28
         bottom_lane_pitch 0.42
         tab 0.40
@@ -59,6 +58,12 @@ namespace eval tilsa {
 }
 
 proc tilsa::caparray {name {params {}}} {
+    lassign [caparray_parameters $params] unit plan
+    draw_cell caparray $name [list caparray_draw $plan $unit]
+}
+
+# Unit side and placement from the parameters
+proc tilsa::caparray_parameters {params} {
     variable caparray_pieces
     set defaults {unit 2.33 rows 25 cs 48 ca 192 cf 384 cs1 32 cs2 16 cf2 65}
     set p [parameters caparray $defaults $params {unit}]
@@ -81,26 +86,27 @@ proc tilsa::caparray {name {params {}}} {
         }
         dict set counts $piece [expr {$count / $share}]
     }
-
-    set plan [caparray_plan $counts [dict get $p rows]]
-    draw_cell caparray $name [list caparray_draw $plan $unit]
+    list $unit [caparray_plan $counts [dict get $p rows]]
 }
 
 # Unit places from the counts. The plan holds the active columns and rows, a grid of piece
 # names (spare for a dummy on a spare site) and the lanes that each column needs.
 proc tilsa::caparray_plan {counts rows} {
     variable caparray_pieces
-    variable caparray_north
 
     # Odd piece on the centre site
     set odd {}
-    dict for {piece count} $counts {
-        if {$count % 2} {
+    set keys {}
+    foreach {piece key share top bottom} $caparray_pieces {
+        if {[dict get $counts $piece] % 2} {
             lappend odd $piece
+            if {$key ni $keys} {
+                lappend keys $key
+            }
         }
     }
     if {[llength $odd] > 1} {
-        fail caparray "counts give [llength $odd] pieces with an odd count ([join $odd {, }]), and only one odd unit fits on the centre site"
+        fail caparray "parameters [join $keys {, }] give [llength $odd] pieces with an odd count ([join $odd {, }]), and only one odd unit fits on the centre site"
     }
     if {[llength $odd] && $rows % 2 == 0} {
         fail caparray "parameter rows = $rows is even, so there is no centre site for the odd unit of [lindex $odd 0]"
@@ -131,8 +137,11 @@ proc tilsa::caparray_plan {counts rows} {
         lappend sizes $rows
         incr filled $rows
     }
+    if {$centre && [dict get $remaining $first] < $rows / 2} {
+        fail caparray "parameter rows = $rows gives the centre column [expr {$rows / 2}] sites in its lower half, and $first, which it holds alone, has [dict get $remaining $first] pairs of units"
+    }
     if {[catch {caparray_fill $remaining [dict keys $units] $first $sizes} fill]} {
-        fail caparray "counts leave no fill of $rows rows with at most two top plate nets in a column\
+        fail caparray "parameter rows = $rows leaves no fill with at most two top plate nets in a column\
             and no spare site inside the array ($fill)"
     }
 
@@ -186,7 +195,7 @@ proc tilsa::caparray_plan {counts rows} {
     }
 
     dict create columns $width rows $rows grid $grid nets $nets lanes $lanes \
-        bottom_lanes $bottom_lanes north $caparray_north
+        bottom_lanes $bottom_lanes
 }
 
 # Fill of the left half's columns, each a list of top plate nets and unit counts from the
@@ -242,14 +251,18 @@ proc tilsa::caparray_column {remaining order parts size rest} {
     error "a third top plate net in a column"
 }
 
-# Placement as text, a row a line from the north, for the documentation and the tests
-proc tilsa::caparray_map {plan} {
+# Placement as text, a site a character and a row a line from the north, for the note
+# "Primitives". The ring is left out.
+proc tilsa::caparray_map {params} {
+    set plan [lindex [caparray_parameters $params] 1]
+    set letters {cf2 X cs2_high H cs2_low L cs1_high h cs1_low l plate0 0 plate1 1 plate2 2
+        plate3 3 ca A cf F spare .}
     set grid [dict get $plan grid]
     set lines {}
     for {set y [expr {[dict get $plan rows] - 1}]} {$y >= 0} {incr y -1} {
         set line {}
         foreach column $grid {
-            lappend line [lindex $column $y]
+            append line [dict get $letters [lindex $column $y]]
         }
         lappend lines $line
     }
@@ -259,13 +272,13 @@ proc tilsa::caparray_map {plan} {
 proc tilsa::caparray_draw {plan unit} {
     variable caparray_rule
     variable caparray_ports
+    variable rule
     array set r [array get caparray_rule]
     set width [dict get $plan columns]
     set rows [dict get $plan rows]
     set grid [dict get $plan grid]
     set nets [dict get $plan nets]
     set lanes [dict get $plan lanes]
-    set north_nets [dict get $plan north]
 
     # Pitches
     # A column's bottom lanes lie on both sides of it, the first half to the east. The tab to a
@@ -280,6 +293,7 @@ proc tilsa::caparray_draw {plan unit} {
     set px [grid [expr {$unit + max($reach + $r(unrelated), $lanes_across)}]]
     set py [grid [expr {$unit + $r(rim) + $r(unrelated)}]]
     set h [expr {$r(contact) / 2.0}]
+    set lane [expr {$r(lane) / 2.0}]
     set centre [expr {$unit / 2.0}]
     set dummy_x [expr {$unit - $r(contact_inset) - $h}]
     set slots [list [expr {$r(contact_inset) + $h}] [expr {$r(contact_inset) + $h + $r(lane_pitch)}]]
@@ -330,126 +344,133 @@ proc tilsa::caparray_draw {plan unit} {
         foreach group [caparray_runs $dummies] {
             set low [lindex $group 0]
             set high [lindex $group end]
-            set bottom [expr {$low * $py + $centre - $h - 0.005}]
-            set top [expr {$high * $py + $centre + $h + 0.005}]
+            set bottom [expr {$low * $py + $centre - $lane}]
+            set top [expr {$high * $py + $centre + $lane}]
             if {$low == -1} {
                 caparray_cut via3 [expr {$x0 + $dummy_x}] $south_via $r(via3)
-                caparray_cut m4 [expr {$x0 + $dummy_x}] $south_via [expr {$r(via3) + 0.01}]
+                caparray_cut m4 [expr {$x0 + $dummy_x}] $south_via [expr {2 * $lane}]
                 set bottom [expr {$south_via - $h}]
             }
             if {$high == $rows} {
                 caparray_cut via3 [expr {$x0 + $dummy_x}] $north_via $r(via3)
-                caparray_cut m4 [expr {$x0 + $dummy_x}] $north_via [expr {$r(via3) + 0.01}]
+                caparray_cut m4 [expr {$x0 + $dummy_x}] $north_via [expr {2 * $lane}]
                 set top [expr {$north_via + $h}]
             }
-            rect m4 [expr {$x0 + $dummy_x - $h}] $bottom [expr {$x0 + $dummy_x + $h}] $top
+            rect m4 [expr {$x0 + $dummy_x - $lane}] $bottom [expr {$x0 + $dummy_x + $lane}] $top
         }
     }
 
-    # Trunks in port order, top plates on metal 3 to the north and bottom plates on metal 1
+    # Trunks, top plates on metal 3 to the north and bottom plates on metal 1 to the south
     set tops {}
     set bottoms {}
     dict for {piece pair} $nets {
         lassign $pair top bottom
-        if {$top ni $tops} {
-            lappend tops $top
-        }
-        if {$bottom ni $bottoms} {
-            lappend bottoms $bottom
-        }
+        lappend tops $top
+        lappend bottoms $bottom
     }
     set trunk {}
     set y [expr {$rows * $py + $unit + $r(unrelated) + $r(trunk) / 2.0}]
     foreach net $caparray_ports {
         if {$net in $tops} {
-            dict set trunk top $net $y
-            set y [expr {$y + $r(trunk_pitch)}]
-        }
-    }
-    set y [expr {$y + $r(trunk_gap)}]
-    foreach net $caparray_ports {
-        if {$net in $bottoms && $net in $north_nets} {
-            dict set trunk bottom $net $y
+            dict set trunk $net $y
             set y [expr {$y + $r(trunk_pitch)}]
         }
     }
     set y [expr {$south - $r(trunk_gap) - $r(trunk) / 2.0}]
     foreach net $caparray_ports {
-        if {$net in $bottoms && $net ni $north_nets} {
-            dict set trunk bottom $net $y
+        if {$net in $bottoms} {
+            dict set trunk $net $y
             set y [expr {$y - $r(trunk_pitch)}]
         }
     }
 
-    # Active units, segment plates, tabs and lanes
+    # Active units, each on its own bottom plate with a tab to its lane
     for {set x 0} {$x < $width} {incr x} {
         set x0 [expr {$x * $px}]
         lassign [lindex $lanes $x] column_tops column_bottoms
+        set reach {}
         set column [lindex $grid $x]
-        set reach_top {}
-        set reach_bottom {}
-        foreach run [caparray_segments $column] {
-            lassign $run piece low high
+        for {set y 0} {$y < $rows} {incr y} {
+            set piece [lindex $column $y]
             if {$piece eq "spare"} {
                 continue
             }
             lassign [dict get $nets $piece] top bottom
-
-            # Units with their top contacts
-            set cx [expr {$x0 + [lindex $slots [lsearch -exact $column_tops $top]]}]
-            for {set y $low} {$y <= $high} {incr y} {
-                set y0 [expr {$y * $py}]
-                rect mimcap $x0 $y0 [expr {$x0 + $unit}] [expr {$y0 + $unit}]
-                caparray_cut mimcc $cx [expr {$y0 + $centre}] $r(contact)
-                caparray_extend reach_top $top [expr {$y0 + $centre - $h - 0.005}]
-            }
-
-            # Shared bottom plate and its tab at the end toward the trunk
-            rect m3 [expr {$x0 - $r(rim)}] [expr {$low * $py - $r(rim)}] \
-                [expr {$x0 + $unit + $r(rim)}] [expr {$high * $py + $unit + $r(rim)}]
+            set y0 [expr {$y * $py}]
+            rect mimcap $x0 $y0 [expr {$x0 + $unit}] [expr {$y0 + $unit}]
+            caparray_cut mimcc [expr {$x0 + [lindex $slots 0]}] [expr {$y0 + $centre}] $r(contact)
+            rect m3 [expr {$x0 - $r(rim)}] [expr {$y0 - $r(rim)}] [expr {$x0 + $unit + $r(rim)}] \
+                [expr {$y0 + $unit + $r(rim)}]
             lassign [caparray_lane $x0 $unit [lsearch -exact $column_bottoms $bottom] \
                 [llength $column_bottoms]] cx side
-            set tab_y [expr {($bottom in $north_nets ? $high : $low) * $py + $centre}]
+            set ty [expr {$y0 + $centre}]
             set edge [expr {$side > 0 ? $x0 + $unit + $r(rim) : $x0 - $r(rim)}]
             set end [expr {$cx + $side * ($r(bottom_lane) / 2.0 + $r(tab_enclosure))}]
-            rect m3 [expr {min($edge, $end)}] [expr {$tab_y - $r(tab) / 2.0}] \
-                [expr {max($edge, $end)}] [expr {$tab_y + $r(tab) / 2.0}]
-            caparray_cut via2 $cx $tab_y $r(via2)
-            caparray_extend reach_bottom $bottom $tab_y
+            rect m3 [expr {min($edge, $end)}] [expr {$ty - $r(tab) / 2.0}] \
+                [expr {max($edge, $end)}] [expr {$ty + $r(tab) / 2.0}]
+            caparray_cut via2 $cx $ty $r(via2)
+            dict lappend reach [list top $top] $y
+            dict lappend reach [list bottom $bottom] $y
         }
 
-        # Top lanes to their trunks
-        dict for {net far} $reach_top {
-            set cx [expr {$x0 + [lindex $slots [lsearch -exact $column_tops $net]]}]
-            set ty [dict get $trunk top $net]
-            rect m4 [expr {$cx - $h}] [tcl::mathfunc::min {*}$far] [expr {$cx + $h}] [expr {$ty + $h + 0.005}]
-            caparray_cut via3 $cx $ty $r(via3)
-            rect m4 [expr {$cx - $h - 0.005}] [expr {$ty - $h - 0.005}] \
-                [expr {$cx + $h + 0.005}] [expr {$ty + $h + 0.005}]
-        }
-
-        # Bottom lanes to their trunks
-        dict for {net ends} $reach_bottom {
-            set cx [lindex [caparray_lane $x0 $unit [lsearch -exact $column_bottoms $net] \
-                [llength $column_bottoms]] 0]
-            set ty [dict get $trunk bottom $net]
-            set end_margin [expr {$r(via2) / 2.0 + 0.1}]
-            if {$net in $north_nets} {
-                set from [expr {[tcl::mathfunc::min {*}$ends] - $end_margin}]
-            } else {
-                set from [expr {[tcl::mathfunc::max {*}$ends] + $end_margin}]
+        # Top lanes
+        # Every unit has its own lane over its whole plate in the first slot. A lane that goes
+        # on past the units of the column's other net moves to the second slot in the gap
+        # before them, so that every unit sees its own lane alike.
+        set last_row -1
+        for {set y 0} {$y < $rows} {incr y} {
+            if {[lindex $column $y] ne "spare"} {
+                set last_row $y
             }
-            set to [expr {$ty + ($net in $north_nets ? 1 : -1) * ($r(trunk) / 2.0 + 0.05)}]
-            rect m2 [expr {$cx - $r(bottom_lane) / 2.0}] [expr {min($from, $to)}] \
-                [expr {$cx + $r(bottom_lane) / 2.0}] [expr {max($from, $to)}]
-            caparray_cut via1 $cx $ty 0.26
         }
+        dict for {key used} $reach {
+            lassign $key kind net
+            set low [tcl::mathfunc::min {*}$used]
+            set high [tcl::mathfunc::max {*}$used]
+            set ty [dict get $trunk $net]
+            if {$kind eq "top"} {
+                set cx [expr {$x0 + [lindex $slots 0]}]
+                set bottom [expr {$low * $py - $r(rim) - 0.005}]
+                if {$high < $last_row} {
+                    set jog [expr {$high * $py + $unit + $r(rim) + $r(lane_space) + $lane}]
+                    rect m4 [expr {$cx - $lane}] $bottom [expr {$cx + $lane}] [expr {$jog + $lane}]
+                    set cx [expr {$x0 + [lindex $slots 1]}]
+                    rect m4 [expr {$x0 + [lindex $slots 0] - $lane}] [expr {$jog - $lane}] [expr {$cx + $lane}] \
+                        [expr {$jog + $lane}]
+                    set bottom [expr {$jog - $lane}]
+                }
+                rect m4 [expr {$cx - $lane}] $bottom [expr {$cx + $lane}] [expr {$ty + $lane}]
+                caparray_cut via3 $cx $ty $r(via3)
+                caparray_cut m4 $cx $ty [expr {2 * $lane}]
+            } else {
+                set cx [lindex [caparray_lane $x0 $unit [lsearch -exact $column_bottoms $net] \
+                    [llength $column_bottoms]] 0]
+                set from [expr {$high * $py + $centre + $r(via2) / 2.0 + 0.1}]
+                set to [expr {$ty - $r(trunk) / 2.0 - 0.05}]
+                rect m2 [expr {$cx - $r(bottom_lane) / 2.0}] $to [expr {$cx + $r(bottom_lane) / 2.0}] $from
+                caparray_cut via1 $cx $ty 0.26
+            }
+        }
+
+        # Screen in the second slot over every unit that no passing lane covers, tied to the
+        # frame at the south end. A lane beside a unit's own lane lowers that lane's extracted
+        # coupling to its plate, so every unit gets one.
+        set screen_top [expr {$last_row * $py + $unit + $r(rim)}]
+        dict for {key used} $reach {
+            lassign $key kind net
+            if {$kind eq "top" && [tcl::mathfunc::max {*}$used] < $last_row} {
+                set screen_top [expr {[tcl::mathfunc::max {*}$used] * $py + $unit + $r(rim)}]
+            }
+        }
+        set cx [expr {$x0 + [lindex $slots 1]}]
+        rect m4 [expr {$cx - $lane}] [expr {$south_via - $lane}] [expr {$cx + $lane}] $screen_top
+        caparray_cut via3 $cx $south_via $r(via3)
+        caparray_cut m4 $cx $south_via [expr {2 * $lane}]
     }
 
-    # Trunks, port pins at the west end
-    set trunk_west [expr {$west - 1.0}]
-    set trunk_east [expr {$east + 1.0}]
+    # Trunks with their pins at the west end
     set t [expr {$r(trunk) / 2.0}]
+    set pin_x [expr {$west - 1.5}]
     set index 0
     foreach net $caparray_ports {
         incr index
@@ -457,32 +478,23 @@ proc tilsa::caparray_draw {plan unit} {
             pin vss m3 $west $south [expr {$west + 0.5}] [expr {$south + 0.5}] $index
             continue
         }
-        foreach side {top bottom} layer {m3 m1} {
-            if {![dict exists $trunk $side $net]} {
-                continue
-            }
-            set ty [dict get $trunk $side $net]
-            rect $layer $trunk_west [expr {$ty - $t}] $trunk_east [expr {$ty + $t}]
-        }
-        set side [expr {[dict exists $trunk top $net] ? "top" : "bottom"}]
-        set layer [expr {$side eq "top" ? "m3" : "m1"}]
-        set ty [dict get $trunk $side $net]
-        pin $net $layer $trunk_west [expr {$ty - $t}] [expr {$trunk_west + 0.5}] [expr {$ty + $t}] $index
+        set ty [dict get $trunk $net]
+        set layer [expr {$net in $tops ? "m3" : "m1"}]
+        rect $layer $pin_x [expr {$ty - $t}] [expr {$east + 0.5}] [expr {$ty + $t}]
+        pin $net $layer $pin_x [expr {$ty - $t}] [expr {$pin_x + 0.5}] [expr {$ty + $t}] $index
     }
 
-    # Nets that are a top plate and a bottom plate join east of the array
-    foreach net $north_nets {
-        if {![dict exists $trunk top $net] || ![dict exists $trunk bottom $net]} {
-            continue
-        }
-        set jx [expr {$trunk_east - 0.3}]
-        set from [dict get $trunk top $net]
-        set to [dict get $trunk bottom $net]
-        rect m2 [expr {$jx - 0.14}] [expr {$from - 0.19}] [expr {$jx + 0.14}] [expr {$to + 0.19}]
-        caparray_cut via2 $jx $from $r(via2)
-        caparray_cut m3 $jx $from 0.34
-        caparray_cut via1 $jx $to 0.26
-    }
+    # Substrate tap ring on vss, joined to the frame on metal 2 between two ring units
+    set ys [dict values $trunk]
+    set ring_box [list [expr {$pin_x - 1.0}] [expr {[tcl::mathfunc::min {*}$ys] - 1.0}] \
+        [expr {$east + 1.5}] [expr {[tcl::mathfunc::max {*}$ys] + 1.0}]]
+    set rail [ring_paint $ring_box p $rule(ring_width) left]
+    set link_y [expr {($rows / 2) * $py + $unit + ($py - $unit) / 2.0}]
+    set link_x [expr {-$px + $centre}]
+    set rail_x [expr {([lindex $rail 0] + [lindex $rail 2]) / 2.0}]
+    caparray_cut via1 $rail_x $link_y 0.26
+    rect m2 [expr {$rail_x - 0.16}] [expr {$link_y - 0.14}] [expr {$link_x + 0.2}] [expr {$link_y + 0.14}]
+    caparray_cut via2 $link_x $link_y $r(via2)
 }
 
 # Centre and side (1 east, -1 west) of a column's bottom lane
@@ -503,11 +515,6 @@ proc tilsa::caparray_cut {type x y size} {
     rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-proc tilsa::caparray_extend {name key value} {
-    upvar $name reach
-    dict lappend reach $key $value
-}
-
 # Runs of consecutive numbers
 proc tilsa::caparray_runs {values} {
     set runs {}
@@ -523,17 +530,4 @@ proc tilsa::caparray_runs {values} {
         lappend runs $run
     }
     return $runs
-}
-
-# Runs of one piece in a column, as piece, first row and last row
-proc tilsa::caparray_segments {column} {
-    set segments {}
-    set low 0
-    for {set y 1} {$y <= [llength $column]} {incr y} {
-        if {$y == [llength $column] || [lindex $column $y] ne [lindex $column $low]} {
-            lappend segments [list [lindex $column $low] $low [expr {$y - 1}]]
-            set low $y
-        }
-    }
-    return $segments
 }

@@ -6,8 +6,8 @@ S {}
 E {}
 T {Each capacitor is its units of the kit's MIM in parallel, top plate c0 first.
 The layout's dummy units have both plates on vss and are left out, since LVS drops them.} -240 -260 0 0 0.25 0.25 {}
-N 0 -60 0 -30 {lab=vn}
-N 0 30 0 60 {lab=node_a}
+N 0 -60 0 -30 {lab=node_a}
+N 0 30 0 60 {lab=vn}
 N 160 -60 160 -30 {lab=feedback}
 N 160 30 160 60 {lab=vs1}
 N 320 -60 320 -30 {lab=node_a}
@@ -94,8 +94,8 @@ W="tcleval([tilsa::size::get caparray unit])"
 L="tcleval([tilsa::size::get caparray unit])"
 MF="tcleval([tilsa::schematic::units cf2])"
 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -60 0 1 {name=p1 lab=vn}
-C {devices/lab_pin.sym} 0 60 0 1 {name=p2 lab=node_a}
+C {devices/lab_pin.sym} 0 -60 0 1 {name=p1 lab=node_a}
+C {devices/lab_pin.sym} 0 60 0 1 {name=p2 lab=vn}
 C {devices/lab_pin.sym} 160 -60 0 1 {name=p3 lab=feedback}
 C {devices/lab_pin.sym} 160 60 0 1 {name=p4 lab=vs1}
 C {devices/lab_pin.sym} 320 -60 0 1 {name=p5 lab=node_a}

@@ -83,4 +83,29 @@ set cases {
     guard_ring         {box {0 0 2}}                                box
     guard_ring         {box {0 0 2 two}}                            box
     guard_ring         {box {0 0 2 2} kind x}                       kind
+
+    caparray           {}                                           ok
+    caparray           {cf2 64}                                     ok
+    caparray           {cs 56 cs1 36 cs2 20}                        ok
+    caparray           {unit 2}                                     ok
+    caparray           {unit 1.995}                                 unit
+    caparray           {unit 20}                                    ok
+    caparray           {unit 20.005}                                unit
+    caparray           {unit 2.333}                                 unit
+    caparray           {unit two}                                   unit
+    caparray           {rows 24}                                    rows
+    caparray           {rows 65}                                    ok
+    caparray           {rows 67}                                    rows
+    caparray           {rows 2}                                     rows
+    caparray           {cs 50}                                      cs
+    caparray           {cs 52}                                      cs
+    caparray           {cs1 33}                                     cs1
+    caparray           {cs1 34}                                     cs1
+    caparray           {cs2 18}                                     cs2
+    caparray           {cf2 0}                                      cf2
+    caparray           {ca 10001}                                   ca
+    caparray           {cf 38.5}                                    cf
+    caparray           {cf2 six}                                    cf2
+    caparray           {cs}                                         parameters
+    caparray           {cd 48}                                      cd
 }

@@ -6,8 +6,8 @@ TILSA is a Tcl library of SKY130 layout primitives for inverter-based switched-c
 |---|---|---|
 | `tilsa::inverter` | Long-channel inverter, an n row and a p row of fingers with optional dummy fingers, each row in its own guard ring | Signed off at its block size |
 | `tilsa::transmission_gate` | Transmission gate folded into fingers, with optional half-size dummies | Signed off in three cells by role (summing node, driven plate, parking), with the first integrator's offset bench |
-| `tilsa::guard_ring` | p+ tap ring, or n-well ring with n+ taps, around a box | Drawn inside the two cells above |
-| `tilsa::caparray` | Common-centroid cap_mim_m3_1 array with a ring of dummy units | Not written yet |
+| `tilsa::guard_ring` | p+ tap ring, or n-well ring with n+ taps, around a box | Drawn inside the cells above and below |
+| `tilsa::caparray` | Common-centroid cap_mim_m3_1 array with a ring of dummy units, every unit placed from the counts | Signed off with the modulator's counts and its ratio bench |
 | `tilsa::comparator` | Clocked-inverter preamplifier and latch | Not written yet |
 | `tilsa::moscap` | MOS bypass capacitor | Not written yet |
 | `tilsa::shielded_route` | Route on one metal with grounded shields beside and below | Not written yet |
