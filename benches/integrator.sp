@@ -41,7 +41,7 @@ XI1_3 vn vs1 vdd vss inverter
 XI1_4 vn vs1 vdd vss inverter
 
 * C_A, C_F and C_S pieces
-XCA vn node_a sky130_fd_pr__cap_mim_m3_1 W=2.33 L=2.33 mult={ca} m={ca}
+XCA node_a vn sky130_fd_pr__cap_mim_m3_1 W=2.33 L=2.33 mult={ca} m={ca}
 XCF feedback vs1 sky130_fd_pr__cap_mim_m3_1 W=2.33 L=2.33 mult={cf} m={cf}
 XCS0 node_a plate0 sky130_fd_pr__cap_mim_m3_1 W=2.33 L=2.33 mult={cs/4} m={cs/4}
 XCS1 node_a plate1 sky130_fd_pr__cap_mim_m3_1 W=2.33 L=2.33 mult={cs/4} m={cs/4}

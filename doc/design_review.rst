@@ -35,8 +35,8 @@ Findings O1 to O5 concern ordinary operation and B1 to B4 the budgets. Three not
    * - O4
      - With a hand-written unit map, the C_F2 fault breaks the build instead of the ratio.
      - The caparray unit tests cover changed counts and a garbled count list. The cf2_unit_deleted fault must fail spec:a2.
-     - not built yet
-     - project:caparray, project:fault:cf2_unit_deleted
+     - tilsa::caparray places every unit from the counts. tests/caparray_plan.tcl checks counts, twins and centroids for the block's counts, for 64 units of C_F2 and for other counts and rows, and the generator's cases refuse garbled counts and counts that do not split. In ``signoff run signoff/tilsa.toml`` on commit 72b921e the fault fails the array's a2 row with 0.250077 (the note "Primitives"). Its run on dsm's spec:a2 waits for the layout of dsm.
+     - project:fault:cf2_unit_deleted
    * - O5
      - With all inverters near L = 6.5 um, cutting I1 to 5 um adds too little current to pass 400 nA at ff_60.
      - The sizing study states the catch condition 4.1 I1 + I_rest > 400 nA at ff_60 with its numbers. The inverter_short_channel fault runs in CI.
@@ -65,7 +65,7 @@ Findings O1 to O5 concern ordinary operation and B1 to B4 the budgets. Three not
    * - B2
      - The faulty a2 is only 0.124 % past its limit, and 0.98 fF of wiring across C_F2 hides it.
      - The ratios bench prints the wiring capacitance across C_F2, and its figures are compared once with unit counts times the unit capacitance by hand.
-     - not built yet
+     - The cap array's bench prints 13.41 fF across C_F2 beyond its units on commit 72b921e. It is Magic's coupling of each unit's own lane to its plate, which grows with the units, and a2 stays within 0.05 % of the counts. tests/caparray_ratios.sh compares the bench with the counts times the unit by hand. The C_F2 nets leave the array on different layers and sides. The ratios bench of dsm, with the wiring to the integrators, is not built yet.
      - project:bench:ratios, dsm:spec:a2
    * - B3
      - The same case as O1.

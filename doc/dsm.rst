@@ -123,9 +123,9 @@ Blocks
      - Decision latch, FIR delay line, tap drivers, non-overlapping phases
      - kit cells dlxtp_1, dfxtp_1, buf_1, nor2_1 and inv_1
 
-Every inverter is made of copies of the one inverter cell, so their trip points match to first order. The note "Inverter sizing" (doc/sizing.rst) sets the copies of each. The note "Primitives" (doc/primitives.rst) says which switch takes which cell. The tap ring, ``guard_ring``, is drawn inside the inverter and switch cells and will be inside the comparator.
+Every inverter is made of copies of the one inverter cell, so their trip points match to first order. The note "Inverter sizing" (doc/sizing.rst) sets the copies of each. The note "Primitives" (doc/primitives.rst) says which switch takes which cell. The tap ring, ``guard_ring``, is drawn inside the inverter and switch cells and around the cap array, and will be inside the comparator.
 
 Status
 ------
 
-The inverter, the transmission gate in its three cells and the tap ring are drawn and signed off at their block sizes, with the benches of the first integrator's offset and the second integrator's centre. The behavioural model with its spectrum and step measures and the inverter sizing study are done. The cap array of MIM units, the comparator, the MOS capacitor, the shielded route and the clock generator are still to come, and so are the schematics of ``dsm`` and ``dsm_nofir``, their top-level generator and layout, the block's benches, the layout rule script, the planted faults, and the LEF, symbol, Verilog-A and datasheet views. signoff/pending lists each of them with its reason.
+The inverter, the transmission gate in its three cells, the tap ring and the cap array are drawn and signed off at their block sizes, with the benches of the first integrator's offset, the second integrator's centre and the array's ratios. The layout rule script checks the tap rings and the dummy ring, and the faults of the array and the rule script are planted. The behavioural model with its spectrum and step measures and the inverter sizing study are done. The comparator, the MOS capacitor, the shielded route and the clock generator are still to come, and so are the schematics of ``dsm`` and ``dsm_nofir``, their top-level generator and layout, the block's benches, the faults on the block, and the LEF, symbol, Verilog-A and datasheet views. signoff/pending lists each of them with its reason.

@@ -1,7 +1,7 @@
 Primitives
 ==========
 
-The first three TILSA primitives are the inverter, the transmission gate and the tap ring. Each is a Tcl procedure in namespace ``tilsa`` that Magic runs in batch mode. It checks its parameters, draws a new cell with every port labelled on metal, and returns the cell's name. The block sizes live once in design/sizes.tcl, which the generators and the xschem schematics both read, and LVS compares the two views. The block that they serve, ``dsm``, is described in the note "Modulator" (doc/dsm.rst).
+The first four TILSA primitives are the inverter, the transmission gate, the tap ring and the cap array. Each is a Tcl procedure in namespace ``tilsa`` that Magic runs in batch mode. It checks its parameters, draws a new cell with every port labelled on metal, and returns the cell's name. The block sizes live once in design/sizes.tcl, which the generators and the xschem schematics both read, and LVS compares the two views. The block that they serve, ``dsm``, is described in the note "Modulator" (doc/dsm.rst).
 
 Inverter
 --------
@@ -384,6 +384,167 @@ Tap ring
 --------
 
 ``tilsa::guard_ring`` draws a ring of width ``width`` (0.41 um, at least a tap contact's) outside a box given in um. Kind ``p`` is p+ tap on the substrate. Kind ``n`` is n+ tap in an n-well that also covers the box. Its port ``tap`` is on metal 1 along the bottom side. The inverter and the switch paint the same ring into their own cells through ``tilsa::ring_paint``.
+
+Cap array
+---------
+
+``tilsa::caparray`` draws every capacitor of the modulator from one cap_mim_m3_1 unit, 2.33 um square, on a lattice inside a ring of dummy units. The counts of design/sizes.tcl set the place of every unit. The generator fills the columns from the centre outward, two columns at a time, and gives each unit on the left half a twin at the point reflection through the centre, so every capacitor has its centroid on the centre site and a linear gradient of the MIM's thickness cancels in every ratio. C_F2's odd unit sits on the centre site, and the centre column holds C_F2 alone. A gradient that is not linear is not cancelled, since C_F lies in the outer columns and C_S near the centre. Each C_S piece and each half of C_S1 and C_S2 is its own net and gets an equal share of its capacitor's units.
+
+A column holds the units of at most two top plate nets, because two metal 4 lanes and the dummies' strip fill the width of a unit. The fill tries the nets in the order C_F2, C_S2, C_S1, node A (the C_S pieces and C_A), C_F, and backs out of any column that would need a third. Spare sites are left only at the ends of the outermost columns, where they join the frame. Counts that no such fill fits, more than one piece with an odd count, or an odd count with an even number of rows are refused with a message, and no cell is left behind.
+
+Every unit has its own metal 3 bottom plate with a tab to a metal 2 lane beside its column and its own contact to a metal 4 lane over it. Top plates leave to the north and bottom plates to the south, so the two nets of a capacitor leave the array on different layers and sides. The top plate trunks are on metal 3 north of the array and the bottom plate trunks on metal 1 south of it. A lane that passes the units of the column's other net moves to a second slot in the gap before them, and every unit that no passing lane covers gets a vss screen in that slot. The dummies of the ring and the spare sites sit on one metal 3 frame on vss, with their top plates shorted to it through a metal 4 strip in a third slot. A p+ tap ring on vss surrounds the whole cell. The row pitch of 3.81 um is set by Magic's rule that another metal 3 stays 1.34 um from a capm (capm.11), and the column pitch of 4.96 um by the same rule beyond the bottom plate lanes, up to three on each side of a column.
+
+C_A has node A on its top plate and v_n on its bottom plate, so that node A is a top plate net only. In a draft of the layout with node A on C_A's bottom plates, its lanes and trunks ran beside those of the C_S pieces, and a1 came out about 1.6 % high, past its row.
+
+.. list-table:: Ports of ``caparray``
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Plate
+   * - node_a
+     - metal 3
+     - Top of the C_S pieces and of C_A
+   * - feedback
+     - metal 3
+     - Top of C_F
+   * - s1_top, s2_top
+     - metal 3
+     - Top of C_S1 and of C_S2
+   * - summing
+     - metal 3
+     - Top of C_F2, the input of I2
+   * - vn
+     - metal 1
+     - Bottom of C_A, the input of I1
+   * - vs1
+     - metal 1
+     - Bottom of C_F
+   * - plate0 to plate3
+     - metal 1
+     - Bottom of C_S piece 0 to 3
+   * - s1_high, s1_low, s2_high, s2_low
+     - metal 1
+     - Bottoms of the halves of C_S1 and C_S2
+   * - vs2
+     - metal 1
+     - Bottom of C_F2, the output of I2
+   * - vss
+     - metal 3
+     - Frame of the dummy ring, the dummies and the tap ring
+
+.. list-table:: Parameters of ``tilsa::caparray``
+   :header-rows: 1
+
+   * - Parameter
+     - Block size
+     - Limits
+   * - unit
+     - 2.33 um
+     - 2 um to 20 um on the 0.005 um grid
+   * - rows
+     - 25
+     - 3 to 101, odd when a piece has an odd count
+   * - cs, ca, cf, cs1, cs2, cf2
+     - 48, 192, 384, 32, 16, 65
+     - 1 to 10000 units, cs in four equal pieces and cs1 and cs2 in two
+
+The placement of the block's counts is below, north at the top, without the ring. X is C_F2, H and L the halves of C_S2, h and l those of C_S1, 0 to 3 the C_S pieces, A is C_A, F is C_F and a dot a spare site. ``tilsa::caparray_map`` writes it::
+
+    echo 'source tilsa/tilsa.tcl; source design/sizes.tcl; puts [tilsa::caparray_map [set tilsa::size::caparray]]' | tclsh
+
+::
+
+    .FFFFFFFFhAAA3LXXL3AAAhFFFFFFFF
+    .FFFFFFFFhAAA3HXXL3AAAhFFFFFFFF
+    .FFFFFFFFAAAA3HXXLAAAAhFFFFFFFF
+    .FFFFFFFFAAAA3HXX0AAAAhFFFFFFFF
+    .FFFFFFFFAAAA2HXX0AAAAhFFFFFFFF
+    .FFFFFFFFAAAA2XXX0AAAAhFFFFFFFF
+    .FFFFFFFFAAAA2XXX0AAAAlFFFFFFF.
+    .FFFFFFFFAAAA2XXX0AAAAlFFFFFFF.
+    .FFFFFFFFAAAA2XXX0AAAAlFFFFFFF.
+    .FFFFFFFFAAAA2XXX1AAAAlFFFFFFF.
+    .FFFFFFFFAAAA1XXX1AAAAlFFFFFFF.
+    .FFFFFFFlAAAA1XXX1AAAAlFFFFFFF.
+    .FFFFFFFlAAAA1XXX1AAAAlFFFFFFF.
+    .FFFFFFFlAAAA1XXX1AAAAlFFFFFFF.
+    .FFFFFFFlAAAA1XXX1AAAAFFFFFFFF.
+    .FFFFFFFlAAAA1XXX2AAAAFFFFFFFF.
+    .FFFFFFFlAAAA0XXX2AAAAFFFFFFFF.
+    .FFFFFFFlAAAA0XXX2AAAAFFFFFFFF.
+    .FFFFFFFlAAAA0XXX2AAAAFFFFFFFF.
+    FFFFFFFFhAAAA0XXX2AAAAFFFFFFFF.
+    FFFFFFFFhAAAA0XXH2AAAAFFFFFFFF.
+    FFFFFFFFhAAAA0XXH3AAAAFFFFFFFF.
+    FFFFFFFFhAAAALXXH3AAAAFFFFFFFF.
+    FFFFFFFFhAAA3LXXH3AAAhFFFFFFFF.
+    FFFFFFFFhAAA3LXXL3AAAhFFFFFFFF.
+
+The array has 737 units, 116 dummies in its ring and 38 on spare sites, on 33 by 27 sites. With its trunks and tap ring the cell covers 19324 um2.
+
+Its bench, benches/caparray.sp, drives the bottom plates of one capacitor with 1 V AC, holds every other port at AC ground and takes the current into the top plate. Each capacitance is then the mutual capacitance through which an integrator moves charge, without the plates' capacitance to ground. One instance of the cell serves each capacitor. The bench prints a1 = C_S/C_F, c1 = C_S1/C_F2 and a2 = C_S2/C_F2, and the capacitance across C_F2 beyond cf2 lone units of the kit model.
+
+.. list-table:: ``signoff run signoff/tilsa.toml`` on commit 72b921e, extracted netlist, every corner
+   :header-rows: 1
+
+   * - Figure
+     - Units times the model's unit
+     - Extracted
+   * - C_S
+     - 590.44 fF
+     - 601.40 fF
+   * - C_A
+     - 2361.8 fF
+     - 2401.9 fF
+   * - C_F
+     - 4723.5 fF
+     - 4802.6 fF
+   * - C_S1
+     - 393.63 fF
+     - 400.16 fF
+   * - C_S2
+     - 196.81 fF
+     - 200.21 fF
+   * - C_F2
+     - 799.55 fF
+     - 812.96 fF
+   * - a1 (row 0.123125 to 0.126875)
+     - 0.125
+     - 0.125224
+   * - c1 (row 0.48659 to 0.50141)
+     - 0.492308
+     - 0.492224
+   * - a2 (row 0.24231 to 0.24969)
+     - 0.246154
+     - 0.246268
+   * - Capacitance across C_F2 beyond its units
+     - 0
+     - 13.41 fF
+
+Every capacitor comes out 1.66 % to 1.86 % above its units. Magic takes each unit's own metal 4 lane as coupled to its bottom plate, about 0.2 fF a unit, although the capm lies between the two. That part grows with the units and leaves the ratios within 0.2 % of the counts. In drafts where units of a column shared one plate and only some units had a lane beside their own, the coupling differed from capacitor to capacitor. The array has no transistors, so its figures are the same at every corner of the configuration. The MIM corners move them a little, because the wiring does not scale with the unit.
+
+.. list-table:: The bench on the extracted netlist of commit 72b921e at tt_0, with the kit's high and low capacitor parameters
+   :header-rows: 1
+
+   * - MIM corner
+     - a1
+     - c1
+     - a2
+   * - high
+     - 0.125187
+     - 0.492238
+     - 0.246250
+   * - nominal
+     - 0.125224
+     - 0.492224
+     - 0.246268
+   * - low
+     - 0.125272
+     - 0.492206
+     - 0.246293
+
+With one C_F2 unit deleted (the cf2_unit_deleted fault) the same run gives a2 = 0.250077, 0.16 % past the row. The mim_spacing fault puts the units 0.64 um apart and fails DRC on capm.2a, and the dummy_unit_missing fault fails the layout rule script below.
 
 Rows
 ----
@@ -820,26 +981,35 @@ A gate is poly over diffusion, and a tap is p+ or n+ by the implant over it. A r
 
 The script prints one line for each file and check and gives every failure with its place in um. It exits with 1 unless every file passed. A file that is missing, is not GDS, has other than one top cell, or holds neither a gate nor a capm shape fails, since there is nothing to pass.
 
-.. list-table:: ``make rules`` on commit b600bf4
+.. list-table:: ``make rules`` on commit 72b921e
    :header-rows: 1
 
    * - Cell
-     - n gates
-     - p gates
+     - n gates in closed rings
+     - p gates in closed rings
+     - Dummy ring
    * - inverter
      - 3
      - 5
+     -
    * - summing_switch
      - 3
      - 3
+     -
    * - plate_switch
      - 2
      - 2
+     -
    * - parking_switch
      - 2
      - 2
+     -
+   * - caparray
+     -
+     -
+     - 116 units around a lattice of 33 by 27 sites, complete
 
-Dummy fingers count as gates. The cap array is not drawn yet, so the same run fails on its missing file.
+Dummy fingers count as gates. The guard_ring_missing fault leaves the inverter's p+ tap ring out and the dummy_unit_missing fault one dummy of the cap array's ring, and the script fails on each in ``signoff run signoff/tilsa.toml``.
 
 The script does not check that a ring is contacted or tied to a rail, that an n+ ring stands in its n-well, or which net the dummies are on. It leaves the sites inside the outer ring alone, so a missing or shorted inner unit passes here unless its whole row or column is gone. LVS has to catch those.
 
@@ -896,4 +1066,4 @@ Doubling the channel halves the current and the gain-bandwidth and adds 3.7 dB t
 Open items
 ----------
 
-The comparator's switches are sized with the comparator, and the off-current row counts six of them until then. The comparator, the MOS capacitor, the cap array and the shielded route are not drawn yet. Each has its row in signoff/pending, as have the low-voltage stretch rows that the switches and the first integrator miss.
+The comparator's switches are sized with the comparator, and the off-current row counts six of them until then. The comparator, the MOS capacitor and the shielded route are not drawn yet. Each has its row in signoff/pending, as have the low-voltage stretch rows that the switches and the first integrator miss.
