@@ -90,7 +90,7 @@ proc tilsa::caparray_parameters {params} {
 }
 
 # Unit places from the counts. The plan holds the active columns and rows, a grid of piece
-# names (spare for a dummy on a spare site) and the lanes that each column needs.
+# names (spare for a dummy on a spare site) and the bottom plate lanes that each column needs.
 proc tilsa::caparray_plan {counts rows} {
     variable caparray_pieces
 
@@ -172,25 +172,21 @@ proc tilsa::caparray_plan {counts rows} {
         lset grid $columns [expr {$rows / 2}] [lindex $odd 0]
     }
 
-    # Lanes of each column, in order of first use from the south
+    # Bottom plate lanes of each column, in order of first use from the south
     set lanes {}
     set bottom_lanes 1
     foreach column $grid {
-        set tops {}
         set bottoms {}
         foreach piece $column {
             if {$piece eq "spare"} {
                 continue
             }
-            lassign [dict get $nets $piece] top bottom
-            if {$top ni $tops} {
-                lappend tops $top
-            }
+            set bottom [lindex [dict get $nets $piece] 1]
             if {$bottom ni $bottoms} {
                 lappend bottoms $bottom
             }
         }
-        lappend lanes [list $tops $bottoms]
+        lappend lanes $bottoms
         set bottom_lanes [expr {max($bottom_lanes, [llength $bottoms])}]
     }
 
@@ -387,7 +383,7 @@ proc tilsa::caparray_draw {plan unit} {
     # Active units, each on its own bottom plate with a tab to its lane
     for {set x 0} {$x < $width} {incr x} {
         set x0 [expr {$x * $px}]
-        lassign [lindex $lanes $x] column_tops column_bottoms
+        set column_bottoms [lindex $lanes $x]
         set reach {}
         set column [lindex $grid $x]
         for {set y 0} {$y < $rows} {incr y} {
