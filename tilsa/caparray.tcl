@@ -419,6 +419,7 @@ proc tilsa::caparray_draw {plan unit} {
                 set last_row $y
             }
         }
+        set screen_top [expr {$last_row * $py + $unit + $r(rim)}]
         dict for {key used} $reach {
             lassign $key kind net
             set low [tcl::mathfunc::min {*}$used]
@@ -426,16 +427,17 @@ proc tilsa::caparray_draw {plan unit} {
             set ty [dict get $trunk $net]
             if {$kind eq "top"} {
                 set cx [expr {$x0 + [lindex $slots 0]}]
-                set bottom [expr {$low * $py - $r(rim) - 0.005}]
+                set start [expr {$low * $py - $r(rim) - 0.005}]
                 if {$high < $last_row} {
-                    set jog [expr {$high * $py + $unit + $r(rim) + $r(lane_space) + $lane}]
-                    rect m4 [expr {$cx - $lane}] $bottom [expr {$cx + $lane}] [expr {$jog + $lane}]
+                    set screen_top [expr {$high * $py + $unit + $r(rim)}]
+                    set jog [expr {$screen_top + $r(lane_space) + $lane}]
+                    rect m4 [expr {$cx - $lane}] $start [expr {$cx + $lane}] [expr {$jog + $lane}]
                     set cx [expr {$x0 + [lindex $slots 1]}]
                     rect m4 [expr {$x0 + [lindex $slots 0] - $lane}] [expr {$jog - $lane}] [expr {$cx + $lane}] \
                         [expr {$jog + $lane}]
-                    set bottom [expr {$jog - $lane}]
+                    set start [expr {$jog - $lane}]
                 }
-                rect m4 [expr {$cx - $lane}] $bottom [expr {$cx + $lane}] [expr {$ty + $lane}]
+                rect m4 [expr {$cx - $lane}] $start [expr {$cx + $lane}] [expr {$ty + $lane}]
                 caparray_cut via3 $cx $ty $r(via3)
                 caparray_cut m4 $cx $ty [expr {2 * $lane}]
             } else {
@@ -451,13 +453,6 @@ proc tilsa::caparray_draw {plan unit} {
         # Screen in the second slot over every unit that no passing lane covers, tied to the
         # frame at the south end. A lane beside a unit's own lane lowers that lane's extracted
         # coupling to its plate, so every unit gets one.
-        set screen_top [expr {$last_row * $py + $unit + $r(rim)}]
-        dict for {key used} $reach {
-            lassign $key kind net
-            if {$kind eq "top" && [tcl::mathfunc::max {*}$used] < $last_row} {
-                set screen_top [expr {[tcl::mathfunc::max {*}$used] * $py + $unit + $r(rim)}]
-            }
-        }
         set cx [expr {$x0 + [lindex $slots 1]}]
         rect m4 [expr {$cx - $lane}] [expr {$south_via - $lane}] [expr {$cx + $lane}] $screen_top
         caparray_cut via3 $cx $south_via $r(via3)
