@@ -32,7 +32,7 @@ namespace eval tilsa::size {
     }
 
     # Driven plates (vin and the taps to the C_S pieces, the rail switches of C_S1 and C_S2,
-    # the bit switches of C_S2, and the comparator's six until it is designed). Sized by the
+    # and the bit switches of C_S2). Sized by the
     # on-resistance over the input range into a C_S1 half (0.197 pF) at ss_0, and by the off
     # current with the supply across at fs_60. The p device leaks most there, and more per um
     # in narrow fingers, so it takes two fingers of 3 um by 3 um.
@@ -59,6 +59,33 @@ namespace eval tilsa::size {
         dummies 0
         nfet sky130_fd_pr__nfet_01v8_lvt
         pfet sky130_fd_pr__pfet_01v8_lvt
+    }
+
+    # Comparator. J1 is a copy of the inverter cell and runs in both phases. In phase 2 a p input
+    # pair compares its output with V_R and the latch of J2 and J3 regenerates; in phase 1 the
+    # four reset switches hold the latch at vss. The input pair is low-threshold, because a
+    # standard-threshold pfet barely conducts with V_R on its gate at ss_0. Every other p device is
+    # standard-threshold, because a low-threshold pfet of 0.35 um leaks about 60 nA at ff_60 with
+    # no gate drive.
+    variable comparator {
+        inverter inverter
+        input_w 0.42
+        input_l 0.35
+        tail_w 0.84
+        tail_l 0.15
+        latch_wn 0.42
+        latch_ln 0.15
+        latch_wp 0.42
+        latch_lp 0.15
+        reset_w 0.42
+        reset_l 0.15
+        buffer_wn 0.42
+        buffer_ln 0.15
+        buffer_wp 0.42
+        buffer_lp 0.15
+        nfet sky130_fd_pr__nfet_01v8_lvt
+        pfet sky130_fd_pr__pfet_01v8
+        input_pfet sky130_fd_pr__pfet_01v8_lvt
     }
 
     # Copies of the inverter cell in parallel. I1 needs four to settle the first integrator in

@@ -71,12 +71,12 @@ if {![string is integer -strict $series] || $series < 1} {
     puts stderr "inverter series = $series in $env(SIZES): must be a whole number of at least 1"
     exit 1
 }
-foreach cell [list inverter {*}$env(SWITCHES)] {
+foreach cell [list inverter comparator {*}$env(SWITCHES)] {
     if {![info exists tilsa::size::$cell]} {
         puts stderr "$env(SIZES) has no sizes of $cell"
         exit 1
     }
-    if {$cell ne "inverter"} {
+    if {$cell ni {inverter comparator}} {
         foreach key {wn ln wp lp fingers dummies nfet pfet} {
             if {![dict exists [set tilsa::size::$cell] $key]} {
                 puts stderr "$cell in $env(SIZES) has no $key"
@@ -85,12 +85,18 @@ foreach cell [list inverter {*}$env(SWITCHES)] {
         }
     }
     dict for {key value} [set tilsa::size::$cell] {
-        if {$key ni {nfet pfet} && ![string is double -strict $value]} {
+        if {![string match *fet $key] && $key ne "inverter" && ![string is double -strict $value]} {
             puts stderr "$cell $key = '$value' in $env(SIZES): not a number"
             exit 1
         }
     }
-    puts "$cell [tilsa::size::get $cell nfet] [tilsa::size::get $cell pfet]"
+    set line $cell
+    dict for {key value} [set tilsa::size::$cell] {
+        if {[string match *fet $key]} {
+            append line " $key=$value"
+        }
+    }
+    puts $line
 }
 if {![info exists tilsa::size::caparray]} {
     puts stderr "$env(SIZES) has no sizes of caparray"
@@ -134,6 +140,10 @@ for cell in $cells; do
 
     [ -s "$netlist" ] || fail "$cell: no netlist written, see $log"
 
+    # A cell that instances another TILSA cell gets that cell's subcircuit written after its own.
+    # It is cut off, since the other cell has a netlist of its own.
+    sed -i '/^\.ends$/q' "$netlist"
+
     # Role name in place of the schematic's
     if [ "$(schematic "$cell")" != "$cell" ]; then
         sed -i "s/^\.subckt $(schematic "$cell") /.subckt $cell /" "$netlist"
@@ -149,23 +159,43 @@ for cell in $cells; do
         fail "$cell: unresolved attribute in the schematic"
     fi
 
-    # Device models against the generator's nfet and pfet keys
-    keys=$(echo "$models" | awk -v cell="$cell" '$1 == cell { print $2, $3 }')
+    # Device models against the generator's model keys (nfet, pfet and the like), each of which
+    # must name a device of its kind that the netlist uses
+    keys=$(echo "$models" | awk -v cell="$cell" '$1 == cell { $1 = ""; print }')
     if [ -n "$keys" ]; then
-        if ! message=$(awk -v nfet="${keys% *}" -v pfet="${keys#* }" -v cell="$cell" '
-            /^X/ {
-                model = $6
-                if (model ~ /nfet/) { kind = "nfet"; key = nfet; seen_n = 1 }
-                else if (model ~ /pfet/) { kind = "pfet"; key = pfet; seen_p = 1 }
-                else { print cell ": device " $1 " has model " model ", neither nfet nor pfet"; bad = 1; next }
-                if (model != key) {
-                    print cell ": device " $1 " is " model " but the sizes have " kind " " key
-                    bad = 1
+        if ! message=$(awk -v keys="$keys" -v cell="$cell" -v cells="$cells" '
+            BEGIN {
+                split(cells, names)
+                for (i in names) tilsa[names[i]] = 1
+                count = split(keys, pairs)
+                for (i = 1; i <= count; i++) {
+                    split(pairs[i], pair, "=")
+                    key[pair[2]] = pair[1]
+                    wanted[i] = pair[2]
                 }
             }
+            /^X/ && ($NF in tilsa) { next }
+            /^X/ {
+                model = $6
+                if (model !~ /nfet|pfet/) {
+                    print cell ": device " $1 " has model " model ", neither nfet nor pfet"
+                    bad = 1
+                } else if (!(model in key)) {
+                    print cell ": device " $1 " is " model ", which the sizes do not name (" keys ")"
+                    bad = 1
+                } else if ((key[model] ~ /nfet$/) != (model ~ /nfet/)) {
+                    print cell ": device " $1 " is " model ", which the sizes give as " key[model]
+                    bad = 1
+                }
+                seen[model] = 1
+            }
             END {
-                if (!seen_n) { print cell ": no nfet in the netlist"; bad = 1 }
-                if (!seen_p) { print cell ": no pfet in the netlist"; bad = 1 }
+                for (i = 1; i <= count; i++) {
+                    if (!(wanted[i] in seen)) {
+                        print cell ": no " wanted[i] " in the netlist, which the sizes name"
+                        bad = 1
+                    }
+                }
                 exit bad
             }' "$netlist"); then
             fail "$message"
