@@ -6,6 +6,13 @@ source [file join $root tests cases generator_parameters.tcl]
 drc off
 snap internal
 
+# Cells that cases instance
+proc draw_setup {setup} {
+    foreach {generator name params} $setup {
+        tilsa::$generator $name $params
+    }
+}
+
 proc run_cases {cases} {
 set passed 0
 set failed 0
@@ -39,7 +46,7 @@ return $failed
 }
 
 # A crash exits non-zero, since Magic in batch mode goes on after a script error.
-if {[catch {run_cases $cases} failed]} {
+if {[catch {draw_setup $setup; run_cases $cases} failed]} {
     puts "generators: crashed: $::errorInfo"
     exit 1
 }

@@ -7,6 +7,7 @@ namespace eval tilsa {
     variable devices {
         sky130_fd_pr__nfet_01v8_lvt {kind n layer nfetlvt diffusion ndiff contact ndc wmin 0.42 lmin 0.15 lmax 20}
         sky130_fd_pr__pfet_01v8_lvt {kind p layer pfetlvt diffusion pdiff contact pdc wmin 0.42 lmin 0.35 lmax 20}
+        sky130_fd_pr__pfet_01v8 {kind p layer pfet diffusion pdiff contact pdc wmin 0.42 lmin 0.15 lmax 20}
     }
 
     # Parameter limits
@@ -27,10 +28,13 @@ namespace eval tilsa {
         pad_enclosure 0.05
         pad_end_enclosure 0.08
         metal_enclosure 0.03
+        via2_enclosure 0.045
         li 0.17
         m1 0.23
         m2 0.23
         via 0.26
+        via2 0.28
+        m3 0.30
         diffusion_space 0.27
         ring_width 0.41
         ring_margin 0.50
@@ -170,6 +174,14 @@ proc tilsa::via {kind x y} {
             rect m1 [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
             rect m2 [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
         }
+        via2 {
+            set v [expr {$rule(via2) / 2.0}]
+            rect via2 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+            set m [expr {$v + $rule(via2_enclosure)}]
+            rect m2 [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
+            set m [expr {$v + $rule(metal_enclosure)}]
+            rect m3 [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
+        }
     }
 }
 
@@ -191,6 +203,6 @@ proc tilsa::finish {name} {
     return $name
 }
 
-foreach part {guard_ring transistor inverter transmission_gate caparray} {
+foreach part {guard_ring transistor inverter transmission_gate caparray comparator} {
     source [file join $tilsa::here $part.tcl]
 }

@@ -1,6 +1,12 @@
 # Generator parameter cases
 
 # An outcome of ok must draw, and any other word must be refused by a message that names it.
+# The cells of setup are drawn first, under their own names, for cases that instance them.
+
+set setup {
+    inverter    comparator_j1    {}
+    guard_ring  comparator_ring  {box {0 0 2 2}}
+}
 
 set cases {
     inverter           {}                                           ok
@@ -108,4 +114,31 @@ set cases {
     caparray           {cf2 six}                                    cf2
     caparray           {cs}                                         parameters
     caparray           {cd 48}                                      cd
+
+    comparator         {inverter comparator_j1}                     ok
+    comparator         {inverter comparator_j1 tail_w 0.84 latch_lp 0.35 buffer_lp 0.35} ok
+    comparator         {}                                           inverter
+    comparator         {inverter nosuchcell}                        inverter
+    comparator         {inverter comparator_ring}                   inverter
+    comparator         {inverter {comparator j1}}                   inverter
+    comparator         {inverter comparator_j1 input_l 0.345}       input_l
+    comparator         {inverter comparator_j1 input_l 20}          ok
+    comparator         {inverter comparator_j1 input_l 20.005}      input_l
+    comparator         {inverter comparator_j1 input_w 0.415}       input_w
+    comparator         {inverter comparator_j1 input_w 100}         ok
+    comparator         {inverter comparator_j1 input_w 100.005}     input_w
+    comparator         {inverter comparator_j1 latch_wn 0.415}      latch_wn
+    comparator         {inverter comparator_j1 latch_ln 0.145}      latch_ln
+    comparator         {inverter comparator_j1 latch_lp 0.145}      latch_lp
+    comparator         {inverter comparator_j1 reset_l 20.005}      reset_l
+    comparator         {inverter comparator_j1 tail_w abc}          tail_w
+    comparator         {inverter comparator_j1 buffer_ln 0.4213}    buffer_ln
+    comparator         {inverter comparator_j1 buffer_wp 0.4213}    buffer_wp
+    comparator         {inverter comparator_j1 nfet nokit__nfet_01v8_lvt} nfet
+    comparator         {inverter comparator_j1 pfet sky130_fd_pr__nfet_01v8_lvt} pfet
+    comparator         {inverter comparator_j1 input_pfet sky130_fd_pr__nfet_01v8_lvt} input_pfet
+    comparator         {inverter comparator_j1 input_pfet sky130_fd_pr__pfet_01v8 input_l 0.15} ok
+    comparator         {inverter comparator_j1 pfet sky130_fd_pr__pfet_01v8_lvt} tail_l
+    comparator         {inverter comparator_j1 width 0.42}          width
+    comparator         {inverter}                                   parameters
 }
