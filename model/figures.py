@@ -111,11 +111,15 @@ def main(folder):
     # The block's capacitor ratios, for the steps bench
     block = circuit.Block().coefficients()
     for name, taps in (("dsm", loop.FIR_TAPS), ("dsm_nofir", loop.NOFIR_TAPS)):
-        cell, _ = occupation(block["a1"], block["a1"], block["c1"], block["a2"], taps)
+        cell, run = occupation(block["a1"], block["a1"], block["c1"], block["a2"], taps)
         figures[f"{name}_range_occupation_pct"] = 100 * cell["range_occupation"]
         figures[f"{name}_max_step_pct"] = 100 * cell["largest_step"]
         figures[f"{name}_vs1_min"] = cell["vs1_min"]
         figures[f"{name}_vs1_max"] = cell["vs1_max"]
+
+        # V_s2 for the comparator's threshold row, with the comparator at mid-rail
+        figures[f"{name}_vs2_min"] = float(run["vs2"][STARTUP:].min())
+        figures[f"{name}_vs2_max"] = float(run["vs2"][STARTUP:].max())
     figures["step_ratio"] = figures["dsm_nofir_max_step_pct"] / figures["dsm_max_step_pct"]
 
     # A flip-flop in front of tap 0, design review O3

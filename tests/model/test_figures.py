@@ -10,7 +10,7 @@ from model import figures
 # Keys that later benches and the model note read
 REQUIRED = ("range_occupation_pct", "max_step_nofir_pct", "max_step_fir_pct", "kq_at_a2_0p3368", "final_a1",
             "final_b1", "final_a2", "final_c1", "eq11_stnr_db", "min_osr_12enob", "sqnr_db_osr256",
-            "sinad_scatter_db_8192")
+            "sinad_scatter_db_8192", "dsm_vs2_min", "dsm_vs2_max")
 
 
 class Figures(unittest.TestCase):

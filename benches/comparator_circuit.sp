@@ -1,0 +1,62 @@
+* Comparator under test with V_R, phases, input and load, shared by the comparator benches
+
+.param vdd=0.9
+.param clock=9k
+.param period={1/clock} half={period/2} gap=100n edge=10n
+
+* Each run starts at the rise of a phase 2 that holds the prior decision, and the decision
+* under test is read read_after into the next phase 2. The input steps from its prior level to
+* the level under test at settle, I2's phase-2 time constant at ss_0, by when V_s2 has made
+* 63 % of its move in the block.
+.param lead={half - gap}
+.param settle=19.56u
+.param read_after={half/20}
+.param decide={lead + half + gap}
+.param stop={decide + read_after}
+
+* Prior decision (1 above, -1 below), the input's prior offset and its offset under test, both
+* from V_R. rdrive is small unless a run drives the input through I2's output resistance.
+.param state=-1 prior=0 test=0 rdrive=1 base={vdd/2}
+
+* I2's output resistance at ss_0, from the inverter cell's rows there: 44.56 dB of gain
+* (169.1) over a gm of 2 pi x 8.380 kHz x 1 pF (52.65 nS) gives 3.21 Gohm.
+.param rout=3.21G
+
+.csparam decide={decide} stop={stop} period={period} clock={clock}
+.csparam lead={lead} half={half} gap={gap}
+.csparam supply={vdd} rout={rout}
+
+.include build/netlist/capacitors.spice
+
+Xdut d q vr phi2_bar vdd_dut vss comparator
+Vdd_dut vdd_dut 0 {vdd}
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* V_R from a self-biased inverter, with a MIM stand-in of about 20 pF for the bypass
+Xreference vr vr vdd vss inverter
+XCBYPASS vr vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=11 m=11
+
+* Phase 2, of which the comparator takes the complement. The prior decision's phase 2 lasts
+* until lead. The DC value, which only the operating point and DC sweep use, is that of phase 1.
+Vphi2_bar phi2_bar 0 DC {vdd} PULSE(0 {vdd} {lead} {edge} {edge} {half + gap - edge} {period})
+
+* Input, V_R plus the offsets, through rdrive into the second integrator's load in phase 2,
+* C_F2 in series with C_S1 and C_S2 on I2's input. The resistor only gives the node between them
+* a DC level.
+* V_R is taken from the operating point and not followed, because the reset switch's charge moves
+* V_R by about 0.1 mV with the prior decision for tens of microseconds, and an input that followed
+* it would show that as hysteresis. In the block V_s2 does not follow V_R.
+Vbase reference 0 {base}
+Vtest offset reference {test}
+Vprior source offset PULSE({prior} 0 {settle} {edge} {edge} 1 10)
+Rdrive source d {rdrive}
+XCF2 d summing sky130_fd_pr__cap_mim_m3_1 W=2.33 L=2.33 mult={cf2} m={cf2}
+XCS summing vss sky130_fd_pr__cap_mim_m3_1 W=2.33 L=2.33 mult={cs1 + cs2} m={cs1 + cs2}
+Rsumming summing vss 1T
+
+* LQ's D input, the inverter of sky130_fd_sc_hd__dlxtp_1
+XLOAD_P load q vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
+XLOAD_N load q vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+
+.ic v(xdut.latch_x)={state > 0 ? vdd : 0} v(xdut.latch_r)={state > 0 ? 0 : vdd} v(q)={state > 0 ? vdd : 0}
