@@ -31,7 +31,7 @@ Running the study
    * - ``tclsh sizing/inverter.tcl``
      - At every corner, finds the cell's trip point with the search of benches/trip_point.sp, which the inverter bench includes too, and takes the current, gm, g_ds and the input and output capacitance there. It writes the large-signal transfer, the current the cell draws from its held output against the input error, from a DC sweep in 0.5 mV steps.
    * - ``tclsh sizing/budget.tcl``
-     - At ff_60, takes the leakage of every kit cell at each static state, each switch role's off current and gate charge, and the cell's current with L cut to 5 um
+     - At ff_60, takes the leakage of every kit cell at each static state, each switch role's off current and gate charge, the comparator's supply current from its bench, and the cell's current with L cut to 5 um
    * - ``python -m model.settling``
      - Computes the first integrator's load and feedback factor, runs the charge model with the transfer, finds the smallest I1 that keeps the SINAD margin, and runs the chosen copies at every corner
    * - ``tclsh sizing/report.tcl``
@@ -247,43 +247,47 @@ The scatter of a single record's SINAD, given in the note "Behavioural model", c
 Current budget at ff_60
 -----------------------
 
-Each branch that draws from vdd is counted at ff_60. The counts are in sizing/branches.txt, with the switches by role. Those of the comparator and the clock generator are estimates until those blocks are designed, and the comparator's six switches are counted as plate switches.
+Each branch that draws from vdd is counted at ff_60. The counts are in sizing/branches.txt, with the switches by role. The comparator is one branch, measured whole by its own bench. The counts of the clock generator are estimates until that block is designed.
 
-.. list-table:: Budget at ff_60, from ``make sizing`` on commit 3e050e6
+.. list-table:: Budget at ff_60, from the steps of ``make sizing`` on a working tree of commit 8d92415 that holds the uncommitted comparator
    :header-rows: 1
 
    * - Branch
      - Count
      - Each (nA)
      - Total (nA)
-   * - Inverter copies at their trip point (I0 1, I1 4, I2 1, J1 1)
-     - 7
+   * - Inverter copies at their trip point (I0 1, I1 4, I2 1)
+     - 6
      - 37.80
-     - 264.59
+     - 226.79
+   * - Comparator with J1, over a cycle with its input at its threshold
+     - 1
+     - 39.06
+     - 39.06
    * - Summing-node switches off with a rail on one side, at the worst direction
      - 1
      - 0.592
      - 0.59
    * - Plate switches off with a rail on one side, at the worst direction
-     - 13
+     - 7
      - 0.739
-     - 9.61
+     - 5.17
    * - Summing-node switch gates, charged once a cycle at 9 kHz
      - 5
      - 0.328
      - 1.64
    * - Plate switch gates
-     - 20
+     - 14
      - 0.833
-     - 16.66
+     - 11.66
    * - Parking switch gates
      - 4
      - 0.121
      - 0.49
-   * - Kit cells (dlxtp_1 1, dfxtp_1 3, buf_1 8, nor2_1 2, inv_1 6), largest leakage over their static states
-     - 20
+   * - Kit cells (dlxtp_1 1, dfxtp_1 3, buf_1 8, nor2_1 2, inv_1 4), largest leakage over their static states
+     - 18
      - 0.003 to 0.032
-     - 0.19
+     - 0.18
    * - Charge of the DAC taps and of C_S1's and C_S2's reference halves, by hand
      - 1
      - 2.79
@@ -291,22 +295,24 @@ Each branch that draws from vdd is counted at ff_60. The counts are in sizing/br
    * - Total
      -
      -
-     - 296.55
+     - 288.37
 
-A switch off for one phase only counts as half a switch, so C_S1's two V_s1 switches make one summing-node switch off and its two rail switches one plate switch off. The parking switches never sit off with a rail across. J1 is counted at its trip-point current over the whole cycle, although it conducts only in phase 1. The gate charge of each role is the largest of three transients with both sides of the switch held at ground, mid-rail and vdd. It is 36.4 fC a cycle for the summing-node switch and 13.5 fC for the parking switch, both at ground, where the n channel is fully inverted, and 92.6 fC for the plate switch at vdd, where its p channel of 18 um2 is. The schematic gives each device its fingers, so these figures see the finger widths of the layout, and the off currents agree with the extracted cells' benches within 1 %. The reference charge is VDD/4 times (C_S + C_S1 + 2 C_S2) a cycle at mid-scale: a C_S piece whose tap is high recharges by about VDD/2, a C_S1 vdd half by VDD/2, and each C_S2 half by VDD when the bit takes it to the other rail, each half the time.
+The comparator's figure is the supply current that its bench prints at ff_60, averaged over one cycle with the input held at the threshold, plus the charge that its phase inputs take on their rising edges, which the clock generator draws from vdd. The budget step runs the bench on the study's own netlists and capacitor counts. J1 sits at its trip point throughout the cycle, so the figure holds J1, and the inverter row counts I0, I1 and I2 only. J1 alone draws 37.80 nA at its trip point in the same netlists, so the rest of the comparator adds 1.26 nA, of which the phase inputs take 0.02 nA (2.37 fC a cycle). The comparator replaces the estimate of J1 at its trip point, six plate switches and two inv_1 as its latch, which came to 47.24 nA.
 
-The margin under the supply_current row must also hold the clock generator's switching, the comparator's latch, and whatever extraction adds, none of which is counted yet. The switches' off-current rows and the inverter's current row in signoff/primitives_spec.toml carry this budget into sign-off.
+A switch off for one phase only counts as half a switch, so C_S1's two V_s1 switches make one summing-node switch off and its two rail switches one plate switch off. The parking switches never sit off with a rail across. The gate charge of each role is the largest of three transients with both sides of the switch held at ground, mid-rail and vdd. It is 36.4 fC a cycle for the summing-node switch and 13.5 fC for the parking switch, both at ground, where the n channel is fully inverted, and 92.6 fC for the plate switch at vdd, where its p channel of 18 um2 is. The schematic gives each device its fingers, so these figures see the finger widths of the layout, and the off currents agree with the extracted cells' benches within 1 %. The reference charge is VDD/4 times (C_S + C_S1 + 2 C_S2) a cycle at mid-scale: a C_S piece whose tap is high recharges by about VDD/2, a C_S1 vdd half by VDD/2, and each C_S2 half by VDD when the bit takes it to the other rail, each half the time.
+
+The margin under the supply_current row must also hold the clock generator's switching and whatever extraction adds to the switches and the comparator, neither of which is counted yet. The switches' off-current rows, the inverter's current row and the comparator's current row in signoff/primitives_spec.toml carry this budget into sign-off.
 
 Short-channel fault
 -------------------
 
-The fault inverter_short_channel cuts I1's L from 20 um to 5 um at the same W. One copy then draws 152.13 nA at ff_60, 4.02 times the cell's current in the budget table, close to the ratio of 4.1 that the catch condition of finding O5 takes. With four copies:
+The fault inverter_short_channel cuts I1's L from 20 um to 5 um at the same W. One copy then draws 152.13 nA at ff_60, 4.02 times the cell's current in the budget table, close to the ratio of 4.1 that the catch condition of finding O5 takes. I_rest is every row of the budget table but I1, so it holds J1 within the comparator's figure. With four copies, from the run of the budget table:
 
 .. code-block:: text
 
-   I1 + I_rest         = 151.19 + 145.36 = 296.55 nA   (103.45 nA under 400 nA)
-   I1_short + I_rest   = 608.53 + 145.36 = 753.89 nA   (353.89 nA past 400 nA)
-   4.1 I1 + I_rest     = 619.89 + 145.36 = 765.25 nA
+   I1 + I_rest         = 151.19 + 137.17 = 288.37 nA   (111.63 nA under 400 nA)
+   I1_short + I_rest   = 608.53 + 137.17 = 745.70 nA   (345.70 nA past 400 nA)
+   4.1 I1 + I_rest     = 619.90 + 137.17 = 757.07 nA
 
 Both conditions hold with wide margin, so the fault can be caught by the supply row. I1 is four copies of the cell that I0, I2 and J1 share, so the patch must change a length of I1 alone. The top-level generator must give I1 that key, and signoff/pending keeps the fault open until then.
 
@@ -340,7 +346,7 @@ Second sources
 Tests
 -----
 
-tests/sizing.tcl, tests/sizing_budget.tcl and tests/sizing_report.tcl run on every ``make unit``, and tests/model/test_settling.py and tests/model/test_design.py with the model's tests. They refuse ngspice logs with a missing, repeated or garbled figure, transfer files that are garbled, short, of one column or not rising, figure files with a garbled line or a repeated key, a sizes file without a capacitor or with no copy of I1, and specification files with a garbled or repeated corner, a corner without its supply, a missing clock or SINAD row, or corners at two supplies. A bench deck must set its supply once. The budget refuses a switch count without a role, a role counted but not measured, a role measured but not counted, and a missing off current, and its sum is checked with unequal figures for the roles. Worst corners and the slower phase are picked right with unequal values in both orders. The budget 10 pA past and under 400 nA, the catch condition 10 pA either side, the gate-charge comparison at 2.01 and 1/2.01, the gm comparison at 1.049 and 1.051 and a SINAD of 70.99 dB against 71 dB each give their verdict.
+tests/sizing.tcl, tests/sizing_budget.tcl and tests/sizing_report.tcl run on every ``make unit``, and tests/model/test_settling.py and tests/model/test_design.py with the model's tests. They refuse ngspice logs with a missing, repeated or garbled figure, transfer files that are garbled, short, of one column or not rising, figure files with a garbled line or a repeated key, a sizes file without a capacitor or with no copy of I1, and specification files with a garbled or repeated corner, a corner without its supply, a missing clock or SINAD row, or corners at two supplies. A bench deck must set its supply once. The budget refuses a switch count without a role, a role counted but not measured, a role measured but not counted, a missing off current, a count of a branch that it does not measure, and a comparator counted but not measured or measured but not counted. It refuses a comparator log whose current is missing, garbled, zero or negative, and a comparator bench that does not include the capacitor counts once. The report refuses J1 of more than one copy, since the comparator's figure holds one. The sum is checked with unequal figures for the roles, the inverter and the comparator, and without a row for J1. Worst corners and the slower phase are picked right with unequal values in both orders. The budget 10 pA past and under 400 nA, the catch condition 10 pA either side, the gate-charge comparison at 2.01 and 1/2.01, the gm comparison at 1.049 and 1.051 and a SINAD of 70.99 dB against 71 dB each give their verdict.
 
 Open items
 ----------
@@ -348,4 +354,4 @@ Open items
 - The low-voltage mode is not studied. Scaled by the 9/2 longer phases, four copies of I1 need 1.47 kHz into 1 pF from each copy at ss_0 and 0.7 V, and the cell gives 0.80 kHz there. signoff/pending lists the stretch row.
 - The variant of two series devices misses the tightened gain-bandwidth row. The block does not use it, and signoff/pending lists the row.
 - The model runs without the non-overlap gap, because the clock generator is not designed yet. The comparison of the model with the schematic-level transient at ss_0, which finding M1 asks for, waits for dsm's schematic (project:model_comparison).
-- The counts of the comparator's switches and the clock generator's cells are estimates. The supply bench will measure the block as a whole (dsm:spec:supply_current).
+- The counts of the clock generator's cells are estimates. The supply bench will measure the block as a whole (dsm:spec:supply_current).

@@ -190,6 +190,32 @@ proc sizing::budget::switch_off_deck {role netlists bench} {
         [list [file join $netlists $role.spice] [file join $netlists inverter.spice]]
 }
 
+# The comparator's bench with its netlist and the inverter's, which J1 and V_R are. The bench
+# includes the capacitor counts of the default build, and these are swapped for the counts
+# exported with the netlists, so that the input load follows -sizes too.
+proc sizing::budget::comparator_deck {netlists bench} {
+    set deck [sizing::deck $bench $sizing::budget_corner \
+        [list [file join $netlists comparator.spice] [file join $netlists inverter.spice]]]
+    set default ".include [file join $sizing::root build netlist capacitors.spice]"
+    set lines [split $deck \n]
+    set found [lsearch -exact -all $lines $default]
+    if {[llength $found] != 1} {
+        sizing::fail "$bench includes [file join build netlist capacitors.spice]\
+            [llength $found] times, not once"
+    }
+    lset lines [lindex $found 0] ".include [file join [file normalize $netlists] capacitors.spice]"
+    join $lines \n
+}
+
+# The comparator's supply current, which holds J1 at its trip point and so must be positive
+proc sizing::budget::comparator_current {log} {
+    set current [dict get [sizing::printed $log idd_na] idd_na]
+    if {$current <= 0} {
+        sizing::fail "$log gives the comparator $current nA, not a positive current"
+    }
+    return $current
+}
+
 # One clock cycle with phi and phi_bar in antiphase. The charge that each source delivers on
 # its rising edge is what a driver takes from vdd. a and b are held at one level by sources,
 # so no charge reaches one gate from the other through the channel. The channel charge
@@ -265,7 +291,9 @@ proc sizing::budget::trip_deck {netlist} {
     append deck ".control\nalter @Vin\[dc\] = trip_v\nop\nlet idd_na = -i(Vdd) * 1e9\nprint idd_na\n.endc\n.end\n"
 }
 
-# Counts of the branches. Every count must be a whole number of at least 1.
+# Counts of the branches. Every count must be a whole number of at least 1 and of a branch that
+# the budget measures. Switch counts without a role are left to sizing::switch_roles, which
+# names them.
 proc sizing::budget::read_branches {path} {
     set counts [sizing::read_figures $path]
     dict for {key value} $counts {
@@ -274,6 +302,9 @@ proc sizing::budget::read_branches {path} {
         }
         if {![string is integer -strict $value] || $value < 1} {
             sizing::fail "$path gives $key = $value, not a whole number of at least 1"
+        }
+        if {![regexp {^count\.(comparator|switch|switch_off|(kit|switch|switch_off)\.[^.]+)$} $key]} {
+            sizing::fail "$path has $key, a branch that the budget does not measure"
         }
     }
     return $counts
@@ -319,6 +350,13 @@ proc sizing::budget::check_switches {counts figures} {
     }
 }
 
+# The comparator's count must have its figure and its figure the count
+proc sizing::budget::check_comparator {counts figures} {
+    set counted [expr {[dict exists $counts count.comparator] ? "comparator" : ""}]
+    set measured [expr {[dict exists $figures comparator.idd_na] ? "comparator" : ""}]
+    pair $counted $measured count.%s %s.idd_na
+}
+
 proc sizing::budget::main {arguments} {
     variable cells
     set options [sizing::options "tclsh sizing/budget.tcl ?-sizes FILE? ?-out DIR? ?-jobs N?" \
@@ -360,9 +398,11 @@ proc sizing::budget::main {arguments} {
         }
     }
 
-    # Decks
+    # Decks, the comparator's first since it runs longest
     set library [kit_library]
-    set decks {}
+    set comparator [file join $work comparator]
+    set decks [list $comparator \
+        [comparator_deck $netlists [file join $sizing::root benches comparator.sp]]]
     set runs {}
     dict for {cell inputs} $cells {
         dict for {name state} [states $cell $inputs] {
@@ -436,6 +476,12 @@ proc sizing::budget::main {arguments} {
         dict set figures $role.gate_charge_hand_fc $hand
     }
     check_switches $counts $figures
+
+    # Comparator with J1
+    dict set figures comparator.idd_na [comparator_current [file join $comparator run.log]]
+    puts "comparator: [dict get $figures comparator.idd_na] nA over a cycle at its threshold,\
+        with the charge of its phase inputs"
+    check_comparator $counts $figures
 
     # Inverter at its trip point, short-channel fault and block size
     foreach {prefix folder} [list short $short_trip inverter $inverter_trip] {

@@ -70,12 +70,15 @@ proc sizing::report::reference_charge_c {figures supply} {
 }
 
 # Branches of the budget as a list of {branch count each_na}
+# J1 has no row of its own, since the comparator's figure holds it. Every count of the branch file
+# must have its row.
 proc sizing::report::branches {corners budget counts copies specification} {
     set clock_hz [dict get $specification clock_hz]
     set supply [dict get $specification supply_v]
     set cell [sizing::figure $corners $sizing::budget_corner.idd_na]
     set rows {}
-    foreach name {i0 i1 i2 j1} {
+    set summed {}
+    foreach name {i0 i1 i2} {
         lappend rows [list "inverter [string toupper $name]" [dict get $copies $name] $cell]
     }
 
@@ -83,10 +86,12 @@ proc sizing::report::branches {corners budget counts copies specification} {
     foreach role [sizing::switch_roles $counts switch_off] {
         lappend rows [list "$role off" [sizing::figure $counts count.switch_off.$role] \
             [sizing::figure $budget $role.ioff_na]]
+        lappend summed count.switch_off.$role
     }
     foreach role [sizing::switch_roles $counts switch] {
         lappend rows [list "$role gates" [sizing::figure $counts count.switch.$role] \
             [expr {[sizing::figure $budget $role.gate_charge_fc] * 1e-15 * $clock_hz * 1e9}]]
+        lappend summed count.switch.$role
     }
     foreach {kind figure} {switch_off ioff_na switch gate_charge_fc} {
         set roles [sizing::switch_roles $counts $kind]
@@ -105,11 +110,35 @@ proc sizing::report::branches {corners budget counts copies specification} {
         if {[regexp {^count\.kit\.(.+)$} $key -> name]} {
             lappend kit $name
             lappend rows [list $name $value [sizing::figure $budget kit.$name.each_na]]
+            lappend summed $key
         }
     }
     dict for {key value} $budget {
         if {[regexp {^kit\.(.+)\.each_na$} $key -> name] && $name ni $kit} {
             sizing::fail "the budget runs have $name, but sizing/branches.txt does not count it"
+        }
+    }
+
+    # Comparator with J1, whose figure holds the one copy that the comparator cell instances
+    if {![dict exists $counts count.comparator]} {
+        if {[dict exists $budget comparator.idd_na]} {
+            sizing::fail "the budget runs have comparator.idd_na, but sizing/branches.txt has no\
+                count.comparator"
+        }
+        sizing::fail "sizing/branches.txt has no count.comparator, and J1 is counted only with\
+            the comparator"
+    }
+    if {[dict get $copies j1] != 1} {
+        sizing::fail "copies.j1 is [dict get $copies j1], but the comparator's figure holds one\
+            copy of J1"
+    }
+    lappend rows [list comparator [dict get $counts count.comparator] \
+        [sizing::figure $budget comparator.idd_na]]
+    lappend summed count.comparator
+
+    dict for {key value} $counts {
+        if {$key ni $summed} {
+            sizing::fail "sizing/branches.txt has $key, a branch that the budget does not sum"
         }
     }
 
@@ -128,9 +157,10 @@ proc sizing::report::total {rows} {
     return $sum
 }
 
-# The fault is caught when I1 with its length cut lifts the total past the limit
-proc sizing::report::catch_margin {total i1 i1_short limit} {
-    expr {$total - $i1 + $i1_short - $limit}
+# The fault is caught when I1 with its length cut lifts the rest of the block past the limit.
+# The rest is everything but I1, so it holds J1 within the comparator's figure.
+proc sizing::report::catch_margin {rest i1_short limit} {
+    expr {$rest + $i1_short - $limit}
 }
 
 # JSON of nested key and value lists, numbers to six digits
@@ -191,8 +221,9 @@ proc sizing::report::run {folder counts_file} {
     set total [total $rows]
     set i1 [expr {$i1_copies * [sizing::figure $corners $sizing::budget_corner.idd_na]}]
     set i1_short [expr {$i1_copies * [sizing::figure $budget short.idd_na]}]
-    set margin [catch_margin $total $i1 $i1_short $limit_na]
-    set plan_margin [catch_margin $total $i1 [expr {$plan_ratio * $i1}] $limit_na]
+    set rest [expr {$total - $i1}]
+    set margin [catch_margin $rest $i1_short $limit_na]
+    set plan_margin [catch_margin $rest [expr {$plan_ratio * $i1}] $limit_na]
 
     set result [list \
         corners $table \
@@ -212,6 +243,7 @@ proc sizing::report::run {folder counts_file} {
         budget_met [expr {$total <= $limit_na}] \
         i1_idd_ff60_na $i1 \
         i1_short_idd_ff60_na $i1_short \
+        rest_idd_ff60_na $rest \
         catch_margin_na $margin \
         catch_met [expr {$margin > 0}] \
         catch_margin_plan_ratio_na $plan_margin]
@@ -244,7 +276,8 @@ proc sizing::report::run {folder counts_file} {
         lappend text [format "%-32s %4g x %8.3f nA = %8.2f nA" $branch $count $each [expr {$count * $each}]]
     }
     lappend text [format "%-32s %26.2f nA (limit %g nA)" total $total $limit_na]
-    lappend text [format "catch: %.2f nA + I1 short %.2f nA - I1 %.2f nA - %g nA = %.2f nA" $total $i1_short $i1 \
+    lappend text [format "rest: %.2f nA - I1 %.2f nA = %.2f nA" $total $i1 $rest]
+    lappend text [format "catch: rest %.2f nA + I1 short %.2f nA - %g nA = %.2f nA" $rest $i1_short \
         $limit_na $margin]
     lappend text "sizing: $path"
     join $text \n

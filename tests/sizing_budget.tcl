@@ -41,6 +41,25 @@ proc check_branches {path figures} {
     set counts [sizing::budget::read_branches $path]
     sizing::budget::check_cells $counts $figures
     sizing::budget::check_switches $counts $figures
+    sizing::budget::check_comparator $counts $figures
+}
+
+proc comparator_current {name} {
+    sizing::budget::comparator_current [file join $::cases $name]
+}
+
+# The canned comparator log with its current replaced, written to the scratch folder
+proc comparator_log {value} {
+    set text [sizing::read_file [file join $::cases budget_comparator.txt]]
+    if {![regsub -line {^idd_na = .*$} $text "idd_na = $value" text]} {
+        error "budget_comparator.txt prints no idd_na"
+    }
+    file mkdir $::scratch
+    set path [file join $::scratch comparator_[incr ::comparator_logs].txt]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
 }
 
 proc hand_charge {name role} {
@@ -50,6 +69,10 @@ proc hand_charge {name role} {
 proc picked_state {values} {
     lindex [sizing::budget::largest $values] 0
 }
+
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+    tilsa_budget_[pid]]
+set comparator_logs 0
 
 # Operating-point logs
 expect_value "op log of a held state" {kit_current budget_op_held.txt 1} 2.779371e-02
@@ -61,6 +84,20 @@ expect_refusal "op log whose Q lost the stored value" {kit_current budget_op_los
     budget_op_lost.txt
 expect_refusal "op log of a held state read as the other state" \
     {kit_current budget_op_held.txt 0} budget_op_held.txt
+
+# Comparator logs
+expect_value "comparator log" {comparator_current budget_comparator.txt} 3.905608e+01
+expect_refusal "comparator log without the current" \
+    {comparator_current budget_comparator_no_current.txt} \
+    "budget_comparator_no_current.txt prints no idd_na"
+expect_refusal "comparator log with a garbled current" \
+    {comparator_current budget_comparator_garbled.txt} "budget_comparator_garbled.txt prints idd_na"
+expect_refusal "comparator log with no current" \
+    {sizing::budget::comparator_current [comparator_log 0.000000e+00]} "not a positive current"
+expect_refusal "comparator log with a current out of vdd" \
+    {sizing::budget::comparator_current [comparator_log -3.905608e+01]} "not a positive current"
+expect_value "comparator log with a femtoampere" \
+    {sizing::budget::comparator_current [comparator_log 1.000000e-06]} 1.000000e-06
 
 # States of the kit cells
 foreach {cell count} {
@@ -85,9 +122,13 @@ foreach role {summing_switch plate_switch parking_switch} {
     dict set figures $role.gate_charge_fc 10
     dict set figures $role.gate_charge_n_fc 5
 }
+dict set figures comparator.idd_na 40
 set branches [file join $root sizing branches.txt]
 expect_value "committed branches match the kit cells and switch roles" \
     [list check_branches $branches $figures] ""
+expect_refusal "branches with a count that the budget does not measure" \
+    [list sizing::budget::read_branches [file join $cases budget_branches_unknown.txt]] \
+    "count.inverter, a branch that the budget does not measure"
 expect_refusal "branches with a garbled line" \
     [list sizing::budget::read_branches [file join $cases budget_branches_garbled.txt]] "line 21"
 expect_refusal "branches with a fractional count" \
@@ -115,6 +156,13 @@ expect_refusal "off current of a role that no switch count has off" [list check_
     [dict replace $figures parking_switch.ioff_na 1]] \
     "parking_switch.ioff_na has no count.switch_off.parking_switch"
 
+# Comparator count and figure
+expect_refusal "comparator counted but not measured" [list check_branches $branches \
+    [dict remove $figures comparator.idd_na]] "count.comparator has no figure comparator.idd_na"
+expect_refusal "comparator measured but not counted" \
+    [list check_branches [file join $cases budget_branches_no_comparator.txt] $figures] \
+    "comparator.idd_na has no count.comparator"
+
 # Off-current deck of a role
 set deck [sizing::budget::switch_off_deck plate_switch /netlists \
     [file join $root benches plate_switch.sp]]
@@ -124,6 +172,23 @@ expect_value "off-current deck includes" [list lsort $includes] [lsort [list \
 check "off-current deck measures" [regexp -line {^let ioff_na = } $deck] "no ioff_na from switch.sp"
 check "off-current deck's device under test" \
     [regexp -line {^Xdut a b phi phi_bar vdd vss plate_switch$} $deck] "no plate_switch under test"
+
+# Comparator deck
+set deck [sizing::budget::comparator_deck /netlists [file join $root benches comparator.sp]]
+set includes [regexp -all -inline -line {^\.include .*$} $deck]
+expect_value "comparator deck includes" [list lsort $includes] [lsort [list \
+    ".include /netlists/comparator.spice" ".include /netlists/inverter.spice" \
+    ".include /netlists/capacitors.spice"]]
+check "comparator deck's corner" [regexp -line {^\.lib \S+ ff\n\.temp 60$} $deck] \
+    "not at ff_60"
+check "comparator deck measures" [regexp -line {^print( \S+)* idd_na( \S+)*$} $deck] \
+    "no idd_na from comparator.sp"
+check "comparator deck's device under test" [regexp -line {^Xdut( \S+)+ comparator$} $deck] \
+    "no comparator under test"
+expect_refusal "comparator bench without the capacitor counts" [list sizing::budget::comparator_deck \
+    /netlists [file join $cases budget_comparator_bench_no_capacitors.sp]] "0 times, not once"
+expect_refusal "comparator bench with the capacitor counts twice" [list sizing::budget::comparator_deck \
+    /netlists [file join $cases budget_comparator_bench_capacitors_twice.sp]] "2 times, not once"
 
 # Gate charge against the hand figure
 foreach line [case_lines [file join $cases budget_charge.txt]] {
@@ -152,8 +217,6 @@ expect_refusal "largest of no states" {picked_state {}} "no states"
 expect_refusal "largest with a garbled value" {picked_state {A0 1e-3 A1 nan}} A1
 
 # Leakage of inv_1 in both input states, run at ff_60
-set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
-    tilsa_budget_[pid]]
 set cell sky130_fd_sc_hd__inv_1
 if {[catch {
     set library [sizing::budget::kit_library]

@@ -5,12 +5,19 @@ source [file join $root sizing report.tcl]
 set cases [file join $root tests cases]
 source [file join $root tests checks.tcl]
 
-# A sizing folder from the canned files, with lines replaced or added
-proc folder {changes} {
+# A sizing folder from the canned files, with lines replaced or added, and lines removed
+proc folder {changes {removed {}}} {
     set folder [file join $::scratch [incr ::folders]]
     file mkdir $folder
     foreach name {corners budget settling} {
         set text [sizing::read_file [file join $::cases report_$name.txt]]
+        if {[dict exists $removed $name]} {
+            foreach key [dict get $removed $name] {
+                if {![regsub -line "^$key .*\n" $text "" text]} {
+                    error "report_$name.txt has no $key to remove"
+                }
+            }
+        }
         if {[dict exists $changes $name]} {
             foreach {key value} [dict get $changes $name] {
                 if {![regsub -line "^$key .*\$" $text "$key $value" text]} {
@@ -51,10 +58,11 @@ file delete -force $scratch
 file mkdir $scratch
 set folders 0
 
-# Canned inputs by hand: 7 x 40 nA, switches off 1 x 0.5 + 13 x 2 nA, gates (5 x 40 + 20 x 100
-# + 4 x 20) fC x 9 kHz = 20.52 nA, 2 x 1 nA of kit cells, and the reference charge
-# 0.9/4 x (48 + 32 + 2 x 16) x 12.3 fF x 9 kHz = 2.78964 nA
-set total [expr {280 + 26.5 + 20.52 + 2 + 0.225 * 112 * 12.3e-15 * 9e3 * 1e9}]
+# Canned inputs by hand: 6 x 40 nA of I0, I1 and I2, the comparator's 45.5 nA with J1 in it,
+# switches off 1 x 0.5 + 13 x 2 nA, gates (5 x 40 + 20 x 100 + 4 x 20) fC x 9 kHz = 20.52 nA,
+# 2 x 1 nA of kit cells, and the reference charge 0.9/4 x (48 + 32 + 2 x 16) x 12.3 fF x 9 kHz
+# = 2.78964 nA
+set total [expr {240 + 45.5 + 26.5 + 20.52 + 2 + 0.225 * 112 * 12.3e-15 * 9e3 * 1e9}]
 set good [folder {}]
 if {[catch {report $good} message]} {
     check "canned report" 0 $message
@@ -63,16 +71,24 @@ if {[catch {report $good} message]} {
         "[json_figure $good total_idd_ff60_na] against $total by hand"
     check "canned catch margin" [close_to [json_figure $good catch_margin_na] [expr {$total - 160 + 640 - 400}] 1e-5] \
         "[json_figure $good catch_margin_na]"
+    check "canned rest of the block" [close_to [json_figure $good rest_idd_ff60_na] [expr {$total - 160}] 1e-5] \
+        "[json_figure $good rest_idd_ff60_na] against [expr {$total - 160}] by hand"
+    check "canned catch margin at the plan's ratio" \
+        [close_to [json_figure $good catch_margin_plan_ratio_na] [expr {$total - 160 + 4.1 * 160 - 400}] 1e-5] \
+        "[json_figure $good catch_margin_plan_ratio_na]"
     check "canned worst corners" [expr {[json_figure $good worst_gbp_corner] eq "ss_0"
         && [json_figure $good worst_idd_corner] eq "ff_60"
         && [json_figure $good worst_sinad_corner] eq "ss_0"}] "picked the wrong corner"
     foreach {branch expected} {
         "summing_switch off" 0.5 "plate_switch off" 26 "summing_switch gates" 1.8
         "plate_switch gates" 18 "parking_switch gates" 0.72
+        comparator 45.5 "inverter I1" 160 "inverter I0" 40
     } {
         check "canned row $branch" [close_to [json_branch $good $branch] $expected 1e-5] \
             "[json_branch $good $branch] against $expected by hand"
     }
+    check "canned budget without a row of J1" [expr {[json_branch $good "inverter J1"] eq ""}] \
+        "J1 has [json_branch $good "inverter J1"] nA beside the comparator"
     check "canned verdicts" [expr {[json_figure $good budget_met] == 1 && [json_figure $good catch_met] == 1
         && [json_figure $good gbp_met] == 1}] "verdicts are not all met"
 }
@@ -107,6 +123,13 @@ if {![catch {report $caught}] && ![catch {report $missed}]} {
 } else {
     check "catch condition cases" 0 "a report was refused"
 }
+set larger [folder {budget {comparator.idd_na 50.5}}]
+if {![catch {report $larger}]} {
+    check "comparator 5 nA larger" [close_to [json_figure $larger total_idd_ff60_na] [expr {$total + 5}] 1e-5] \
+        "[json_figure $larger total_idd_ff60_na] against [expr {$total + 5}] by hand"
+} else {
+    check "comparator 5 nA larger" 0 "refused"
+}
 set slow [folder {settling {ss_0.gbp_i1_hz 11999}}]
 if {![catch {report $slow}]} {
     check "I1 1 Hz under gbp_min" [expr {[json_figure $slow gbp_met] == 0}] "met"
@@ -135,6 +158,19 @@ refused "off current of a role with no off count" \
 refused "switch counts of no role" [list sizing::report::branches \
     [sizing::read_figures [file join $cases report_corners.txt]] {switch.ioff_na 1 switch.gate_charge_fc 1} \
     {count.switch_off 14 count.switch 29} {i0 1 i1 1 i2 1 j1 1} [sizing::specification]] {count\.switch_off names no switch role}
+refused "comparator counted but not measured" [list report [folder {} {budget comparator.idd_na}]] \
+    {no figure comparator\.idd_na}
+refused "comparator measured but not counted" [list report [folder {}] report_branches_no_comparator.txt] \
+    {comparator\.idd_na, but sizing/branches\.txt has no count\.comparator}
+refused "comparator neither counted nor measured" \
+    [list report [folder {} {budget comparator.idd_na}] report_branches_no_comparator.txt] \
+    {no count\.comparator, and J1 is counted only with the comparator}
+refused "garbled comparator figure" [list report [folder {budget {comparator.idd_na 45.5nA}}]] \
+    {not 'key number'}
+refused "count that the budget does not sum" [list report [folder {}] report_branches_unknown.txt] \
+    {count\.inverter, a branch that the budget does not sum}
+refused "two copies of J1 beside the comparator's one" [list report [folder {corners {copies.j1 2}}]] \
+    {copies\.j1 is 2}
 refused "corners of no corner" {sizing::report::corner_names {copies.i1 4}} {ran at no corner}
 refused "corner that the settling study did not run" \
     [list report [folder {corners {xx_9.trip_v 0.45 xx_9.a0_db 45 xx_9.gm_over_id 30 xx_9.idd_na 10}}]] \
