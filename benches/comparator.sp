@@ -70,7 +70,7 @@ print decision_up_ns decision_down_ns decision_ns decide_x_v
 
 * Kickback
 * At the same two points, with the input driven through I2's output resistance, the comparator
-* decides as it did the cycle before. The figure is the larger step of the input within
+* must decide as it did the cycle before. The figure is the larger step of the input within
 * read_after of the rise of phase 2.
 foreach sign 1 -1
   let test_v = ($threshold_mid + $sign) * 1m
@@ -80,6 +80,18 @@ foreach sign 1 -1
   alterparam rdrive = $&rout
   reset
   tran 1u $&stop 0 20n
+  let q_end = v(q)[length(v(q)) - 1]
+  if $sign > 0
+    if q_end < $high_level
+      echo "error: q ends at $&q_end V in the kickback run 1 mV above the threshold"
+      quit 1
+    end
+  else
+    if q_end > $low_level
+      echo "error: q ends at $&q_end V in the kickback run 1 mV below the threshold"
+      quit 1
+    end
+  end
   meas tran d_before find v(d) at=$&decide
   meas tran d_high max v(d) from=$&decide to=$&stop
   meas tran d_low min v(d) from=$&decide to=$&stop
@@ -111,12 +123,14 @@ let cycle_end = lead + period
 set cycle_end = "$&cycle_end"
 tran 1u $cycle_end 0 20n
 meas tran supply_mean avg i(Vdd_dut) from=$&lead to=$cycle_end
-let phi2_bar_rise = lead
-let phi2_bar_end = phi2_bar_rise + 1u
-meas tran phi2_bar_charge integ i(Vphi2_bar) from=$&phi2_bar_rise to=$&phi2_bar_end
+let charge_from = lead - 10n
+let charge_to = lead + 1u
+meas tran charge_start find v(phi2_bar_meter) at=$&charge_from
+meas tran charge_end find v(phi2_bar_meter) at=$&charge_to
+let phi2_bar_charge = charge_end - charge_start
 let phase_fc = -phi2_bar_charge * 1e15
 let idd_na = -supply_mean * 1e9 + phase_fc * clock * 1e-6
-print phase_fc idd_na
+print phi2_bar_charge phase_fc idd_na
 .endc
 
 .end

@@ -41,6 +41,12 @@ XCBYPASS vr vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=11 m=11
 * until lead. The DC value, which only the operating point and DC sweep use, is that of phase 1.
 Vphi2_bar phi2_bar 0 DC {vdd} PULSE(0 {vdd} {lead} {edge} {edge} {half + gap - edge} {period})
 
+* Charge delivered by phase 2's complement, as the voltage on 1 F. Integrating the sampled
+* current with a measure misses part of the step at the edge.
+Fphi2_bar_meter 0 phi2_bar_meter Vphi2_bar 1
+Cphi2_bar_meter phi2_bar_meter 0 1
+Rphi2_bar_meter phi2_bar_meter 0 1e15
+
 * Input, V_R plus the offsets, through rdrive into the second integrator's load in phase 2,
 * C_F2 in series with C_S1 and C_S2 on I2's input. The resistor only gives the node between them
 * a DC level.

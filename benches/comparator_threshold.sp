@@ -3,7 +3,7 @@ TILSA comparator: threshold from below, for the mismatch samples
 .include comparator_circuit.sp
 
 * The spread needs less resolution than the threshold row, so the search takes 7 steps to 47 uV
-* and a step limit of 50 ns, which moves a threshold by about 20 uV.
+* and a step limit of 50 ns, which moves a threshold by up to 0.1 mV.
 .control
 set directions = ( -1 )
 set search_steps = 7

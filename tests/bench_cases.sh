@@ -1,5 +1,6 @@
 #!/bin/sh
 # Bench decks on stand-in cells, against the figure or the failure that each case expects
+# A figure expected to be zero has no relative tolerance, so its tolerance is absolute, in the figure's unit.
 
 cd "$(dirname "$0")/.." || exit 1
 root=$PWD
@@ -20,7 +21,7 @@ while read -r deck_path cell name expected tolerance edit; do
     esac
     index=$((index + 1))
     deck=$scratch/case_$index.sp
-    log=$scratch/case_$index.log
+    log=
 
     # The bench with the case's cell in place of the one signoff supplies
     netlists=$inverter
@@ -33,15 +34,27 @@ while read -r deck_path cell name expected tolerance edit; do
     edited=$(printf '%s\n' "$body" | sed "${edit:-}")
     printf '%s\n' "$edited" > "$deck"
 
+    # A missing build file would let a case that expects a failure pass
+    missing=$(printf '%s\n' "$edited" | awk 'tolower($1) == ".include" { gsub(/"/, "", $2); print $2 }' |
+        while read -r path; do [ -f "$path" ] || printf '%s ' "$path"; done)
+
     figure=
-    if [ -n "$edit" ] && [ "$edited" = "$body" ]; then
+    if [ -n "$missing" ]; then
+        outcome="no file $missing"
+    elif [ -n "$edit" ] && [ "$edited" = "$body" ]; then
         outcome="edit changed nothing"
     else
-        if (cd "$scratch" && SPICE_USERINIT_DIR=$scratch ngspice -b "$deck") > "$log" 2>&1; then
-            status=0
-        else
-            status=1
+        # Cases that read other figures of the same deck share its run
+        run=$scratch/run_$(cksum < "$deck" | awk '{ print $1 "_" $2 }')
+        log=$run.log
+        if [ ! -f "$run.status" ]; then
+            if (cd "$scratch" && SPICE_USERINIT_DIR=$scratch ngspice -b "$deck") > "$log" 2>&1; then
+                echo 0 > "$run.status"
+            else
+                echo 1 > "$run.status"
+            fi
         fi
+        status=$(cat "$run.status")
         figure=$(awk -v name="$name" '$1 == name && $2 == "=" { print $3 }' "$log")
         if [ "$expected" = fail ]; then
             if [ -z "$figure" ]; then
@@ -51,8 +64,12 @@ while read -r deck_path cell name expected tolerance edit; do
             fi
         elif [ "$status" -ne 0 ] || [ -z "$figure" ]; then
             outcome="no figure"
-        elif awk -v got="$figure" -v want="$expected" -v within="$tolerance" \
-                'BEGIN { exit !(got / want > 1 - within && got / want < 1 + within) }'; then
+        elif awk -v got="$figure" -v want="$expected" -v within="$tolerance" '
+                BEGIN {
+                    if (want == 0)
+                        exit !(got >= -within && got <= within)
+                    exit !(got / want > 1 - within && got / want < 1 + within)
+                }'; then
             outcome=ok
         else
             outcome="$name = $figure"
@@ -65,7 +82,7 @@ while read -r deck_path cell name expected tolerance edit; do
     else
         failed=$((failed + 1))
         echo "FAIL case $index ($deck_path, $cell${edit:+, $edit}): expected $name $expected, got $outcome"
-        [ -f "$log" ] && sed 's/^/    /' "$log" | tail -n 20
+        [ -n "$log" ] && [ -f "$log" ] && sed 's/^/    /' "$log" | tail -n 20
     fi
 done < "$list"
 
