@@ -195,3 +195,54 @@ Findings S1 to S5 concern the switch sizes and the sizing decision. The rows aft
      - The off-current rows on the extracted cells, and tests/off_current.sh, whose op deck takes the devices finger by finger.
      - The plate switch's p device is two fingers of 3 um by 3 um, within the row at fs_60.
      - none
+
+Comparator
+----------
+
+These rows are what drawing and simulating the comparator found. They concern the comparator of the reference paper's Fig. 5 as it would be built from this project's inverter cell, and the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 38 10 14
+
+   * - Finding
+     - Failing case
+     - Test or run
+     - State
+     - Pending row
+   * - Latch on J1
+     - J1 has an output resistance of about 3.2 Gohm at ss_0. With a latch node on its output, that node carries J1's wiring and the latch's, about 17 fF after extraction, and the rail of the last decision is still on it at the next one. The first drawings gave 3.7 mV to 5 mV of hysteresis at ss_0 and sf_0 on their extracted cells, in runs on working trees that were not committed.
+     - The comparator_hysteresis row at every corner on the extracted cell.
+     - J1 drives only the gate of a p input pair, and the latch is reset to vss outside phase 2. The hysteresis at ss_0 is 0.40 mV (the note "Primitives").
+     - none
+   * - J1's ground
+     - The inverter cell ties its n sources to its p+ ring, which the substrate joins to vss, so the paper's switch S2 in J1's ground would be shorted.
+     - LVS of the comparator against a schematic with J1 on the rails.
+     - J1 runs in both phases, and the budget of the note "Inverter sizing" counts its trip-point current over the whole cycle.
+     - none
+   * - LQ at mid-rail
+     - A comparator output that rests near mid-rail in phase 1 puts LQ's input there, and the input inverter of sky130_fd_sc_hd__dlxtp_1 draws 109 nA at ff_60 with D at 0.45 V.
+     - The block's supply bench, with LQ on the comparator's output.
+     - q is the reset latch through two inverters and sits at vss outside phase 2.
+     - dsm:spec:supply_current
+   * - Low-threshold pfet leakage
+     - A low-threshold pfet of 0.35 um leaks about 60 nA at ff_60 with no gate drive. A latch of such devices loaded J1's output so much in a first schematic that J1 could not move it from V_R at ff_60.
+     - The comparator_threshold and comparator_current rows at ff_60 and fs_60.
+     - Every p device but the input pair is standard-threshold, and a standard-threshold tail switch keeps the pair off outside phase 2.
+     - none
+   * - Bench step
+     - At a 10 ns step limit the trapezoidal method rang on the latch's regeneration and flipped a decision in a first schematic.
+     - The comparator benches run with Gear integration at a 20 ns step limit, whose thresholds lie within 2 uV of those at 5 ns.
+     - Set in benches/comparator_search.sp.
+     - none
+   * - Bench input
+     - An input that followed V_R carried the charge that a reset switch on V_R drew from it into the threshold, and showed 0.2 mV of hysteresis that the block would not have.
+     - The comparator bench drives its input from V_R's operating point.
+     - Set in benches/comparator_circuit.sp.
+     - none
+   * - Low voltage
+     - At ss_0, 0.7 V and 2 kHz, J1 draws about 0.1 nA and its output still carries part of the last input at the end of a phase.
+     - The comparator's stretch rows at 0.7 V.
+     - The hysteresis is 1.27 mV against 1 mV there. The decision time meets its stretch row.
+     - project:stretch:comparator_hysteresis_low_voltage
+

@@ -12,7 +12,7 @@ The first integrator is the Nagaraj integrator with correlated double sampling, 
 
 The second integrator is the parasitic-insensitive integrator with two inputs around I2. C_S1 and C_S2 are each split into two equal halves. Their driven plates take vdd on one half and vss on the other, so the reference charge is that of VDD/2. Their summing-node plates park on V_R while they sample and move to I2's input while they integrate. I2 is the same drawn cell as I0, so its trip point drops out, V_s1 centres on VDD/2, and only the mismatch of I0 and I2 moves the centre, by (C_S1 + C_S2)/C_S1 times that mismatch (finding L1 in the note "Design review findings", doc/design_review.rst).
 
-The comparator samples V_s2 in phase 1 and decides in phase 2. The decision reaches tap 0 and C_S2 in the same phase 2 through the latch LQ, which is transparent in phase 2 and holds through phase 1. The flip-flops D1 to D3 delay it for the other taps, and D1's output is dout.
+The comparator amplifies V_s2 with a copy of the inverter cell, J1, and decides at the start of phase 2, when a clocked latch compares J1's output with V_R. Its output returns to vss outside phase 2. The decision reaches tap 0 and C_S2 in the same phase 2 through the latch LQ, which is transparent in phase 2 and holds through phase 1. The flip-flops D1 to D3 delay it for the other taps, and D1's output is dout.
 
 Coefficients and capacitors
 ---------------------------
@@ -108,8 +108,8 @@ Blocks
      - Bypass capacitor on V_R
      - ``moscap``
    * - CMP
-     - Clocked inverter J1 as preamplifier, and a latch
-     - ``comparator``, with J1 a copy of the inverter cell
+     - J1 as preamplifier, and a latch clocked by phase 2 that compares its output with V_R
+     - ``comparator``, with J1 a copy of the inverter cell and a latch of its own
    * - Switches
      - Summing node, driven plate and parking, by role
      - ``transmission_gate``, as ``summing_switch``, ``plate_switch`` and ``parking_switch``
@@ -123,9 +123,9 @@ Blocks
      - Decision latch, FIR delay line, tap drivers, non-overlapping phases
      - kit cells dlxtp_1, dfxtp_1, buf_1, nor2_1 and inv_1
 
-Every inverter is made of copies of the one inverter cell, so their trip points match to first order. The note "Inverter sizing" (doc/sizing.rst) sets the copies of each. The note "Primitives" (doc/primitives.rst) says which switch takes which cell. The tap ring, ``guard_ring``, is drawn inside the inverter and switch cells and around the cap array, and will be inside the comparator.
+Every inverter is made of copies of the one inverter cell, so their trip points match to first order. The note "Inverter sizing" (doc/sizing.rst) sets the copies of each. The note "Primitives" (doc/primitives.rst) says which switch takes which cell. The tap ring, ``guard_ring``, is drawn inside the inverter, switch and comparator cells and around the cap array.
 
 Status
 ------
 
-The inverter, the transmission gate in its three cells, the tap ring and the cap array are drawn and signed off at their block sizes, with the benches of the first integrator's offset, the second integrator's centre and the array's ratios. The layout rule script checks the tap rings and the dummy ring, and the faults of the array and the rule script are planted. The behavioural model with its spectrum and step measures and the inverter sizing study are done. The comparator, the MOS capacitor, the shielded route and the clock generator are still to come, and so are the schematics of ``dsm`` and ``dsm_nofir``, their top-level generator and layout, the block's benches, the faults on the block, and the LEF, symbol, Verilog-A and datasheet views. signoff/pending lists each of them with its reason.
+The inverter, the transmission gate in its three cells, the tap ring, the cap array and the comparator are drawn and signed off at their block sizes, with the benches of the first integrator's offset, the second integrator's centre, the array's ratios and the comparator's decision. The layout rule script checks the tap rings and the dummy ring, and the faults of the array and the rule script are planted. The behavioural model with its spectrum and step measures and the inverter sizing study are done. The MOS capacitor, the shielded route and the clock generator are still to come, and so are the schematics of ``dsm`` and ``dsm_nofir``, their top-level generator and layout, the block's benches, the faults on the block, and the LEF, symbol, Verilog-A and datasheet views. signoff/pending lists each of them with its reason.

@@ -1,7 +1,7 @@
 Primitives
 ==========
 
-The first four TILSA primitives are the inverter, the transmission gate, the tap ring and the cap array. Each is a Tcl procedure in namespace ``tilsa`` that Magic runs in batch mode. It checks its parameters, draws a new cell with every port labelled on metal, and returns the cell's name. The block sizes live once in design/sizes.tcl, which the generators and the xschem schematics both read, and LVS compares the two views. The block that they serve, ``dsm``, is described in the note "Modulator" (doc/dsm.rst).
+The first five TILSA primitives are the inverter, the transmission gate, the tap ring, the cap array and the comparator. Each is a Tcl procedure in namespace ``tilsa`` that Magic runs in batch mode. It checks its parameters, draws a new cell with every port labelled on metal, and returns the cell's name. The block sizes live once in design/sizes.tcl, which the generators and the xschem schematics both read, and LVS compares the two views. The block that they serve, ``dsm``, is described in the note "Modulator" (doc/dsm.rst).
 
 Inverter
 --------
@@ -546,6 +546,184 @@ Every capacitor comes out 1.66 % to 1.86 % above its units. Magic takes each uni
 
 With one C_F2 unit deleted (the cf2_unit_deleted fault) the same run gives a2 = 0.250077, 0.16 % past the row. The mim_spacing fault puts the units 0.64 um apart and fails DRC on capm.2a, and the dummy_unit_missing fault fails the layout rule script below.
 
+Comparator
+----------
+
+``tilsa::comparator`` draws the loop's quantizer. J1, its preamplifier, is an instance of the inverter cell, so it is the same drawing as I0, I1 and I2 and its trip point tracks theirs. J1 runs in both phases and amplifies V_s2 about 160 times onto its output x, which drives nothing but the gate of one device of a p input pair. In phase 2 the tail switch turns the pair on. The pair compares x with V_R, its currents charge the latch nodes latch_x and latch_r from vss, and the cross-coupled inverters J2 and J3 regenerate. Outside phase 2 the reset switches S3 to S6 hold both latch nodes and both drains of the pair at vss. q is latch_x through two inverters, and latch_r drives an inverter of the same size so that both sides carry the same load. q is high when d is above the threshold and only within phase 2. Outside phase 2 it sits at vss, while LQ holds the decision.
+
+The reference paper's comparator (Section II-D) switches J1's supplies with S1 and S2 and lets J1 drive a latch node. That does not carry over, for three reasons.
+
+- The inverter cell ties its n sources to its p+ ring, which the substrate joins to vss, so no switch can sit in J1's ground. J1 therefore runs in both phases, and the budget of the note "Inverter sizing" counts it at its trip-point current over the whole cycle.
+- J1's output resistance is about 3.2 Gohm at ss_0. A latch node on its output carries J1's own wiring and the latch's, about 17 fF after extraction, which makes a time constant as long as a phase, and the rail of the last decision is still on that node at the next one. In the first drawings, run on working trees that were not committed, this gave 3.7 mV to 5 mV of hysteresis at ss_0 and sf_0 on the extracted cell. With x on a gate only, the latch's swing never reaches it, and the hysteresis at ss_0 is the 0.40 mV of the results below.
+- A latch node that rests near mid-rail in phase 1 puts LQ's input there. The input inverter of sky130_fd_sc_hd__dlxtp_1 draws 109 nA at ff_60 with D at 0.45 V, so q must sit on a rail outside phase 2.
+
+Every p device but the input pair is standard-threshold, since a low-threshold pfet of 0.35 um leaks about 60 nA at ff_60 with no gate drive, and J1 moves x with a few nanoamperes. The input pair is low-threshold, because a standard-threshold pfet with V_R on its gate barely conducts at ss_0. The standard-threshold tail switch keeps the pair off outside phase 2.
+
+J1 sits at the inverter cell's own coordinates, and the rest stands to its right. The p devices are in an n-well ring beside J1 and the n devices in a p+ tap ring beyond it, each device on a diffusion strip of its own with its gate pad below the strip. Every terminal rises on metal 1 to a metal 2 track of its net in a channel above both rings, and a gate reaches the channel through a lane on its strip's left. x leaves the right end of J1's output bus on metal 3 for the lowest track, beside the vss track, so that J1's load stays small. The rings' rails and J1's rails reach the vdd and vss tracks through lanes between J1 and the rings and right of the p+ ring. The block-size cell covers 1427 um2, of which J1 is 1029 um2.
+
+.. list-table:: Ports of ``comparator``
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - d
+     - metal 1
+     - Input, J1's input bus
+   * - q
+     - metal 2
+     - Decision, high for d above the threshold within phase 2, vss outside it
+   * - vr
+     - metal 2
+     - V_R, the gate of the input pair's other device
+   * - phi2_bar
+     - metal 2
+     - Complement of phase 2, on the tail switch and the reset switches
+   * - vdd
+     - metal 1
+     - J1's top rail
+   * - vss
+     - metal 1
+     - J1's bottom rail
+
+.. list-table:: Parameters of ``tilsa::comparator``
+   :header-rows: 1
+
+   * - Parameter
+     - Block size
+     - Accepted
+   * - inverter
+     - inverter
+     - the name of a drawn cell with the ports in, out, vdd and vss
+   * - input_w, input_l
+     - 0.42 um, 0.35 um
+     - the model's range of input_pfet, widths up to 100 um, on the 0.005 um grid
+   * - tail_w, tail_l
+     - 0.84 um, 0.15 um
+     - the range of pfet
+   * - latch_wp, latch_lp
+     - 0.42 um, 0.15 um
+     - the range of pfet
+   * - latch_wn, latch_ln
+     - 0.42 um, 0.15 um
+     - the range of nfet
+   * - reset_w, reset_l
+     - 0.42 um, 0.15 um
+     - the range of nfet
+   * - buffer_wp, buffer_lp, buffer_wn, buffer_ln
+     - 0.42 um and 0.15 um each
+     - the ranges of pfet and nfet
+   * - nfet, pfet, input_pfet
+     - sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__pfet_01v8, sky130_fd_pr__pfet_01v8_lvt
+     - those two n and p devices, and sky130_fd_pr__pfet_01v8 (standard threshold, at least 0.15 um long) as p
+
+The generator's defaults are the same but for a tail of 0.42 um. Magic's DRC finds no error in the defaults, the block size and five other sets of the parameter cases (a 20 um input, a 100 um input, a standard-threshold input pair, low-threshold p devices and a 20 um reset), drawn around the default inverter. The kit's KLayout deck was run on the block size only, through signoff.
+
+Bench
+~~~~~
+
+benches/comparator.sp runs the comparator with V_R from a self-biased copy of the inverter cell on a MIM stand-in of about 20 pF for the bypass capacitor, and LQ's input inverter as q's load. The input is V_R's operating point plus an offset. It does not follow V_R, because charge drawn from V_R moves it for tens of microseconds and an input that followed it would carry that into the threshold. Each run starts at the rise of a phase 2 that holds a prior decision, set by the initial condition. The input steps from its prior level to the level under test at 19.56 us, I2's phase-2 time constant at ss_0, by when V_s2 has made 63 % of its move in the block. The decision under test comes at the next rise of phase 2 and is read 2.8 us later. The runs use Gear integration with a 20 ns step limit, because the trapezoidal method rang on the regeneration at a 10 ns limit and flipped a decision. The thresholds at 20 ns lie within 2 uV of those at 5 ns.
+
+- The threshold is searched from a DC estimate, J1's output against V_R at the operating point of phase 1, by bisection over 3 mV either side in 9 steps to 12 uV, once after a decision below (the input's prior level 50 mV under V_R) and once after one above. A search that never leaves an end of its window ends the run without figures. threshold_mv is the midpoint of the two and hysteresis_mv the threshold from below less the one from above.
+- At the midpoint plus and minus 1 mV, each after the opposite decision, q must end on its rail, or the run ends without figures. decision_ns is the larger of the two times from the rise of phase 2 to the last moment that q is more than a tenth of the supply from its final rail. A falling decision whose q never leaves that band takes no time.
+- For the kickback, the same two inputs drive d through I2's output resistance at ss_0, 3.21 Gohm from the inverter's gain and gain-bandwidth rows there, into C_F2 in series with C_S1 and C_S2. kickback_mv is the larger step of d within 2.8 us of the rise of phase 2.
+- idd_na is the supply current over one cycle with the input at the threshold, plus the charge that phi2_bar takes on its rising edge times f_ck, which the clock generator draws from vdd.
+
+benches/comparator_threshold.sp gives the threshold from below alone for the mismatch samples, in 7 steps to 47 uV with a 50 ns step limit, which moves a threshold by about 20 uV.
+
+Results
+~~~~~~~
+
+.. list-table:: Comparator, ``signoff run signoff/tilsa.toml`` on commit 83be9e9, extracted netlist
+   :header-rows: 1
+
+   * - Corner
+     - Threshold (mV)
+     - Hysteresis (mV)
+     - Decision (ns)
+     - Kickback (mV)
+     - Current (nA)
+   * - tt_0
+     - -0.263
+     - 0
+     - 49.0
+     - 0.091
+     - 4.72
+   * - tt_60
+     - -0.205
+     - 0
+     - 26.0
+     - 0.139
+     - 18.0
+   * - ss_0
+     - -0.252
+     - 0.398
+     - 130.3
+     - 0.064
+     - 1.58
+   * - ss_60
+     - -0.159
+     - 0
+     - 42.6
+     - 0.110
+     - 7.16
+   * - ff_0
+     - -0.287
+     - 0
+     - 26.4
+     - 0.123
+     - 13.7
+   * - ff_60
+     - -0.311
+     - -0.070
+     - 17.3
+     - 0.152
+     - 39.5
+   * - sf_0
+     - -0.369
+     - 0.352
+     - 191.0
+     - 0.056
+     - 1.62
+   * - sf_60
+     - -0.223
+     - 0.012
+     - 47.8
+     - 0.116
+     - 7.45
+   * - fs_0
+     - -0.217
+     - 0
+     - 27.9
+     - 0.129
+     - 13.7
+   * - fs_60
+     - -0.275
+     - 0
+     - 21.9
+     - 0.145
+     - 39.2
+   * - ss_0, 0.7 V, 2 kHz
+     - -0.369
+     - 1.266
+     - 2252
+     - 0.040
+     - 0.178
+   * - ff_60, 0.7 V, 2 kHz
+     - -0.393
+     - 0
+     - 44.3
+     - 0.110
+     - 9.89
+
+Every binding row holds at the ten corners. Hysteresis comes from J1, whose output still carries part of the last input at the end of a phase where its current is lowest, at ss_0 and sf_0. A hysteresis of 0 means that both searches ended in the same 12 uV step. The current is J1's at its trip point and about 1 nA more. At ss_0 and 0.7 V the hysteresis misses its stretch row, and signoff/pending lists it. The decision time there is within its stretch row by 10 %.
+
+Over 40 mismatch samples (the same run) the threshold from below has a mean of 0.139 mV and a standard deviation of 1.70 mV at tt_0, and 0.166 mV and 1.66 mV at tt_60. Mean and three sigma lie between -4.96 mV and 5.24 mV, inside the comparator_threshold_mismatch row. Most of the spread is the mismatch between J1 and the bench's copy of the inverter that gives V_R, which the block has between J1 and I0.
+
+tests/comparator_decision.sh is the decision time's second source. It runs the bench at tt_0 on the schematic netlist and an operating point of the latch at the start of an upward decision: tail on, x where J1 left it, latch_x at mid-rail and latch_r at vss. By hand, the tail conducts once phi2_bar has fallen by the tail's threshold, and the winning branch then charges latch_x to mid-rail, where the buffers switch: edge x V_th / VDD + C_latch_x (VDD/2) / I_branch. On commit 83be9e9 this gives 9.71 ns (V_th 0.787 V, I_branch 667 nA, 1.44 fF of device capacitance on latch_x) against the bench's 15.6 ns. The test fails outside a factor of 2. The hand figure leaves out the charging of the pair's drains from vss and the two buffers.
+
+The bench's own cases are tests/cases/comparator_bench.txt, run by tests/bench_cases.sh on behavioural stand-in cells of known threshold, hysteresis, decision times, kickback and current. They find a threshold on each side of V_R with hysteresis of each sign, a threshold just inside each end of the search window, decision times and kickbacks where either direction is the larger, a falling decision whose q stays within the band, and a known supply current. A missing cell, garbled ports, a threshold past either end of the window, a q that never leaves vss and a q that ends on the wrong rail must each leave no figure.
+
 Rows
 ----
 
@@ -587,7 +765,7 @@ Every simulation of the project, the sizing study's included, uses the models th
    * - summing_off_current, plate_off_current, parking_off_current
      - CELL.ioff_na
      - at most 2.8 nA
-     - Set with the first budget, in which four inverter rows of 80 nA took 320 nA of the block's 400 nA at ff_60 and half the rest, 40 nA, went to the 14 switches that sit off with a rail on one side at any time. These are one switch of each C_S piece (4), two of C_S1 (2, its rail switches in phase 1 and its V_s1 switches in phase 2), two of C_S2 (2), and the comparator's six, counted whole until the comparator is designed. 40 nA / 14 = 2.86 nA. The count by role is the same.
+     - Set with the first budget, in which four inverter rows of 80 nA took 320 nA of the block's 400 nA at ff_60 and half the rest, 40 nA, went to the 14 switches that sit off with a rail on one side at any time. These were one switch of each C_S piece (4), two of C_S1 (2, its rail switches in phase 1 and its V_s1 switches in phase 2), two of C_S2 (2), and six for the comparator before it was designed. 40 nA / 14 = 2.86 nA. The comparator's own switches are now in its measured current, and the 8 others keep the row.
    * - plate_on_resistance, plate_on_resistance_range
      - plate_switch.ron_kohm, plate_switch.ron_max_kohm
      - at most 2909 kohm
@@ -616,6 +794,38 @@ Every simulation of the project, the sizing study's included, uses the models th
      - inverter.gbp_khz
      - at least 1.47 kHz
      - The 6.6 kHz floor times 2/9, rounded up.
+   * - comparator_threshold
+     - comparator.threshold_mv
+     - -9.5 mV to 9.5 mV
+     - V_s2 centres on the comparator's threshold. The behavioural model (``make model``, dsm_vs2_min and dsm_vs2_max) puts it within 0.2654 V to 0.6363 V with the threshold at mid-rail, 38.7 mV inside the 0.225 V to 0.675 V that the integrators' inverters keep, and the threshold takes a quarter of that margin.
+   * - comparator_threshold_mismatch
+     - comparator_threshold.threshold_below_mv, mean and three sigma of 40 samples at tt_0 and tt_60
+     - -9.5 mV to 9.5 mV
+     - As the threshold, at the corners where the specification draws its mismatch samples.
+   * - comparator_hysteresis
+     - comparator.hysteresis_mv
+     - -1 mV to 1 mV
+     - Each input of the decision-time row stays at least 0.5 mV past the threshold that holds after the opposite decision.
+   * - comparator_decision_time
+     - comparator.decision_ns
+     - at most 555 ns
+     - The decision reaches tap 0 and C_S2 in the same phase 2. I2 settles there slowest, 2.836 time constants of 19.56 us at ss_0 in the 55.46 us of the phase. A delay of 1 % of the half period leaves 2.807, and I2's settling error grows by 2.9 %.
+   * - comparator_kickback
+     - comparator.kickback_mv
+     - at most 17 mV
+     - I2 settles the step within phase 2, and the 5.87 % left at its end moves V_s2 for the next decision with the direction of this one, as hysteresis would. At 17 mV that is the hysteresis row's 1 mV.
+   * - comparator_current
+     - comparator.idd_na
+     - at most 47 nA
+     - The share that the ff_60 budget gave the comparator before it was drawn, J1 at its trip point (37.80 nA) and six switches counted as plate switches (9.43 nA).
+   * - comparator_decision_time_low_voltage (stretch)
+     - comparator.decision_ns at 0.7 V and 2 kHz
+     - at most 2500 ns
+     - 1 % of the 2 kHz half period.
+   * - comparator_hysteresis_low_voltage (stretch)
+     - comparator.hysteresis_mv at 0.7 V and 2 kHz
+     - -1 mV to 1 mV
+     - As at 0.9 V.
 
 The inverter bench finds the trip point by a coarse and a fine DC sweep, the search of benches/trip_point.sp that the sizing study shares, and sets the input source from that vector. It then reads the current from the operating point, the gain at 1 mHz and the unity-gain frequency from an AC sweep with 1 pF on the output. Each switch cell's bench (benches/summing_switch.sp, plate_switch.sp and parking_switch.sp, with the measures in benches/switch.sp) holds 1 mV across the closed gate at mid-rail, at V_R and swept over the input range, and takes the largest on-resistance of the sweep. It then opens a second copy onto the held node for the charge. Last it opens the gate, puts the supply on side a and ground on side b and the other way round, reads the current where it leaves the switch on the low side, and prints the larger of the two.
 
@@ -1009,6 +1219,8 @@ The script prints one line for each file and check and gives every failure with 
      -
      - 116 units around a lattice of 33 by 27 sites, complete
 
+The comparator, drawn later, gives 12 n gates and 13 p gates in closed rings on commit 83be9e9: J1's 3 and 5, and the 9 n and 8 p devices of its latch side. ``make rules`` now takes it with the four cells above.
+
 Dummy fingers count as gates. The guard_ring_missing fault leaves the inverter's p+ tap ring out and the dummy_unit_missing fault one dummy of the cap array's ring, and the script fails on each in ``signoff run signoff/tilsa.toml``.
 
 The script does not check that a ring is contacted or tied to a rail, that an n+ ring stands in its n-well, or which net the dummies are on. It leaves the sites inside the outer ring alone, so a missing or shorted inner unit passes here unless its whole row or column is gone. LVS has to catch those.
@@ -1063,7 +1275,9 @@ The block sizes leave out series devices, the summing-node switch without dummie
 
 Doubling the channel halves the current and the gain-bandwidth and adds 3.7 dB to 4.9 dB of gain. It also takes the gain-bandwidth at ss_0 and 0.7 V to 0.443 kHz. At ss_0 the variant misses the gain_bandwidth row. The block does not use this variant, and signoff/pending lists the miss.
 
+The variant build draws the comparator too, and its J1 is then the variant inverter, with half the cell's gm into twice its input capacitance. At ss_0 J1's output is still near the rail of the last decision at the end of a phase, and the search from above finds no threshold inside its window (``signoff run signoff/variants.toml`` on commit 83be9e9, which ends in SIGNOFF OPEN). The block's comparator takes the block's inverter cell, and signoff/pending lists the variant's rows.
+
 Open items
 ----------
 
-The comparator's switches are sized with the comparator, and the off-current row counts six of them until then. The comparator, the MOS capacitor and the shielded route are not drawn yet. Each has its row in signoff/pending, as have the low-voltage stretch rows that the switches and the first integrator miss.
+The MOS capacitor and the shielded route are not drawn yet. Each has its row in signoff/pending, as have the low-voltage stretch rows that the switches, the first integrator and the comparator miss, and the variant comparator's rows.

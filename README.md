@@ -8,7 +8,7 @@ TILSA is a Tcl library of SKY130 layout primitives for inverter-based switched-c
 | `tilsa::transmission_gate` | Transmission gate folded into fingers, with optional half-size dummies | Signed off in three cells by role (summing node, driven plate, parking), with the first integrator's offset bench |
 | `tilsa::guard_ring` | p+ tap ring, or n-well ring with n+ taps, around a box | Drawn inside the cells above and below |
 | `tilsa::caparray` | Common-centroid cap_mim_m3_1 array with a ring of dummy units, every unit placed from the counts | Signed off with the modulator's counts and its ratio bench |
-| `tilsa::comparator` | Clocked-inverter preamplifier and latch | Not written yet |
+| `tilsa::comparator` | Clocked comparator: a copy of the inverter cell as preamplifier, a p input pair against V_R and a latch reset to vss outside phase 2 | Signed off at its block size, with its bench of threshold, hysteresis, decision time, kickback and current |
 | `tilsa::moscap` | MOS bypass capacitor | Not written yet |
 | `tilsa::shielded_route` | Route on one metal with grounded shields beside and below | Not written yet |
 
