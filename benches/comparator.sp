@@ -110,9 +110,9 @@ let kickback_down_mv = $kick_down
 let kickback_mv = (kickback_up_mv + kickback_down_mv + abs(kickback_up_mv - kickback_down_mv)) / 2
 print kickback_up_mv kickback_down_mv kickback_mv
 
-* Supply current
-* One cycle with the input at the threshold: the comparator's own supply, and the charge that
-* the phase input takes on its rising edge, which the clock generator draws from vdd
+* Supply current over a cycle at the threshold
+* The charge that phi2_bar takes on its rising edge counts too, since the clock generator draws it
+* from vdd.
 let test_v = $threshold_mid * 1m
 alterparam state = -1
 alterparam prior = 0

@@ -1,4 +1,4 @@
-* Comparator under test with V_R, phases, input and load, shared by the comparator benches
+* Comparator, V_R, phase, input and load of the comparator benches
 
 .param vdd=0.9
 .param clock=9k
@@ -14,8 +14,7 @@
 .param decide={lead + half + gap}
 .param stop={decide + read_after}
 
-* Prior decision (1 above, -1 below), the input's prior offset and its offset under test, both
-* from V_R. rdrive is small unless a run drives the input through I2's output resistance.
+* Prior decision (1 above, -1 below), input offsets from V_R, input drive
 .param state=-1 prior=0 test=0 rdrive=1 base={vdd/2}
 
 * I2's output resistance at ss_0, from the inverter cell's rows there: 44.56 dB of gain
@@ -37,8 +36,8 @@ Vss vss 0 0
 Xreference vr vr vdd vss inverter
 XCBYPASS vr vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=11 m=11
 
-* Phase 2, of which the comparator takes the complement. The prior decision's phase 2 lasts
-* until lead. The DC value, which only the operating point and DC sweep use, is that of phase 1.
+* Complement of phase 2
+* Its DC value, which only the operating point and the DC sweep use, is that of phase 1.
 Vphi2_bar phi2_bar 0 DC {vdd} PULSE(0 {vdd} {lead} {edge} {edge} {half + gap - edge} {period})
 
 * Charge delivered by phase 2's complement, as the voltage on 1 F. Integrating the sampled
@@ -47,12 +46,11 @@ Fphi2_bar_meter 0 phi2_bar_meter Vphi2_bar 1
 Cphi2_bar_meter phi2_bar_meter 0 1
 Rphi2_bar_meter phi2_bar_meter 0 1e15
 
-* Input, V_R plus the offsets, through rdrive into the second integrator's load in phase 2,
-* C_F2 in series with C_S1 and C_S2 on I2's input. The resistor only gives the node between them
-* a DC level.
-* V_R is taken from the operating point and not followed, because the reset switch's charge moves
-* V_R by about 0.1 mV with the prior decision for tens of microseconds, and an input that followed
-* it would show that as hysteresis. In the block V_s2 does not follow V_R.
+* Input into the second integrator's load in phase 2
+* The resistor only gives the node between C_F2 and C_S1 + C_S2 a DC level.
+* The input takes V_R's operating point and does not follow V_R, as V_s2 does not in the block.
+* Charge drawn from V_R moves it for tens of microseconds, and an input that followed it would
+* carry that into the threshold.
 Vbase reference 0 {base}
 Vtest offset reference {test}
 Vprior source offset PULSE({prior} 0 {settle} {edge} {edge} 1 10)

@@ -14,7 +14,7 @@ if $?directions = 0
   quit 1
 end
 
-* Steps of the bisection and step limit, unless the deck sets them
+* Steps and step limit by default
 if $?search_steps = 0
   set search_steps = 9
 end
@@ -22,8 +22,7 @@ if $?step_limit = 0
   set step_limit = 20n
 end
 
-* V_R, and a first estimate from the operating point in phase 1, where J1's output x has
-* settled
+* V_R, and an estimate where J1's output x has settled in phase 1
 op
 let trip_v = v(vr)
 alterparam base = $&trip_v

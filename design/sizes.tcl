@@ -62,8 +62,8 @@ namespace eval tilsa::size {
     }
 
     # Comparator. J1 is a copy of the inverter cell and runs in both phases. In phase 2 a p input
-    # pair compares its output with V_R and the latch of J2 and J3 regenerates; in phase 1 the
-    # four reset switches hold the latch at vss. The input pair is low-threshold, because a
+    # pair compares its output with V_R and the latch of J2 and J3 regenerates. Outside phase 2
+    # the four reset switches hold the latch at vss. The input pair is low-threshold, because a
     # standard-threshold pfet barely conducts with V_R on its gate at ss_0. Every other p device is
     # standard-threshold, because a low-threshold pfet of 0.35 um leaks about 60 nA at ff_60 with
     # no gate drive.

@@ -236,7 +236,7 @@ These rows are what drawing and simulating the comparator found. They concern th
      - Set in benches/comparator_search.sp.
      - none
    * - Bench input
-     - An input that followed V_R carried the charge that a reset switch on V_R drew from it into the threshold, and showed 0.2 mV of hysteresis that the block would not have.
+     - In a first version of the comparator, whose reset switch drew charge from V_R, a bench input that followed V_R carried that charge into the threshold and showed 0.2 mV of hysteresis that the block would not have.
      - The comparator bench drives its input from V_R's operating point.
      - Set in benches/comparator_circuit.sp.
      - none
