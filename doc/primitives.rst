@@ -634,7 +634,7 @@ benches/comparator_threshold.sp gives the threshold from below alone for the mis
 Results
 ~~~~~~~
 
-.. list-table:: Comparator, ``signoff run signoff/tilsa.toml`` on commit 83be9e9, extracted netlist
+.. list-table:: Comparator, ``signoff run signoff/tilsa.toml`` in .ci/run on commit 7c12560, extracted netlist
    :header-rows: 1
 
    * - Corner
@@ -644,64 +644,64 @@ Results
      - Kickback (mV)
      - Current (nA)
    * - tt_0
-     - -0.263
-     - 0
-     - 49.0
-     - 0.091
-     - 4.72
+     - -0.234
+     - -0.012
+     - 49.4
+     - 0.096
+     - 4.73
    * - tt_60
-     - -0.205
+     - -0.193
      - 0
-     - 26.0
-     - 0.139
+     - 25.3
+     - 0.142
      - 18.0
    * - ss_0
      - -0.252
      - 0.398
-     - 130.3
-     - 0.064
-     - 1.58
+     - 131.1
+     - 0.063
+     - 1.59
    * - ss_60
-     - -0.159
+     - -0.135
      - 0
-     - 42.6
-     - 0.110
-     - 7.16
+     - 39.6
+     - 0.114
+     - 7.21
    * - ff_0
-     - -0.287
+     - -0.334
      - 0
-     - 26.4
-     - 0.123
-     - 13.7
+     - 26.7
+     - 0.117
+     - 13.6
    * - ff_60
-     - -0.311
-     - -0.070
-     - 17.3
-     - 0.152
-     - 39.5
+     - -0.275
+     - -0.023
+     - 18.0
+     - 0.158
+     - 39.4
    * - sf_0
-     - -0.369
-     - 0.352
-     - 191.0
+     - -0.375
+     - 0.340
+     - 196.7
      - 0.056
-     - 1.62
+     - 1.63
    * - sf_60
-     - -0.223
-     - 0.012
-     - 47.8
-     - 0.116
-     - 7.45
-   * - fs_0
      - -0.217
      - 0
-     - 27.9
-     - 0.129
+     - 44.4
+     - 0.117
+     - 7.6
+   * - fs_0
+     - -0.228
+     - 0
+     - 30.5
+     - 0.128
      - 13.7
    * - fs_60
-     - -0.275
+     - -0.310
      - 0
-     - 21.9
-     - 0.145
+     - 22.0
+     - 0.142
      - 39.2
    * - ss_0, 0.7 V, 2 kHz
      - -0.369
@@ -710,17 +710,17 @@ Results
      - 0.040
      - 0.178
    * - ff_60, 0.7 V, 2 kHz
-     - -0.393
-     - 0
-     - 44.3
+     - -0.387
+     - 0.012
+     - 41.3
      - 0.110
-     - 9.89
+     - 10.0
 
-Every binding row holds at the ten corners. Hysteresis comes from J1, whose output still carries part of the last input at the end of a phase where its current is lowest, at ss_0 and sf_0. A hysteresis of 0 means that both searches ended in the same 12 uV step. The current is J1's at its trip point and about 1 nA more. At ss_0 and 0.7 V the hysteresis misses its stretch row, and signoff/pending lists it. The decision time there is within its stretch row by 10 %.
+Every binding row holds at the ten corners. Hysteresis comes from J1, whose output still carries part of the last input at the end of a phase where its current is lowest, at ss_0 and sf_0. A hysteresis of 0 means that both searches ended in the same 12 uV step. The current is J1's at its trip point and up to 1.6 nA more. At ss_0 and 0.7 V the hysteresis misses its stretch row, and signoff/pending lists it. The decision time there is within its stretch row by 10 %.
 
-Over 40 mismatch samples (the same run) the threshold from below has a mean of 0.139 mV and a standard deviation of 1.70 mV at tt_0, and 0.166 mV and 1.66 mV at tt_60. Mean and three sigma lie between -4.96 mV and 5.24 mV, inside the comparator_threshold_mismatch row. Most of the spread is the mismatch between J1 and the bench's copy of the inverter that gives V_R, which the block has between J1 and I0.
+Over 40 mismatch samples (the same run) the threshold from below has a mean of 0.149 mV and a standard deviation of 1.68 mV at tt_0, and 0.167 mV and 1.65 mV at tt_60. Mean and three sigma lie between -4.89 mV and 5.19 mV, inside the comparator_threshold_mismatch row. Most of the spread is the mismatch between J1 and the bench's copy of the inverter that gives V_R, which the block has between J1 and I0.
 
-tests/comparator_decision.sh is the decision time's second source. It runs the bench at tt_0 on the schematic netlist and an operating point of the latch at the start of an upward decision: tail on, x where J1 left it, latch_x at mid-rail and latch_r at vss. By hand, the tail conducts once phi2_bar has fallen by the tail's threshold, and the winning branch then charges latch_x to mid-rail, where the buffers switch: edge x V_th / VDD + C_latch_x (VDD/2) / I_branch. On commit 83be9e9 this gives 9.71 ns (V_th 0.787 V, I_branch 667 nA, 1.44 fF of device capacitance on latch_x) against the bench's 15.6 ns. The test fails outside a factor of 2. The hand figure leaves out the charging of the pair's drains from vss and the two buffers.
+tests/comparator_decision.sh is the decision time's second source. It runs the bench at tt_0 on the schematic netlist and an operating point of the latch at the start of an upward decision: tail on, x where J1 left it, latch_x at mid-rail and latch_r at vss. By hand, the tail conducts once phi2_bar has fallen by the tail's threshold, and the winning branch then charges latch_x to mid-rail, where the buffers switch: edge x V_th / VDD + C_latch_x (VDD/2) / I_branch. In .ci/run on commit 7c12560 this gives 9.71 ns (V_th 0.787 V, I_branch 667 nA, 1.44 fF of device capacitance on latch_x) against the bench's 15.6 ns. The test fails outside a factor of 2. The hand figure leaves out the charging of the pair's drains from vss and the two buffers.
 
 The bench's own cases are tests/cases/comparator_bench.txt, run by tests/bench_cases.sh on behavioural stand-in cells of known threshold, hysteresis, decision times, kickback and current. They find a threshold on each side of V_R with hysteresis of each sign, a threshold just inside each end of the search window, decision times and kickbacks where either direction is the larger, a falling decision whose q stays within the band, and a known supply current. A missing cell, garbled ports, a threshold past either end of the window, a q that never leaves vss and a q that ends on the wrong rail must each leave no figure.
 
@@ -1219,7 +1219,7 @@ The script prints one line for each file and check and gives every failure with 
      -
      - 116 units around a lattice of 33 by 27 sites, complete
 
-The comparator, drawn later, gives 12 n gates and 13 p gates in closed rings on commit 83be9e9: J1's 3 and 5, and the 9 n and 8 p devices of its latch side. ``make rules`` now takes it with the four cells above.
+The comparator, drawn later, gives 12 n gates and 13 p gates in closed rings on commit 7c12560: J1's 3 and 5, and the 9 n and 8 p devices of its latch side. ``make rules`` now takes it with the four cells above.
 
 Dummy fingers count as gates. The guard_ring_missing fault leaves the inverter's p+ tap ring out and the dummy_unit_missing fault one dummy of the cap array's ring, and the script fails on each in ``signoff run signoff/tilsa.toml``.
 
@@ -1275,7 +1275,7 @@ The block sizes leave out series devices, the summing-node switch without dummie
 
 Doubling the channel halves the current and the gain-bandwidth and adds 3.7 dB to 4.9 dB of gain. It also takes the gain-bandwidth at ss_0 and 0.7 V to 0.443 kHz. At ss_0 the variant misses the gain_bandwidth row. The block does not use this variant, and signoff/pending lists the miss.
 
-The variant build draws the comparator too, and its J1 is then the variant inverter, with half the cell's gm into twice its input capacitance. At ss_0 J1's output is still near the rail of the last decision at the end of a phase, and the search from above finds no threshold inside its window (``signoff run signoff/variants.toml`` on commit 83be9e9, which ends in SIGNOFF OPEN). The block's comparator takes the block's inverter cell, and signoff/pending lists the variant's rows.
+The variant build draws the comparator too, and its J1 is then the variant inverter, with half the cell's gm into twice its input capacitance. At ss_0 J1's output is still near the rail of the last decision at the end of a phase, and the search from above finds no threshold inside its window (``signoff run signoff/variants.toml`` in .ci/run on commit 7c12560, which ends in SIGNOFF OPEN). The block's comparator takes the block's inverter cell, and signoff/pending lists the variant's rows.
 
 Open items
 ----------

@@ -249,7 +249,7 @@ Current budget at ff_60
 
 Each branch that draws from vdd is counted at ff_60. The counts are in sizing/branches.txt, with the switches by role. The comparator is one branch, measured whole by its own bench. The counts of the clock generator are estimates until that block is designed.
 
-.. list-table:: Budget at ff_60, from the steps of ``make sizing`` on a working tree of commit 8d92415 that holds the uncommitted comparator
+.. list-table:: Budget at ff_60, from ``make sizing`` in .ci/run on commit 7c12560
    :header-rows: 1
 
    * - Branch
@@ -297,7 +297,7 @@ Each branch that draws from vdd is counted at ff_60. The counts are in sizing/br
      -
      - 288.37
 
-The comparator's figure is the supply current that its bench prints at ff_60, averaged over one cycle with the input held at the threshold, plus the charge that its phase input takes on its rising edge, which the clock generator draws from vdd. The budget step runs the bench on the study's own netlists and capacitor counts. J1 sits at its trip point throughout the cycle, so the figure holds J1, and the inverter row counts I0, I1 and I2 only. J1 alone draws 37.80 nA at its trip point in the same netlists, so the rest of the comparator adds 1.26 nA, of which the phase input takes 0.02 nA (2.37 fC a cycle). The comparator replaces the estimate of J1 at its trip point, six plate switches and two inv_1 as its latch, which came to 47.24 nA.
+The comparator's figure is the supply current that its bench prints at ff_60, averaged over one cycle with the input held at the threshold, plus the charge that its phase input takes on its rising edge, which the clock generator draws from vdd. The budget step runs the bench on the study's own netlists and capacitor counts. J1 sits at its trip point throughout the cycle, so the figure holds J1, and the inverter row counts I0, I1 and I2 only. J1 alone draws 37.80 nA at its trip point in the same netlists, so the rest of the comparator adds 1.26 nA, of which the phase input takes 0.02 nA (2.64 fC a cycle). The comparator replaces the estimate of J1 at its trip point, six plate switches and two inv_1 as its latch, which came to 47.24 nA.
 
 A switch off for one phase only counts as half a switch, so C_S1's two V_s1 switches make one summing-node switch off and its two rail switches one plate switch off. The parking switches never sit off with a rail across. The gate charge of each role is the largest of three transients with both sides of the switch held at ground, mid-rail and vdd. It is 36.4 fC a cycle for the summing-node switch and 13.5 fC for the parking switch, both at ground, where the n channel is fully inverted, and 92.6 fC for the plate switch at vdd, where its p channel of 18 um2 is. The schematic gives each device its fingers, so these figures see the finger widths of the layout, and the off currents agree with the extracted cells' benches within 1 %. The reference charge is VDD/4 times (C_S + C_S1 + 2 C_S2) a cycle at mid-scale: a C_S piece whose tap is high recharges by about VDD/2, a C_S1 vdd half by VDD/2, and each C_S2 half by VDD when the bit takes it to the other rail, each half the time.
 
