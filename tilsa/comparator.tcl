@@ -134,12 +134,12 @@ proc tilsa::comparator_draw {inverter j1 pdevices ndevices} {
             set pad_y [dict get $strip pad_y]
             via mcon $gx $pad_y
             wire m1 $gx $pad_y $gate_lane $pad_y
-            lappend terminals $gate $gate_lane $pad_y
+            lappend terminals $gate $gate_lane $pad_y $rule(m1)
             foreach cx [list $source_x $drain_x] net [list $source $drain] {
                 set top [expr {$w + $landing}]
                 wire li $cx $w $cx $top
                 via mcon $cx $top
-                lappend terminals $net $cx $top
+                lappend terminals $net $cx $top $rule(m1)
             }
             set x [expr {[dict get $strip x2] + 2 * $lane - $column}]
         }
@@ -153,12 +153,15 @@ proc tilsa::comparator_draw {inverter j1 pdevices ndevices} {
     set right_end [expr {$tap_lane + $lane + $pin_length}]
 
     # Lanes to J1's rails and to the rings' rails
+    # They are as wide as their contacts, so that a rail and a contact at nearly the same height
+    # leave no notch between them.
+    set pad [expr {$rule(via) + 2 * $rule(metal_enclosure)}]
     lassign [dict get $j1 vdd] vx1 vy1 vx2 vy2
     lassign [dict get $j1 vss] sx1 sy1 sx2 sy2
-    lappend terminals vdd $j1_vdd_lane [expr {($vy1 + $vy2) / 2.0}]
-    lappend terminals vss $j1_vss_lane [expr {($sy1 + $sy2) / 2.0}]
-    lappend terminals vdd $well_lane [expr {($wy1 + $wy2) / 2.0}]
-    lappend terminals vss $tap_lane [expr {($ty1 + $ty2) / 2.0}]
+    lappend terminals vdd $j1_vdd_lane [expr {($vy1 + $vy2) / 2.0}] $pad
+    lappend terminals vss $j1_vss_lane [expr {($sy1 + $sy2) / 2.0}] $pad
+    lappend terminals vdd $well_lane [expr {($wy1 + $wy2) / 2.0}] $pad
+    lappend terminals vss $tap_lane [expr {($ty1 + $ty2) / 2.0}] $pad
 
     # Tracks above the rings, one a net. J1's output x takes the lowest, beside vss.
     set nets {x vss vr tail source_x source_r latch_x latch_r latch_x_bar latch_r_bar q phi2_bar
@@ -170,22 +173,13 @@ proc tilsa::comparator_draw {inverter j1 pdevices ndevices} {
         set ends($net) {}
         incr index
     }
-    foreach {net tx ty} $terminals {
+    foreach {net tx ty width} $terminals {
         if {![info exists track_y($net)]} {
             error "comparator: terminal on net $net, which has no track"
         }
-        wire m1 $tx $ty $tx $track_y($net)
+        wire m1 $tx $ty $tx $track_y($net) $width
         via via1 $tx $track_y($net)
         lappend ends($net) $tx
-    }
-
-    # The rail lanes are as wide as their contacts, so that a rail and a contact at nearly the
-    # same height leave no notch between them
-    set pad [expr {$rule(via) + 2 * $rule(metal_enclosure)}]
-    foreach {lane_x rail_y net} [list $j1_vdd_lane [expr {($vy1 + $vy2) / 2.0}] vdd \
-            $j1_vss_lane [expr {($sy1 + $sy2) / 2.0}] vss \
-            $well_lane [expr {($wy1 + $wy2) / 2.0}] vdd $tap_lane [expr {($ty1 + $ty2) / 2.0}] vss] {
-        wire m1 $lane_x $rail_y $lane_x $track_y($net) $pad
     }
 
     # J1's output on metal 3, from the right end of its bus to the x track beside the input's lane

@@ -34,7 +34,6 @@ namespace eval tilsa {
         m2 0.23
         via 0.26
         via2 0.28
-        m3 0.30
         diffusion_space 0.27
         ring_width 0.41
         ring_margin 0.50
