@@ -158,8 +158,8 @@ Findings S1 to S5 concern the switch sizes and the sizing decision. The rows aft
    * - S1
      - The 48 um switch gives the block about 40 mV of input offset.
      - The first integrator's bench on the extracted cells holds the offset_systematic row of the primitives at every corner and their offset_mismatch row at tt_0 and tt_60. Without dummies it must give the large offset, and that offset agrees with 1.25 q/C_S by hand within 25 %.
-     - Switches sized by role. Both rows hold, and without dummies the variant build's offset agrees with the hand figure (the first integrator's offset and the second sources of the note "Primitives").
-     - none
+     - Switches sized by role. Both rows hold with unit capacitors. With the extracted cap array the bench fails them at every corner, because C_S1's plates couple into v_n. Without dummies the variant build's offset agrees with the hand figure (the first integrator's offset and the second sources of the note "Primitives").
+     - dsm:spec:offset, dsm:spec:offset_corners
    * - S2
      - I1's slow phase and its load were taken to be in phase 2.
      - The sizing study's load table, and the cycle-by-cycle comparison of the model with the schematic transient.

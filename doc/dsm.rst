@@ -128,4 +128,4 @@ Every inverter is made of copies of the one inverter cell, so their trip points 
 Status
 ------
 
-The inverter, the transmission gate in its three cells, the tap ring, the cap array, the comparator and the MOS capacitor are drawn and signed off at their block sizes, with the benches of the first integrator's offset, the second integrator's centre, the array's ratios and the comparator's decision. The layout rule script checks the tap rings and the dummy ring, and the faults of the array and the rule script are planted. The behavioural model with its spectrum and step measures and the inverter sizing study are done. The shielded route is drawn and signed off in its coupling test cell, but for LVS, which signoff refuses for a cell without devices. The clock generator is still to come, and so are the schematics of ``dsm`` and ``dsm_nofir``, their top-level generator and layout, the block's benches, the faults on the block, and the LEF, symbol, Verilog-A and datasheet views. signoff/pending lists each of them with its reason.
+The inverter, the transmission gate in its three cells, the tap ring, the cap array, the comparator and the MOS capacitor are drawn and signed off at their block sizes, with the benches of the first integrator's offset with unit capacitors in place of the cap array, the second integrator's centre, the array's ratios and the comparator's decision. The cap array's coupling into v_n fails the first integrator's offset. The layout rule script checks the tap rings and the dummy ring, and the faults of the array and the rule script are planted. The behavioural model with its spectrum and step measures and the inverter sizing study are done. The shielded route is drawn and signed off in its coupling test cell, but for LVS, which signoff refuses for a cell without devices. The clock generator is still to come, and so are the schematics of ``dsm`` and ``dsm_nofir``, their top-level generator and layout, the block's benches, the faults on the block, and the LEF, symbol, Verilog-A and datasheet views. signoff/pending lists each of them with its reason.

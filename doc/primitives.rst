@@ -302,7 +302,7 @@ Charge and offset
 
 Each switch cell's bench puts a second copy of the cell between V_R and a held 1 pF node on side b, opens it with 10 ns edges and prints the change of the node's charge, ``charge_fc``. V_R is the trip point of a self-biased copy of the inverter cell, and the bench also gives the on-resistance there, ``ron_vr_kohm``.
 
-The first integrator's bench, benches/integrator.sp, is the transistor-level first integrator on the extracted cells. It has I0 giving V_R on the MOS bypass capacitor MC (the extracted ``moscap`` cell), I1 as four copies of the inverter, C_A, C_F and the four C_S pieces at their unit counts of cap_mim_m3_1, the three summing-node switches, the eight plate switches, and C_S1 with its switches as I1's load, its summing plate parking on V_R and then on a self-biased stand-in for I2. vin is at mid-scale and the taps follow an alternating bitstream, so every cycle is at mid-scale. The summing-node switches open on early phases, 50 ns before the others, and the non-overlap gap is 100 ns. The run starts in phase 1 with V_s1 at mid-scale and I1's input on V_R, released after 20 us. The input-referred offset is V_s1's drift per cycle over a1, taken at the end of phase 1 from cycle 8 to cycle 24.
+The first integrator's bench, benches/integrator.sp, is the transistor-level first integrator on the extracted cells, with unit cap_mim_m3_1 instances in place of the cap array. It has I0 giving V_R on the MOS bypass capacitor MC (the extracted ``moscap`` cell), I1 as four copies of the inverter, C_A, C_F and the four C_S pieces at their unit counts of cap_mim_m3_1, the three summing-node switches, the eight plate switches, and C_S1 with its switches as I1's load, its summing plate parking on V_R and then on a self-biased stand-in for I2. vin is at mid-scale and the taps follow an alternating bitstream, so every cycle is at mid-scale. The summing-node switches open on early phases, 50 ns before the others, and the non-overlap gap is 100 ns. The run starts in phase 1 with V_s1 at mid-scale and I1's input on V_R, released after 20 us. The input-referred offset is V_s1's drift per cycle over a1, taken at the end of phase 1 from cycle 8 to cycle 24.
 
 .. list-table:: First integrator's offset (mV), ``signoff run signoff/tilsa.toml`` on commit 3e050e6 and ``signoff sim signoff/variants.toml integrator --samples 0`` on commit a75a7f5, extracted cells
    :header-rows: 1
@@ -363,7 +363,7 @@ The first integrator's bench, benches/integrator.sp, is the transistor-level fir
      - -0.0030
      - -1.326
 
-The dummies bring the offset inside the offset_systematic row at every corner. The 60 C corners sit about 0.6 mV above the 0 C ones. That part is the leakage of the junctions on the summing nodes, and it does not shrink with the switches' charge. The tt_60 run with the summing switches' junction areas set to zero in its extracted netlist gives 0.12 mV instead of the figure in the table.
+The dummies bring the offset inside the offset_systematic row at every corner. This holds with unit capacitors. With the extracted cap array in their place the same bench fails offset_systematic and the specification's offset rows at every corner, because C_S1's driven plates couple into v_n, s1_high more than s1_low. The 60 C corners sit about 0.6 mV above the 0 C ones. That part is the leakage of the junctions on the summing nodes, and it does not shrink with the switches' charge. The tt_60 run with the summing switches' junction areas set to zero in its extracted netlist gives 0.12 mV instead of the figure in the table.
 
 .. list-table:: First integrator's offset over 40 fixed-seed mismatch samples, from the same ``signoff run signoff/tilsa.toml``
    :header-rows: 1
@@ -378,9 +378,9 @@ The dummies bring the offset inside the offset_systematic row at every corner. T
      - 0.633
      - 0.179
 
-The mean and three sigma lie between -0.52 mV and 1.17 mV, inside the offset_mismatch row.
+The mean and three sigma lie between -0.52 mV and 1.17 mV, inside the offset_mismatch row with unit capacitors.
 
-With the bypass capacitor MC in place of the MIM stand-in (``signoff run signoff/tilsa.toml`` on commit b8595a1), every corner of the first table moves by less than 0.01 mV, and over the samples the mean and three sigma lie between -0.44 mV and 1.06 mV.
+With the bypass capacitor MC in place of the MIM stand-in (``signoff run signoff/tilsa.toml`` on commit b8595a1), every corner of the first table moves by less than 0.01 mV, and over the samples the mean and three sigma lie between -0.44 mV and 1.06 mV, with unit capacitors.
 
 Tap ring
 --------
@@ -525,6 +525,8 @@ Its bench, benches/caparray.sp, drives the bottom plates of one capacitor with 1
      - 13.41 fF
 
 Every capacitor comes out 1.66 % to 1.86 % above its units. Magic takes each unit's own metal 4 lane as coupled to its bottom plate, about 0.2 fF a unit, although the capm lies between the two. That part grows with the units and leaves the ratios within 0.2 % of the counts. In drafts where units of a column shared one plate and only some units had a lane beside their own, the coupling differed from capacitor to capacitor. The array has no transistors, so its figures are the same at every corner of the configuration. The MIM corners move them a little, because the wiring does not scale with the unit.
+
+The bench reads each capacitor alone. The array also couples C_S1's driven plates into v_n, which no ratio shows and which fails the first integrator's offset (Charge and offset).
 
 .. list-table:: The bench on the extracted netlist of commit 72b921e at tt_0, with the kit's high and low capacitor parameters
    :header-rows: 1

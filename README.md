@@ -5,9 +5,9 @@ TILSA is a Tcl library of SKY130 layout primitives for inverter-based switched-c
 | Procedure | Draws | State |
 |---|---|---|
 | `tilsa::inverter` | Long-channel inverter, an n row and a p row of fingers with optional dummy fingers, each row in its own guard ring | Signed off at its block size |
-| `tilsa::transmission_gate` | Transmission gate folded into fingers, with optional half-size dummies | Signed off in three cells by role (summing node, driven plate, parking), with the first integrator's offset bench |
+| `tilsa::transmission_gate` | Transmission gate folded into fingers, with optional half-size dummies | Signed off in three cells by role (summing node, driven plate, parking), with the first integrator's offset bench with unit capacitors in place of the cap array |
 | `tilsa::guard_ring` | p+ tap ring, or n-well ring with n+ taps, around a box | Drawn inside the cells above and below |
-| `tilsa::caparray` | Common-centroid cap_mim_m3_1 array with a ring of dummy units, every unit placed from the counts | Signed off with the modulator's counts and its ratio bench |
+| `tilsa::caparray` | Common-centroid cap_mim_m3_1 array with a ring of dummy units, every unit placed from the counts | Signed off with the modulator's counts and its ratio bench. Its coupling into v_n fails the first integrator's offset |
 | `tilsa::comparator` | Clocked comparator: a copy of the inverter cell as preamplifier, a p input pair against V_R and a latch reset to vss outside phase 2 | Signed off at its block size, with its bench of threshold, hysteresis, decision time, kickback and current |
 | `tilsa::moscap` | MOS bypass capacitor, a p device in accumulation with its fingers on one strip in an n-well ring, in a p+ tap ring | Signed off at its block size, with its bench of capacitance at V_R |
 | `tilsa::shielded_route` | Route on metal 2, 3 or 4 with grounded shields beside it and a plate below, drawn into the calling cell | Signed off in its coupling test cell `route_coupling`, with its bench, but for LVS, which signoff refuses for a cell without devices |
